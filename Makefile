@@ -1,10 +1,25 @@
 BUILD := build
 ENCODER := $(BUILD)/encoder
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CPU_TIME := /usr/bin/time -f "cpu: %C took %U s user, %S s system, %e s elapsed"
 
-.PHONY: all encoder encoder-tb
+.PHONY: all setup encoder encoder-tb sim test pytest signoff pending
 .DELETE_ON_ERROR:
 
-all: encoder
+all: encoder cells/saarl_adc.spice
+
+# SET-UP
+setup: $(BUILD)/setup.stamp
+
+$(BUILD)/setup.stamp: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# TOP LEVEL
+cells/saarl_adc.spice: cells/gen_adc.py
+	$(PYTHON) cells/gen_adc.py
 
 # ENCODER
 encoder: $(ENCODER)/saarl_encoder.spice
@@ -14,9 +29,31 @@ $(ENCODER)/saarl_encoder.json: rtl/saarl_encoder.sv rtl/synth.tcl
 	TMPDIR=/tmp OUT=$(ENCODER) yosys -q -l $(ENCODER)/synth.log -c rtl/synth.tcl
 
 $(ENCODER)/saarl_encoder.spice: $(ENCODER)/saarl_encoder.json rtl/spice_netlist.py
-	python3 rtl/spice_netlist.py $< $@ --top saarl_encoder --ports CLK RST_N T D
+	$(PYTHON) rtl/spice_netlist.py $< $@ --top saarl_encoder --ports CLK RST_N T D
 
 encoder-tb: rtl/tb_saarl_encoder.sv rtl/saarl_encoder.sv
 	mkdir -p $(ENCODER)
 	iverilog -g2012 -o $(ENCODER)/tb_saarl_encoder.vvp $^
 	vvp -n $(ENCODER)/tb_saarl_encoder.vvp
+
+# CONVERTER RAMP AT TYPICAL
+sim: setup all
+	$(CPU_TIME) signoff sim signoff/saarl.toml converter --corner tt
+	$(PYTHON) -m saarl.plot_ramp $(BUILD)/signoff/saarl.sim.converter/spec/converter/tt $(BUILD)/plots/converter_ramp_tt.png \
+		--title "Saarl 128-cycle ramp, tt, schematic"
+	@echo "sim: wrote $(BUILD)/plots/converter_ramp_tt.png"
+
+# TESTS AND SIGN-OFF
+test: setup all
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do $(CPU_TIME) signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The converter plan was reviewed before any circuit was designed. The reviewers had only the
+specification and the plan, worked concrete cases by hand with SKY130 values, and reported only
+faults that they could show. A second reading of the plan added one more case (R1). Every finding
+below is kept with the bench or row that now covers it. Where the covering part is not built yet,
+the row stands in ``signoff/pending`` and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss_cold and 1.62 V with both inputs at the top tap (1.175 V), long moderate-inversion
+       loads need 1.1 to 1.4 V of source-gate voltage, so the pair and tail fall into triode and the
+       gain collapses.
+     - Blocks the gain, offset and decision rows at the top tap.
+     - Headroom is sized first. The loads are short (0.18 um) PMOS at about 0.95 V of source-gate
+       voltage at ss_cold, the pair length centres the source window, and the tail runs in moderate
+       inversion.
+     - The sizing bench prints the four headroom terms and both margins at every corner. The
+       preamp_gain and decision_time rows run at vcm 0.825 and 1.175 V at every corner. The fast,
+       hot, 1.62 V crossing is a run outside CI.
+   * - DR2
+     - The gain formula left out the output conductances, so 22 dB on paper was 18 dB at tt and
+       about 16 dB at ss_hot.
+     - Blocks preamp_gain.
+     - The gain is taken with gds from operating-point sweeps at ss_hot. Bleeder PMOS sources take
+       three quarters of each side's current, so the diode and cross-coupled loads run at lower gm,
+       and k is 0.6, below the 0.8 ceiling.
+     - preamp_gain and preamp_loop_gain at every corner and both end taps. The 30-sample
+       mismatch run of the preamp bench at ff_cold is not recorded yet.
+   * - DR3
+     - A latch sized for speed alone has about 29 mV of offset at its input, and the plan divided
+       it by a gain of 13 that the design does not have at the slow corners.
+     - Blocks offset_sigma at the slow corners.
+     - The latch devices are enlarged and its offset is referred through the worst-corner gain
+       of 10. Budget: pair 1.7 mV, loads 2.1 mV, latch 2.5 mV, total 3.7 mV.
+     - offset_sigma_bottom and offset_sigma_top, 30 samples at five corners. The latch-alone
+       30-sample run at ss_hot is not recorded yet.
+   * - DR4
+     - The plan's benches with the 300 MS/s stretch rows and the planted faults add to about
+       235 CPU-minutes, over the 120-minute limit on a 2-core runner.
+     - Blocks every landing on a 2-core runner.
+     - A 180 CPU-minute cap, 300 MS/s stretch rows of the long benches only at tt, ss_cold and
+       ss_hot, and short benches for the planted faults.
+     - The CPU time of each bench at tt and of the whole CI run, listed in the README.
+   * - DR5
+     - A 100 ohm res_high_po segment cannot be 2.85 um wide, because the head resistance alone
+       makes it 200 ohm and the middle tap 800 ohm.
+     - Costs kickback margin and ladder accuracy.
+     - Segments are 5.73 um by 0.5 um (about 101 ohm), and the tap impedance is budgeted at
+       460 ohm at the high corner.
+     - The kickback row, and later the model's taps from a ladder operating point at each corner.
+   * - DR6
+     - With nfet_01v8 (0.73 V) and pfet_01v8 (0.94 V) at ss_cold, the paper's overdrive
+       (VDD - Vthn - abs(Vthp))/(1 + sqrt(beta)) is negative at 1.62 V.
+     - Blocks latch_overdrive.
+     - The latch NMOS are nfet_01v8_lvt at 0.4 um and the latch PMOS pfet_01v8 at minimum length.
+       The sizing bench states the drain voltage at which each threshold is taken.
+     - latch_overdrive at ss_cold, printed by the sizing bench at every corner.
+   * - DR7
+     - At ss_hot the metastable level of an undecided latch sits below mid-supply, so the decision
+       time reads short for any input and the SR latch sees both inputs asserted.
+     - Invalidates decision_time at the slow corners.
+     - Vm is held at least 0.1 V above mid-supply by the latch's keepers, and the output
+       inverters' threshold lies below Vm, so an undecided latch leaves both SR inputs high.
+     - The decision bench gives no value when both outputs cross mid-supply and prints Vm from a
+       0 V input held through the falling edge. The sizing bench prints Vm at every corner.
+   * - DR8
+     - With a loop gain near 0.6 the up and down trip points agree to solver noise, and a value
+       such as -1e-4 mV is refused as negative or as lacking its unit prefix.
+     - Blocks a binding row for no design reason.
+     - Hysteresis is taken from a slow triangle (up trip minus down trip), and hysteresis_mv is
+       listed in the bench's as_printed.
+     - The preamp bench, and the tests of the trip-point measurement.
+   * - DR9
+     - All fifteen latches start their common-mode fall on the same edge. Through the folded
+       input's gate-drain capacitance this is a common-mode kick that the dummies add to, about
+       28 mV at the middle tap.
+     - Can block the kickback row.
+     - The kick is budgeted as common mode, and each tap carries about 0.5 pF of MIM decoupling.
+     - The kickback row, whose bench holds the ladder, its decoupling and all 15 slices.
+   * - DR10
+     - A 128-cycle ramp moves 0.13 LSB a conversion, so the agreement bench spent most of its own
+       0.25 LSB limit before any model error.
+     - Costs margin on model_agreement.
+     - The agreement bench holds the input through each conversion and feeds the model the same
+       staircase with the one-cycle latency.
+     - model_agreement. The model and the agreement bench are not built yet, so the row is
+       pending.
+   * - R1
+     - Slice 11 (tap 1.075 V) sees VIN at 1.2 V, then 1.070 V one sample later. The fully steered
+       cross-coupled load keeps the high output up for several nanoseconds, so the latch repeats
+       the old sign. No ramp or 2 mV decision case shows it.
+     - Wrong codes on PAM4 steps at every corner.
+     - The preamplifier outputs are equalized by a short pulse (EQS) at the start of CLK low, from
+       the clock driver.
+     - The decision bench's recovery case (full-scale overdrive of each sign, then 2 mV of the
+       opposite sign one cycle later), at every corner.
