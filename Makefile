@@ -7,7 +7,7 @@ CPU_TIME := /usr/bin/time -f "cpu: %C took %U s user, %S s system, %e s elapsed"
 .PHONY: all setup encoder encoder-tb sim test pytest signoff pending
 .DELETE_ON_ERROR:
 
-all: encoder cells/saarl_adc.spice
+all: encoder cells/saarl_adc.spice cells/saarl_ladder.spice
 
 # SET-UP
 setup: $(BUILD)/setup.stamp
@@ -17,9 +17,12 @@ $(BUILD)/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# TOP LEVEL
+# GENERATED NETLISTS
 cells/saarl_adc.spice: cells/gen_adc.py
 	$(PYTHON) cells/gen_adc.py
+
+cells/saarl_ladder.spice: cells/gen_ladder.py
+	$(PYTHON) cells/gen_ladder.py
 
 # ENCODER
 encoder: $(ENCODER)/saarl_encoder.spice
