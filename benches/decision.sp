@@ -1,0 +1,136 @@
+Saarl decision time, metastable level and overdrive recovery of one slice
+* Five slices share the bias, clock and equalizing pulse, each with its own input and SR latch.
+* Cycle 0 decides at the first rising edge and cycle 1 at the second, which is the one measured.
+*   plus, minus   2 mV of each sign against the tap
+*   meta          input equal to the tap, with two SR latches wired crosswise so that both
+*                 latch nodes see the same load and stay balanced through the falling edge
+*   fullhigh      1.2 V in cycle 0, then the tap minus 2 mV from 0.25 of a period after the edge
+*   fulllow       0.8 V in cycle 0, then the tap plus 2 mV
+* OUTP falls when INP is above INN, so the losing output is OUTP for a positive input.
+
+.include ../cells/saarl_bias.spice
+.include ../cells/saarl_preamp.spice
+.include ../cells/saarl_latch.spice
+.include ../cells/saarl_slice.spice
+.include ../cells/saarl_srlatch.spice
+
+.param vcm=1.0
+.param period={1/fclk}
+.param eqwidth=0.6n
+.param eqon=1
+.param tstep={0.75*period}
+
+* SUPPLY AND BIAS
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 20u
+vpd PD 0 0
+xbias VDD 0 IBIAS PD NBIAS saarl_bias
+
+* CLOCK AND EQUALIZING PULSE
+* CLK rises at half a period and every period after. EQ starts with each falling edge, and
+* once at time zero so that cycle 0 starts equalized. eqon=0 holds EQ low.
+vclk clk_source 0 pulse(0 {vdd} {0.5*period} {tedge} {tedge} {0.5*period-tedge} {period})
+rclk clk_source CLK 50
+veq eq_source 0 pulse(0 {eqon*vdd} 0 {tedge} {tedge} {eqwidth-tedge} {period})
+req eq_source EQ 50
+
+* TAP
+vtap tap_source 0 {vcm}
+rtapplus tap_source TAPPLUS 50
+rtapminus tap_source TAPMINUS 50
+rtapfullhigh tap_source TAPFULLHIGH 50
+rtapfulllow tap_source TAPFULLLOW 50
+
+* PLUS AND MINUS
+vinplus inplus_source 0 {vcm+2m}
+rinplus inplus_source INPLUS 50
+xplus VDD 0 INPLUS TAPPLUS NBIAS CLK EQ OUTPPLUS OUTNPLUS saarl_slice
+xsrplus VDD 0 OUTPPLUS OUTNPLUS QPLUS saarl_srlatch
+vinminus inminus_source 0 {vcm-2m}
+rinminus inminus_source INMINUS 50
+xminus VDD 0 INMINUS TAPMINUS NBIAS CLK EQ OUTPMINUS OUTNMINUS saarl_slice
+xsrminus VDD 0 OUTPMINUS OUTNMINUS QMINUS saarl_srlatch
+
+* METASTABLE
+vmeta meta_source 0 {vcm}
+rinmeta meta_source INMETA 50
+rtapmeta meta_source TAPMETA 50
+xmeta VDD 0 INMETA TAPMETA NBIAS CLK EQ OUTPMETA OUTNMETA saarl_slice
+xsrmeta1 VDD 0 OUTPMETA OUTNMETA QMETA1 saarl_srlatch
+xsrmeta2 VDD 0 OUTNMETA OUTPMETA QMETA2 saarl_srlatch
+.ic v(QMETA1)={vdd} v(xsrmeta1.QB)=0 v(QMETA2)={vdd} v(xsrmeta2.QB)=0
+
+* RECOVERY FROM FULL SCALE
+vinfullhigh infullhigh_source 0 pwl(0 1.2 {tstep} 1.2 {tstep+tedge} {vcm-2m})
+rinfullhigh infullhigh_source INFULLHIGH 50
+xfullhigh VDD 0 INFULLHIGH TAPFULLHIGH NBIAS CLK EQ OUTPFULLHIGH OUTNFULLHIGH saarl_slice
+xsrfullhigh VDD 0 OUTPFULLHIGH OUTNFULLHIGH QFULLHIGH saarl_srlatch
+vinfulllow infulllow_source 0 pwl(0 0.8 {tstep} 0.8 {tstep+tedge} {vcm+2m})
+rinfulllow infulllow_source INFULLLOW 50
+xfulllow VDD 0 INFULLLOW TAPFULLLOW NBIAS CLK EQ OUTPFULLLOW OUTNFULLLOW saarl_slice
+xsrfulllow VDD 0 OUTPFULLLOW OUTNFULLLOW QFULLLOW saarl_srlatch
+
+.control
+set num_threads=1
+save v(VDD) v(CLK) v(OUTPPLUS) v(OUTNPLUS) v(OUTPMINUS) v(OUTNMINUS)
++ v(OUTPMETA) v(OUTNMETA) v(xmeta.xlatch.XP) v(xmeta.xlatch.XN)
++ v(OUTPFULLHIGH) v(OUTNFULLHIGH) v(OUTPFULLLOW) v(OUTNFULLLOW)
+tran 5p 8.2n
+
+* EDGES
+meas tran supply find v(VDD) at=1n
+let half = supply/2
+meas tran rise0 when v(CLK)=half rise=1
+meas tran fall0 when v(CLK)=half fall=1
+meas tran rise1 when v(CLK)=half rise=2
+meas tran fall1 when v(CLK)=half fall=2
+let end0 = fall0-100p
+let end1 = fall1-100p
+
+* DECISION TIME
+* The loser must cross mid-supply and the winner must stay above it until the falling edge.
+* A loser that never crosses keeps the value -1 and voids the figure.
+let plusloser = -1
+let minusloser = -1
+let highloser = -1
+let lowloser = -1
+meas tran plusloser when v(OUTPPLUS)=half fall=1 from=$&rise1 to=$&fall1
+meas tran pluswinner min v(OUTNPLUS) from=$&rise1 to=$&fall1
+meas tran minusloser when v(OUTNMINUS)=half fall=1 from=$&rise1 to=$&fall1
+meas tran minuswinner min v(OUTPMINUS) from=$&rise1 to=$&fall1
+if (plusloser > 0) & (minusloser > 0) & (pluswinner > half) & (minuswinner > half)
+  let decision_time_ns = 1e9*(max(plusloser, minusloser)-rise1)
+  print decision_time_ns
+end
+
+* METASTABLE LEVEL
+* Vm is the common level of the latch nodes when they start to part, or just before the
+* falling edge if they never do.
+let metadiff = abs(v(xmeta.xlatch.XP)-v(xmeta.xlatch.XN))
+let metacommon = (v(xmeta.xlatch.XP)+v(xmeta.xlatch.XN))/2
+meas tran metaend find metacommon at=$&end1
+let metasplit = 0
+meas tran metasplit when metadiff=0.02 rise=1 from=$&rise1 to=$&end1
+let vm_v = metaend
+if metasplit > 0
+  meas tran metasplitlevel find metacommon at=$&metasplit
+  let vm_v = metasplitlevel
+end
+let vm_margin_v = vm_v-half
+print vm_v vm_margin_v
+
+* RECOVERY
+* Cycle 0 must give the full-scale sign, and cycle 1 the opposite 2 mV sign.
+meas tran highfirst find v(OUTPFULLHIGH) at=$&end0
+meas tran lowfirst find v(OUTNFULLLOW) at=$&end0
+meas tran highloser when v(OUTNFULLHIGH)=half fall=1 from=$&rise1 to=$&fall1
+meas tran highwinner min v(OUTPFULLHIGH) from=$&rise1 to=$&fall1
+meas tran lowloser when v(OUTPFULLLOW)=half fall=1 from=$&rise1 to=$&fall1
+meas tran lowwinner min v(OUTNFULLLOW) from=$&rise1 to=$&fall1
+if (highloser > 0) & (lowloser > 0) & (highfirst < half) & (lowfirst < half) & (highwinner > half) & (lowwinner > half)
+  let recovery_time_ns = 1e9*(max(highloser, lowloser)-rise1)
+  print recovery_time_ns
+end
+.endc
+
+.end

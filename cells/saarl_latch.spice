@@ -1,0 +1,81 @@
+.subckt saarl_latch VDD VSS INP INN CLK OUTP OUTN
+
+* FOLDED INPUT M9 M10
+* Same unit as the preamplifier loads, so the gate voltage sets a copy of their current.
+* A higher INP starves XP, so OUTP falls when INP is above INN.
+xm9_1 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1, two P3 fingers, twelve units copy about 15 uA
+xm9_2 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_3 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_4 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_5 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_6 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_7 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_8 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_9 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_10 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_11 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_12 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_1 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_2 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_3 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_4 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_5 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_6 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_7 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_8 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_9 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_10 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_11 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_12 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+
+* CROSS-COUPLED INVERTERS M11 TO M14
+xm11 XP XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L2, minimum length for the lowest |Vthp|
+xm12 XN XP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L2
+xm13 XP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L3, lvt keeps the overdrive positive, 4.8 um2 for the offset
+xm14 XN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L3
+
+* KEEPERS
+* With |Vthp| near 0.91 V at ss_cold, M11 and M12 are off at any level above mid-supply, so
+* these sources hold the metastable level Vm 0.1 V above it. Their current falls at the hot and
+* rises at the high-supply corners, against the drift of the NMOS side. Each is turned off by an
+* inverter of its own node once that side has lost, so no current flows after the decision. The
+* inverter switches 0.13 to 0.15 V under the buffer (0.63 V at ss_cold), well under Vm, because a
+* gate from the mid-supply buffer weakened the keepers at Vm and let the level collapse at ff_cold.
+xkeepp XP KP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L4, no current in reset because XP sits at VDD
+xkeepn XN KN VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L4
+xkeepoffp KP XP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L9, weak pull-up for a low threshold
+xkeepoffn KP XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L9, lvt keeps the threshold low at ss_cold
+xkeepoffpn KN XN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L9
+xkeepoffnn KN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L9
+
+* RESET AND TAIL
+* The losing node must be back at VDD before EQ ends, because its rise couples through M9 or
+* M10 into the preamplifier output and would leave the old sign there.
+xm15 XP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5, restores the losing node within the EQ pulse
+xm16 XN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5
+xm17 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L6, strong for a fast common-mode fall
+
+* OUTPUT BUFFERS
+* The SR latch loads its two inputs unequally according to its state, which shifted the trip
+* point by 17 mV at the latch nodes. Equal inverters isolate it. The first switches near
+* mid-supply, under Vm, so an undecided latch leaves both outputs high.
+xb1p YP XP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L7, threshold near mid-supply, under Vm
+xb1n YP XP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; L7
+xb1pn YN XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L7
+xb1nn YN XN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; L7
+xb2p OUTP YP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; L8, drives one SR latch input
+xb2n OUTP YP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L8
+xb2pn OUTN YN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; L8
+xb2nn OUTN YN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L8
+
+* WIRE LOADS
+cwire_xp XP VSS 2f
+cwire_xn XN VSS 2f
+cwire_tail TAIL VSS 1f
+cwire_yp YP VSS 0.5f
+cwire_yn YN VSS 0.5f
+cwire_kp KP VSS 0.5f
+cwire_kn KN VSS 0.5f
+cwire_outp OUTP VSS 1f
+cwire_outn OUTN VSS 1f
+.ends saarl_latch

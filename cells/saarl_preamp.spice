@@ -1,0 +1,96 @@
+.subckt saarl_preamp VDD VSS INP INN NBIAS EQ OUTP OUTN
+
+* TAIL
+xtail1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, four units copy 40 uA
+xtail2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+
+* INPUT PAIR
+* OUTP is the drain of the INN side, so OUTP rises when INP is above INN.
+xinp1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1, 20 um2 a side for 1.7 mV, gm/Id 22 at tt
+xinp2 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
+xinp3 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
+xinp4 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
+xinn1 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
+xinn2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
+xinn3 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
+xinn4 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
+
+* NEUTRALIZING DUMMIES
+* Half the pair width from each input to the opposite output (Zheng and Fan, A novel method of
+* optimizing latch comparators, Section 2.5), so a differential kick on the outputs cancels at the input.
+xdump1 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2, half of P1
+xdump2 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+xdumn1 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+xdumn2 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+
+* DIODE LOADS
+xdiodep1 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3, L sets Vsg near 0.95 V at ss_cold for headroom
+xdiodep2 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdiodep3 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdiodep4 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdiodep5 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden1 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden2 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden3 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden4 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden5 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+
+* CROSS-COUPLED LOADS
+* Three units against five diode units make k = 0.6 (Zheng and Fan, Section 2.4).
+xcrossp1 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4, T below 1 at ff_cold with 3 sigma
+xcrossp2 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossp3 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossn1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossn2 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossn3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+
+* BLEEDERS
+* Each side takes three quarters of its 20 uA from a long PMOS source, so the loads carry about
+* 5 uA and their lower gm raises the gain above 21 dB at every corner with k = 0.6. The bleeder
+* bias takes one 10 uA mirror unit.
+xref PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, 10 uA reference
+xpbias1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, two units take the 10 uA
+xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedp1 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, 15 uA a side, low gm keeps its offset share small
+xbleedp2 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedp3 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedn1 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedn2 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedn3 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+
+* EQUALIZER
+* A full-scale input leaves one output near VDD and the common mode of both far above its
+* balance, where neither half of the transmission gate conducts at ss_cold. The pull-downs bring
+* the common mode back into the range of the NMOS half while the gate shorts the outputs. They
+* stop about 0.2 ns into the pulse (EQLATE, two gate delays after EQB), so that the common mode
+* is back near its balance when the gate opens: load mismatch amplified by a low common mode
+* tripled the offset of the slice. The switches are placed in both orientations to keep the
+* outputs symmetric.
+xeqn1 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6, conducts at the balanced common mode of the cold corners
+xeqn2 OUTN EQ OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6
+xeqp1 OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7, conducts with an output near VDD and at the hot corners
+xeqp2 OUTN EQB OUTP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7
+xdownp OUTP EQ DOWNP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8, about 150 uA for 0.2 ns
+xdownn OUTN EQ DOWNN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8
+xstopp DOWNP EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10, ends the pull-down, wide so P8 sets the current
+xstopn DOWNN EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10
+xeqinvp EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P9, drives 16 um of P7 gate
+xeqinvn EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P9
+xdelay1p EQDELAY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11, minimum inverters set the 0.2 ns
+xdelay1n EQDELAY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
+xdelay2p EQLATE EQDELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
+xdelay2n EQLATE EQDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
+
+* WIRE LOADS
+cwire_outp OUTP VSS 3f
+cwire_outn OUTN VSS 3f
+cwire_tail TAIL VSS 2f
+cwire_pbias PBIAS VSS 1f
+cwire_eqb EQB VSS 1f
+cwire_eqdelay EQDELAY VSS 1f
+cwire_eqlate EQLATE VSS 1f
+cwire_downp DOWNP VSS 0.5f
+cwire_downn DOWNN VSS 0.5f
+.ends saarl_preamp

@@ -10,4 +10,4 @@ At ss_cold, |Vthp| of M11 is 0.91 V, so with Vm at 0.91 V (mid-supply plus 0.1 V
 
 ## Fix
 
-Two PMOS keepers (L4) hold the latch nodes up. Each is gated by a small inverter of its own node (L9) that switches 0.13 to 0.15 V under the first buffer inverter (0.63 V at ss_cold), so it is fully on at Vm and turns off once its side has lost. They carry no current in reset or after the decision and add a pull-up at Vm that M11 cannot give at ss_cold. Their current falls with temperature and rises with VDD, against the drift of the NMOS side. Gates at VSS gave the same Vm but cost 140 uW a slice, because the losing side's keeper then conducted until the reset. Gating from the mid-supply buffer instead weakened the keepers at Vm and, with keepers of 2/0.3 um, let Vm collapse below mid-supply at ff_cold. The tail stays strong. The decision bench now gives Vm 0.16 to 0.33 V above mid-supply over the five corners and decision times of 0.29 to 0.70 ns.
+Two PMOS keepers (L4) hold the latch nodes up. Each is gated by a small inverter of its own node (L9) that switches 0.13 to 0.15 V under the first buffer inverter (0.63 V at ss_cold), so it is fully on at Vm and turns off once its side has lost. They carry no current in reset or after the decision and add a pull-up at Vm that M11 cannot give at ss_cold. Their current falls with temperature and rises with VDD, against the drift of the NMOS side. Gates at VSS gave the same Vm but cost 140 uW a slice, because the losing side's keeper then conducted until the reset. Gating from the mid-supply buffer instead weakened the keepers at Vm and, with keepers of 2/0.3 um, let Vm collapse below mid-supply at ff_cold. The tail stays strong. The decision bench now gives Vm 0.15 to 0.34 V above mid-supply over the five corners and decision times of 0.34 to 0.84 ns.

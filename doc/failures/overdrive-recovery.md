@@ -14,4 +14,4 @@ A full-scale input leaves one output near VDD: its pair device is off and its bl
 
 ## Fix
 
-The equalizer has wide NMOS and PMOS halves (P6, P7, each in both orientations for symmetry) and two 70 uA pull-downs (P8) on the outputs while EQ is high. The pull-downs bring the common mode to where the NMOS half conducts. The decision bench with a 0.6 ns pulse gives recovery times of 0.52 ns at ss_cold, 0.76 ns at ss_hot, 0.44 ns at tt and 0.30 to 0.50 ns at the fast corners. The least pulse widths that still decide correctly are 0.6 ns at ss_cold, 0.5 ns at ss_hot, 0.4 ns at tt and 0.3 ns at ff_cold and ff_hot.
+The equalizer has wide NMOS and PMOS halves (P6, P7, each in both orientations for symmetry) and two pull-downs of about 150 uA (P8) on the outputs for the first 0.2 ns of EQ, stopped by P10 from a two-inverter delay of EQ. The pull-downs bring the common mode to where the NMOS half conducts, and the common mode settles back near its balance before the gate opens. The decision bench with a 0.6 ns pulse gives recovery times of 0.58 ns at ss_cold, 0.88 ns at ss_hot, 0.52 to 0.53 ns at tt, 0.35 ns at ff_cold and 0.60 to 0.61 ns at ff_hot. The least pulse widths that still decide correctly within 1.2 ns are about 0.5 ns at ss_cold and ss_hot (0.4 ns gives 0.76 and 1.09 ns), 0.4 ns at tt and 0.25 ns at ff_hot. A 1.0 ns pulse at ss_cold still gives 0.57 ns.

@@ -18,4 +18,4 @@ k = 0.9 reached 19.6 dB at ff_cold and left T near 0.82, with no room for load m
 
 ## Fix
 
-Each output gets a long-channel PMOS bleeder (P5) that supplies 15 of the 20 uA, biased from its own 20 uA branch of the mirror. The loads carry about 5 uA, their gm falls by four, and k drops to 0.6. The sizing bench now gives 21.0 to 24.2 dB over the five corners and both taps, T of 0.46 to 0.49, and T at the 3 sigma load mismatch point of 0.55 to 0.68. The cost is a 20 uA reference branch in each slice, and a slow common-mode recovery after full-scale inputs (see overdrive-recovery.md).
+Each output gets a long-channel PMOS bleeder (P5) that supplies 15 of the 20 uA, biased from its own 20 uA branch of the mirror. The loads carry about 5 uA, their gm falls by four, and k drops to 0.6. The sizing bench now gives 21.4 to 24.6 dB over the five corners and both taps, T of 0.46 to 0.48, and T at the 3 sigma load mismatch point of 0.57 to 0.69. The cost is a 20 uA reference branch in each slice, and a slow common-mode recovery after full-scale inputs (see overdrive-recovery.md).
