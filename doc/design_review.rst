@@ -85,7 +85,9 @@ the row stands in ``signoff/pending`` and the table says so.
        input's gate-drain capacitance this is a common-mode kick that the dummies add to, about
        28 mV at the middle tap.
      - Can block the kickback row.
-     - The kick is budgeted as common mode, and each tap carries about 0.5 pF of MIM decoupling.
+     - The kick is budgeted as common mode. Each tap carries 1 pF of MIM decoupling, twice the
+       plan's figure, because the equalizing kick at the falling edge reached 7.4 mV at tt with
+       0.5 pF.
      - The kickback row, whose bench holds the ladder, its decoupling and all 15 slices.
    * - DR10
      - A 128-cycle ramp moves 0.13 LSB a conversion, so the agreement bench spent most of its own
@@ -101,6 +103,8 @@ the row stands in ``signoff/pending`` and the table says so.
        the old sign. No ramp or 2 mV decision case shows it.
      - Wrong codes on PAM4 steps at every corner.
      - The preamplifier outputs are equalized by a short pulse (EQS) at the start of CLK low, from
-       the clock driver.
+       the clock driver. A transmission gate shorts the outputs, and two pull-downs bring the common
+       mode back for the first 0.2 ns. The case failed at tt and ss_cold without the equalizer.
      - The decision bench's recovery case (full-scale overdrive of each sign, then 2 mV of the
-       opposite sign one cycle later), at every corner.
+       opposite sign one cycle later), at every corner, as the project's row overdrive_recovery
+       (at most 1.2 ns). The error model has no memory and does not cover this case.

@@ -1,0 +1,84 @@
+# Saarl
+
+Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical-link receiver, built at transistor level. Fifteen preamplifier-latch comparator slices compare a 0.8 to 1.2 V input with the taps of a res_high_po ladder. Each slice drives an SR latch, and a bubble-correcting encoder of sky130_fd_sc_hd cells feeds a 4-bit output register. The comparator carries the preamplifier with a cross-coupled load and half-width neutralizing dummies of Zheng and Fan (A novel method of optimizing latch comparators), and its latch is sized by their delay model with beta and the overdrive recomputed at ss_cold.
+
+```
+ VIN --50R--+----------------------------------------+
+            |                                        |
+ VREFP --+  +-> slice 15 (T15) -> SR 15 --+          |
+         R                                |          |
+        T15 ...                       thermometer    |
+         R                                |          |
+        T1 ---> slice 1 (T1) --> SR 1 ----+--> encoder --> D[3:0]
+         R           ^    ^  ^                  ^  ^
+ VREFN --+           |    |  |                  |  RST_N
+ IBIAS --> bias -----+ NBIAS |                  |
+ CLK ----> clkdrv ---- CLKS, EQS (slices) -- CLKR (register)
+ PD -----> bias, clkdrv
+```
+
+## Results
+
+Every figure below is from the sign-off run of 2026-12-25 (`make test`, which runs `signoff run signoff/saarl.toml`) and comes from the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Codes in a 128-cycle ramp, tt | at least 16 | 16 | tt | met |
+| Code reversals in the ramp, tt | 0 | 0 | tt | met |
+| Codes in the ramp, every corner | at least 16 | 16 | all five corners | met |
+| Code reversals, every corner | 0 | 0 | all five corners | met |
+| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 4.17 mW | tt | met |
+| Decision time, 2 mV | at most 1.2 ns | 0.84 ns | ss_hot, vcm 0.825 V | met |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 6.66 mV | ff_cold | **not met** (4.85 to 6.66 mV over the corners) |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 6.12 mV | ff_cold | **not met** (4.73 to 6.12 mV over the corners) |
+| Preamplifier DC gain | at least 20 dB | 21.4 dB | ss_cold, vcm 1.175 V | met |
+| Preamplifier hysteresis | at most 1 mV | 0.098 mV | ss_hot, vcm 0.825 V | met |
+| Loop gain of the cross-coupled load | below 1 | 0.46 | ss_cold, vcm 0.825 V | met |
+| Kickback at a ladder tap | at most 10 mV | 8.0 mV | ff_cold, vin 1.1875 V | met |
+| Latch overdrive, ss_cold | above 0 V | 0.135 V | ss_cold | met |
+| Recovery: 2 mV one cycle after full scale of the other sign (project row, second review case 1) | at most 1.2 ns | 0.53 ns | tt, vcm 0.825 V | met at tt (`signoff sim signoff/saarl.toml decision --corner tt`, 2026-12-25); the decision bench runs of the design-failure note on overdrive recovery gave 0.35 to 0.88 ns over the five corners, worst at ss_hot |
+| Model SNDR | at least 22 dB | | | not built |
+| Model against transistors | at most 0.25 LSB | | | not built |
+| Encoder bench, reset test, flow rows | | | | not built |
+
+The stretch rows give 16 codes with no reversal at 300 MS/s at tt, ss_cold and ss_hot, 4.75 mW at tt and 300 MS/s, and decision times up to 0.86 ns at 300 MS/s. They miss the 3 mW power budget (4.17 mW), the 0.8 ns decision time (0.84 ns at ss_hot) and the offset at 300 MS/s (5.95 mV). The converter bench also prints a power-down current of 5 to 15 uA and a wake-up of 1 to 8 cycles after PD falls (limit 16), over the five corners. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
+
+![Code against sampled input at tt](doc/img/converter_ramp_tt.png)
+
+The plot is the converter run at tt of the same sign-off run, drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The transitions lie a few millivolts above the ideal ones. The ramp moves 3.3 mV a cycle, so part of this is the lag of the preamplifier behind the ramp, which the agreement bench will separate with a held staircase once it is built. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the encoder netlist, runs the converter ramp at tt (250 and 300 MS/s) and writes `build/plots/converter_ramp_tt.png` |
+| `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+Both commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys and Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written subcircuit a block; `saarl_adc.spice` and `saarl_ladder.spice` are typed out by `gen_adc.py` and `gen_ladder.py` |
+| `rtl/` | the encoder in SystemVerilog, its synthesis script and the writer of its SPICE netlist |
+| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, and two design checks |
+| `design/` | `size.py`, the sizing bench, and the device table that it writes |
+| `saarl/` | measurement code that turns waveforms into figures, and the ramp plot |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, and one note for each design failure met |
+
+## Verification
+
+The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every source has 50 ohm and every edge the corner's `{tedge}` of 100 ps. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25 (user plus system time of the whole command, over all the runs that the rows ask for at tt).
+
+| Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
+|---|---|---|---|---|
+| converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at VREFP, 8 in power-down, 24 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles | 2 (250 and 300 MS/s) | 811 s |
+| decision | five slices with SR latches on one bias: 2 mV of each sign, input at the tap (metastable level), and full-scale of each sign followed by 2 mV of the other sign one cycle later | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 59 s |
+| offset | two slices with SR latches at the bottom and top taps; trip point by a ten-step binary search over +-30 mV, each step one decision from an equalized start; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 426 s |
+| preamp | preamplifier loaded by a latch held in reset; DC sweep, two current injections, and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s |
+| kickback | ladder with its tap decoupling, 15 slices, clock driver, input held at three levels | kickback_mv at the worst tap | 6 (three inputs, two rates) | 237 s |
+| sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
+
+The whole sign-off run of 2026-12-25, at all five corners with 30 mismatch samples where the rows ask, took 147 CPU-minutes (8689 s user and 131 s system), 21 minutes on 8 cores. The converter runs take most of it, about 7 CPU-minutes each at tt and up to 16 at ff_cold. `.ci/run` prints the CPU time of `make test` as its last timing line, to keep CI under its 180 CPU-minute budget (design review DR4).

@@ -1,0 +1,45 @@
+# Saarl datasheet
+
+Saarl converts a single-ended input of 0.8 to 1.2 V into a registered 4-bit code at 250 MS/s. Fifteen preamplifier-latch comparator slices compare the input with the taps of a res_high_po ladder, an SR latch holds each decision through the reset phase, and a bubble-correcting encoder feeds a 4-bit register. One LSB is 25 mV and the latency is one clock cycle.
+
+All figures here are from the schematic with estimated wire loads. The slice is not drawn yet, so no figure comes from an extracted layout, and the error model is not built yet. The results table with the run that made each figure is in the README.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | analog and logic supply |
+| VSS | ground | 0 V | |
+| VIN | input | 0.8 to 1.2 V | signal, from a 50 ohm source |
+| VREFP, VREFN | input | 1.2 V, 0.8 V | ladder ends, from the bench |
+| IBIAS | input | 20 uA into the pin | bias current |
+| CLK | input | 250 MHz, 100 ps edges | conversion clock, high is the evaluate phase |
+| PD | input | logic | high powers the converter down |
+| RST_N | input | logic | low clears the output register asynchronously |
+| D[3:0] | output | logic | registered binary code, D[3] the MSB |
+
+## Transfer curve
+
+![Code against sampled input, 128-cycle ramp at tt](img/converter_ramp_tt.png)
+
+The curve is from `make sim` (the converter bench at tt, schematic, 250 MS/s). The code is plotted against VIN at the rising edge that converted it. The dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V.
+
+## Latch sizing against the paper
+
+The latch follows the delay model of Zheng and Fan (A novel method of optimizing latch comparators, Sections 2.1 to 2.3). We recompute beta, the ratio of the PMOS to the NMOS transconductance parameter, and the overdrive vov13 = (VDD - Vthn - |Vthp|)/(1 + sqrt(beta)) from SKY130 thresholds at ss_cold and 1.62 V. The thresholds are taken by `design/size.py` from ngspice operating points at a drain voltage of VDD/2 (0.81 V).
+
+| Quantity | Paper (0.18 um, 1.8 V) | Saarl (ss_cold, 1.62 V) | Why it changed |
+|---|---|---|---|
+| Vthn | not stated | 0.589 V (nfet_01v8_lvt, 0.6 um) | nfet_01v8 (about 0.73 V) left no overdrive at 1.62 V |
+| abs(Vthp) | not stated | 0.860 V (pfet_01v8, 0.15 um) | minimum length gives the lowest abs(Vthp) |
+| beta | 0.25 | 0.071 | M13 and M14 are wide for offset, M11 and M12 stay at 1 um |
+| vov13 | 0.25 V | 0.135 V | the supply is 0.18 V lower and both thresholds are higher |
+
+The overdrive stays positive at every corner (0.135 V at ss_cold and 0.518 V at tt). At the metastable level, which we hold at least 0.1 V above mid-supply, M11 and M12 carry almost nothing, so the regeneration comes from M13 and M14 alone. Small-beta latches are the fast end of the paper's Fig. 5, and our decision time is 0.55 ns at ss_cold.
+
+## Departures from the plan
+
+- Each preamplifier output carries a long PMOS bleeder that supplies three quarters of its current. The diode and cross-coupled loads then run at low gm, and k = 0.6 gives more than 21 dB at every corner, where plain loads gave 14 to 21 dB.
+- The preamplifier outputs are equalized by a pulse (EQS) at the start of CLK low, so that a full-scale input never leaves the cross-coupled load steered into the next sample.
+- The latch has gated PMOS keepers that hold Vm above mid-supply and switch off on the losing side, and two inverters a side that isolate its nodes from the SR latch.
+- Each ladder tap carries 1 pF of MIM, twice the plan's figure, because the equalizing kick of 15 slices reached 7.4 mV with 0.5 pF.
