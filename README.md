@@ -36,7 +36,7 @@ Every figure below is from the sign-off run of 2026-12-25 (`make test`, which ru
 | Loop gain of the cross-coupled load | below 1 | 0.46 | ss_cold, vcm 0.825 V | met |
 | Kickback at a ladder tap | at most 10 mV | 8.0 mV | ff_cold, vin 1.1875 V | met |
 | Latch overdrive, ss_cold | above 0 V | 0.135 V | ss_cold | met |
-| Recovery: 2 mV one cycle after full scale of the other sign (project row, second review case 1) | at most 1.2 ns | 0.53 ns | tt, vcm 0.825 V | met at tt (`signoff sim signoff/saarl.toml decision --corner tt`, 2026-12-25); the decision bench runs of the design-failure note on overdrive recovery gave 0.35 to 0.88 ns over the five corners, worst at ss_hot |
+| Recovery: 2 mV one cycle after full scale of the other sign (project row, second review case 1) | at most 1.2 ns | 0.89 ns | ss_hot, vcm 0.825 V | met at every corner (0.35 to 0.89 ns; CI run of commit 5784f68 on 2026-12-25) |
 | Model SNDR | at least 22 dB | | | not built |
 | Model against transistors | at most 0.25 LSB | | | not built |
 | Encoder bench, reset test, flow rows | | | | not built |
@@ -81,4 +81,4 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | kickback | ladder with its tap decoupling, 15 slices, clock driver, input held at three levels | kickback_mv at the worst tap | 6 (three inputs, two rates) | 237 s |
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
 
-The whole sign-off run of 2026-12-25, at all five corners with 30 mismatch samples where the rows ask, took 147 CPU-minutes (8689 s user and 131 s system), 21 minutes on 8 cores. The converter runs take most of it, about 7 CPU-minutes each at tt and up to 16 at ff_cold. `.ci/run` prints the CPU time of `make test` as its last timing line, to keep CI under its 180 CPU-minute budget (design review DR4).
+The whole sign-off run of 2026-12-25, at all five corners with 30 mismatch samples where the rows ask, took 147 CPU-minutes (8689 s user and 131 s system), 21 minutes on 8 cores. The converter runs take most of it, about 7 CPU-minutes each at tt and up to 16 at ff_cold. The CI run of commit 5784f68 (`.ci/run` on a clean clone, 2026-12-25), which gave the same figures as the table above and SIGNOFF OPEN, took 106 CPU-minutes for `make test` (6261 s user and 127 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. `.ci/run` prints this time as its last timing line.
