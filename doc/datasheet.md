@@ -2,7 +2,7 @@
 
 Saarl converts a single-ended input of 0.8 to 1.2 V into a registered 4-bit code at 250 MS/s. Fifteen preamplifier-latch comparator slices compare the input with the taps of a res_high_po ladder, an SR latch holds each decision through the reset phase, and a bubble-correcting encoder feeds a 4-bit register. One LSB is 25 mV and the latency is one clock cycle.
 
-All figures here are from the schematic with estimated wire loads, in the sign-off run of the CI run of commit 5784f68 (2026-12-25), except the operating points of the latch table, which are from `design/size.py` in the same run. The slice is not drawn yet, so no figure comes from an extracted layout, and the error model is not built yet. The results table with the run that made each figure is in the README.
+All figures here are from the schematic with estimated wire loads, from the sign-off run inside the CI run of commit 5784f68 (2026-12-25); the thresholds of the latch table come from its sizing bench, `design/size.py`. The slice is not drawn yet, so no figure comes from an extracted layout, and the error model is not built yet. The results table with the run that made each figure is in the README.
 
 ## Pins
 
