@@ -70,22 +70,24 @@ xslice15 vdd 0 vin t15 nbias clks eqs outp15 outn15 saarl_slice
 xsr15 vdd 0 outp15 outn15 q15 saarl_srlatch
 
 * NEXT-STAGE LOADS
-* One encoder gate input on each thermometer bit, four flip-flop clock pins on CLKR.
-cencoder1 q1 0 2f
-cencoder2 q2 0 2f
-cencoder3 q3 0 2f
-cencoder4 q4 0 2f
-cencoder5 q5 0 2f
-cencoder6 q6 0 2f
-cencoder7 q7 0 2f
-cencoder8 q8 0 2f
-cencoder9 q9 0 2f
-cencoder10 q10 0 2f
-cencoder11 q11 0 2f
-cencoder12 q12 0 2f
-cencoder13 q13 0 2f
-cencoder14 q14 0 2f
-cencoder15 q15 0 2f
+* Each thermometer bit drives at most 17.7 fF of encoder gate inputs (T13: a21oi_4, a21oi_2,
+* o21bai_1 and o21a_1, from the typical Liberty) and 6 fF of wire; CLKR drives four flip-flop
+* clock pins.
+cencoder1 q1 0 24f
+cencoder2 q2 0 24f
+cencoder3 q3 0 24f
+cencoder4 q4 0 24f
+cencoder5 q5 0 24f
+cencoder6 q6 0 24f
+cencoder7 q7 0 24f
+cencoder8 q8 0 24f
+cencoder9 q9 0 24f
+cencoder10 q10 0 24f
+cencoder11 q11 0 24f
+cencoder12 q12 0 24f
+cencoder13 q13 0 24f
+cencoder14 q14 0 24f
+cencoder15 q15 0 24f
 cregister clkr 0 8f
 
 * WIRE LOADS

@@ -1,7 +1,8 @@
 Saarl offset, two slices at the end taps, trip points by binary search
-* One mismatch sample a run. Each step restarts from an operating point with the input held,
-* as at a falling clock edge: a 0.6 ns EQ pulse from time zero, the rising edge half a period
-* later and the outputs read 1.3 ns after it, so no earlier decision can bias the next one.
+* One mismatch sample a run. Each step restarts from an operating point with the input held and
+* CLK high, so that the next decision starts as at a falling clock edge in the converter: the clock
+* driver resets the latches and makes the corner's equalizing pulse, CLK rises half a period after
+* it fell, and the outputs are read 1.3 ns after CLKS rises. No earlier decision can bias the next.
 * Ten steps over +-30 mV leave 0.06 mV of resolution.
 
 .include ../cells/saarl_bias.spice
@@ -9,6 +10,7 @@ Saarl offset, two slices at the end taps, trip points by binary search
 .include ../cells/saarl_latch.spice
 .include ../cells/saarl_slice.spice
 .include ../cells/saarl_srlatch.spice
+.include ../cells/saarl_clkdrv.spice
 
 .param tapbottom={vrefn+(vrefp-vrefn)/16}
 .param taptop={vrefp-(vrefp-vrefn)/16}
@@ -20,18 +22,26 @@ ibias VDD IBIAS 20u
 vpd PD 0 0
 xbias VDD 0 IBIAS PD NBIAS saarl_bias
 
-* CLOCK AND EQUALIZING PULSE
-vclk clk_source 0 pulse(0 {vdd} {0.5/fclk} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+* CLOCK DRIVER
+* CLK falls 0.1 ns into the run and rises half a period later.
+vclk clk_source 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+tedge} 0 {0.1n+0.5/fclk} 0 {0.1n+0.5/fclk+tedge} {vdd})
 rclk clk_source CLK 50
-veq eq_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.6n-tedge} {1/fclk})
-req eq_source EQ 50
+xclock VDD 0 CLK PD CLKS CLKR EQS saarl_clkdrv
+* The other thirteen slices: 5.1 fF a slice on CLKS and 13.6 fF on EQS (charge over VDD of one
+* slice at tt, as in the clock driver check), and the spines of the converter's top level.
+cslices_clk CLKS 0 66f
+cslices_eq EQS 0 177f
+cwire_clks CLKS 0 80f
+cwire_eqs EQS 0 80f
+* The output register's four clock pins (1.8 fF each in the typical Liberty) and their wire.
+cregister CLKR 0 27f
 
 * BOTTOM SLICE
 vinb vinb_source 0 {tapbottom+stepbottom}
 rinb vinb_source VINB 50
 vtapb tapb_source 0 {tapbottom}
 rtapb tapb_source TAPB 50
-xbottom VDD 0 VINB TAPB NBIAS CLK EQ OUTPB OUTNB saarl_slice
+xbottom VDD 0 VINB TAPB NBIAS CLKS EQS OUTPB OUTNB saarl_slice
 xsrb VDD 0 OUTPB OUTNB QB saarl_srlatch
 
 * TOP SLICE
@@ -39,12 +49,18 @@ vint vint_source 0 {taptop+steptop}
 rint vint_source VINT 50
 vtapt tapt_source 0 {taptop}
 rtapt tapt_source TAPT 50
-xtop VDD 0 VINT TAPT NBIAS CLK EQ OUTPT OUTNT saarl_slice
+xtop VDD 0 VINT TAPT NBIAS CLKS EQS OUTPT OUTNT saarl_slice
 xsrt VDD 0 OUTPT OUTNT QT saarl_srlatch
+
+* THERMOMETER LOADS
+* Each SR latch output drives the encoder: at most 17.7 fF of gate inputs (T13: a21oi_4, a21oi_2,
+* o21bai_1 and o21a_1, from the typical Liberty) and 6 fF of wire.
+cqqb QB 0 24f
+cqqt QT 0 24f
 
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(OUTPB) v(OUTPT)
+save v(VDD) v(CLKS) v(OUTPB) v(OUTPT)
 let lowb = -0.03
 let highb = 0.03
 let lowt = -0.03
@@ -58,10 +74,10 @@ repeat 10
   alterparam stepbottom = $&midb
   alterparam steptop = $&midt
   reset
-  tran 10p 3.4n
+  tran 10p 4.2n
   meas tran supply find v(VDD) at=1n
   let half = supply/2
-  meas tran trise when v(CLK)=half rise=1
+  meas tran trise when v(CLKS)=half rise=1
   let tread = trise+1.3n
   meas tran outb find v(OUTPB) at=$&tread
   meas tran outt find v(OUTPT) at=$&tread

@@ -7,9 +7,10 @@ SEGMENTS = 16
 OUTPUT = Path(__file__).with_name("saarl_ladder.spice")
 
 SEGMENT = "sky130_fd_pr__res_high_po w=5.73 l=0.5"
-SEGMENT_REASON = "5.73 um keeps the head near 59 ohm, so a segment is about 101 ohm"
+SEGMENT_REASON = ("5.73 um: the head resistance, 345.8 ohm um over W + 0.156 um, is only 59 ohm, so a segment is about "
+                  "101 ohm and the string 1.6 kohm at 250 uA (DR5)")
 DECOUPLING = "sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
-DECOUPLING_REASON = "1 pF, since 0.5 pF let the equalizing kick of 15 slices reach 7.4 mV at tt"
+DECOUPLING_REASON = "22.2 um square is 1 pF; 0.5 pF let the equalizing kick of 15 slices reach 7.4 mV at tt"
 TAP_WIRE_FF = 2
 
 
@@ -22,13 +23,13 @@ def lines():
     yield ""
     yield "* STRING"
     for k in range(1, SEGMENTS + 1):
-        reason = f" ; {SEGMENT_REASON}" if k == 1 else ""
-        yield f"xr{k} {nodes[k - 1]} {nodes[k]} VSS {SEGMENT}{reason}"
+        reason = SEGMENT_REASON if k == 1 else "same segment, equal steps"
+        yield f"xr{k} {nodes[k - 1]} {nodes[k]} VSS {SEGMENT} ; {reason}"
     yield ""
     yield "* TAP DECOUPLING"
     for k, tap in enumerate(taps, 1):
-        reason = f" ; {DECOUPLING_REASON}" if k == 1 else ""
-        yield f"xc{k} {tap} VSS {DECOUPLING}{reason}"
+        reason = DECOUPLING_REASON if k == 1 else "same decoupling on every tap"
+        yield f"xc{k} {tap} VSS {DECOUPLING} ; {reason}"
     yield ""
     yield "* WIRE LOADS"
     for tap in taps:

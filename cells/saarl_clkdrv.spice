@@ -16,8 +16,12 @@ xregister CLKG VSS VSS VDD VDD CLKR sky130_fd_sc_hd__clkbuf_2 ; 4 flip-flop cloc
 * gate delay, so it is widest at ss_cold and narrowest at the fast corners. PDB keeps a PD edge that
 * lands while CLK is high from starting a pulse.
 xdelay CLKG VSS VSS VDD VDD DELAYED sky130_fd_sc_hd__clkdlybuf4s50_1 ; sets the pulse width
-xpulse CLKN DELAYED PDB VSS VSS VDD VDD EQSB sky130_fd_sc_hd__nand3_2 ; drives the clkinv_16 input
-xequalize EQSB VSS VSS VDD VDD EQS sky130_fd_sc_hd__clkinv_16 ; 15 equalizers, 0.2 pF, and the spine
+xpulse CLKN DELAYED PDB VSS VSS VDD VDD EQSB sky130_fd_sc_hd__nand3_4 ; drives 56 um of gate in about 0.2 ns at ss_cold
+* The last stage is our own inverter on pfet_01v8. The kit cells' PMOS are hvt: a clkinv_16 took
+* 0.45 ns to lift EQS at ss_cold and topped out at 1.54 V, where the equalizer's NMOS half no longer
+* conducted at the preamplifier's common mode and a full-scale input outlived the pulse.
+xeqsp EQS EQSB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 15 equalizers (204 fF) and the spine (80 fF) to the rail in about 0.2 ns at ss_cold
+xeqsn EQS EQSB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; ends the pulse as fast as it starts
 
 * WIRE LOADS
 cwire_pdb PDB VSS 2f

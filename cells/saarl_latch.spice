@@ -35,7 +35,7 @@ xm13 XP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 p
 xm14 XN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L3
 
 * KEEPERS
-* With |Vthp| near 0.91 V at ss_cold, M11 and M12 are off at any level above mid-supply, so
+* With |Vthp| near 0.86 V at ss_cold (device table), M11 and M12 are off at any level above mid-supply, so
 * these sources hold the metastable level Vm 0.1 V above it. Their current falls at the hot and
 * rises at the high-supply corners, against the drift of the NMOS side. Each is turned off by an
 * inverter of its own node once that side has lost, so no current flows after the decision. The

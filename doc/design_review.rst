@@ -104,7 +104,10 @@ the row stands in ``signoff/pending`` and the table says so.
      - Wrong codes on PAM4 steps at every corner.
      - The preamplifier outputs are equalized by a short pulse (EQS) at the start of CLK low, from
        the clock driver. A transmission gate shorts the outputs, and two pull-downs bring the common
-       mode back for the first 0.2 ns. The case failed at tt and ss_cold without the equalizer.
+       mode back for the first 0.2 ns. The case failed at tt and ss_cold without the equalizer, and
+       at ss_cold again with the clock driver's pulse from a kit inverter, whose hvt PMOS left EQS
+       slow and short of the rail; the driver's last stage is now a pfet_01v8 inverter.
      - The decision bench's recovery case (full-scale overdrive of each sign, then 2 mV of the
-       opposite sign one cycle later), at every corner, as the project's row overdrive_recovery
+       opposite sign one cycle later), with CLK and EQ from the clock driver, at every corner, as
+       the project's row overdrive_recovery
        (at most 1.2 ns). The error model has no memory and does not cover this case.

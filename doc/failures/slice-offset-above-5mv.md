@@ -34,3 +34,7 @@ Their sum in quadrature is 4.8 mV. The latch devices dominate because the preamp
 ## Fix
 
 Not found within this block. The latch share has to come down by about half, by more preamplifier gain at the decision instant (less output capacitance, or a second gain stage) or by a latch in which M9 and M10 carry most of the current of M13 and M14, as in Zheng and Fan, A novel method of optimizing latch comparators, Section 2.2.
+
+## Status
+
+With the slices clocked by the clock driver, whose pulse at tt (0.44 ns) is shorter than the 0.6 ns that the offset bench used to apply, the preamplifier has longer to amplify before the decision. `signoff sim signoff/saarl.toml offset` (all corners, 2026-12-25) then gives 3.86 to 5.45 mV at the bottom tap, missed only at ff_cold, and 3.85 to 4.94 mV at the top tap, met at every corner. Thirty samples leave a standard error of about 13% on a sigma, and the fixed-seed draws move whenever devices are added to a bench (4.09 and 4.99 mV at the bottom tap at tt for two versions of the bench that differed only in four flip-flops on CLKR), so the top tap's margin at ff_cold is inside that error. The fixes named above still stand.
