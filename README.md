@@ -19,7 +19,7 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the sign-off run of 2026-12-25 (`make test`, which runs `signoff run signoff/saarl.toml`) and comes from the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit 4175d51 on 2026-12-25 (`.ci/run` on a clean clone, whose `make test` runs `signoff run signoff/saarl.toml`; SIGNOFF OPEN) and comes from the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -27,25 +27,25 @@ Every figure below is from the sign-off run of 2026-12-25 (`make test`, which ru
 | Code reversals in the ramp, tt | 0 | 0 | tt | met |
 | Codes in the ramp, every corner | at least 16 | 16 | all five corners | met |
 | Code reversals, every corner | 0 | 0 | all five corners | met |
-| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 4.17 mW | tt | met |
-| Decision time, 2 mV | at most 1.2 ns | 0.84 ns | ss_hot, vcm 0.825 V | met |
-| Offset sigma, bottom tap (30 samples) | at most 5 mV | 6.66 mV | ff_cold | **not met** (4.85 to 6.66 mV over the corners) |
-| Offset sigma, top tap (30 samples) | at most 5 mV | 6.12 mV | ff_cold | **not met** (4.73 to 6.12 mV over the corners) |
+| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 4.30 mW | tt | met |
+| Decision time, 2 mV | at most 1.2 ns | 0.89 ns | ss_hot, vcm 0.825 V | met |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 5.45 mV | ff_cold | **not met** (3.86 to 5.45 mV over the corners, met at the other four) |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 4.94 mV | ff_cold | met, by less than the sampling error of a 30-sample sigma (about 13%) |
 | Preamplifier DC gain | at least 20 dB | 21.4 dB | ss_cold, vcm 1.175 V | met |
 | Preamplifier hysteresis | at most 1 mV | 0.098 mV | ss_hot, vcm 0.825 V | met |
 | Loop gain of the cross-coupled load | below 1 | 0.46 | ss_cold, vcm 0.825 V | met |
-| Kickback at a ladder tap | at most 10 mV | 8.0 mV | ff_cold, vin 1.1875 V | met |
+| Kickback at a ladder tap | at most 10 mV | 8.96 mV | ff_cold, vin 1.1875 V | met |
 | Latch overdrive, ss_cold | above 0 V | 0.135 V | ss_cold | met |
-| Recovery: 2 mV one cycle after full scale of the other sign (project row, second review case 1) | at most 1.2 ns | 0.89 ns | ss_hot, vcm 0.825 V | met at every corner (0.35 to 0.89 ns; CI run of commit 5784f68 on 2026-12-25) |
+| Recovery: 2 mV one cycle after full scale of the other sign (project row, second review of the plan, case 1) | at most 1.2 ns | 0.94 ns | ss_hot, vcm 0.825 V | met (0.37 to 0.94 ns over the corners) |
 | Model SNDR | at least 22 dB | | | not built |
 | Model against transistors | at most 0.25 LSB | | | not built |
 | Encoder bench, reset test, flow rows | | | | not built |
 
-The stretch rows give 16 codes with no reversal at 300 MS/s at tt, ss_cold and ss_hot, 4.75 mW at tt and 300 MS/s, and decision times up to 0.86 ns at 300 MS/s. They miss the 3 mW power budget (4.17 mW), the 0.8 ns decision time (0.84 ns at ss_hot) and the offset at 300 MS/s (5.95 mV). The converter bench also prints a power-down current of 5 to 15 uA and a wake-up of 1 to 8 cycles after PD falls (limit 16), over the five corners. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
+The slice benches take their clock and equalizing pulse from the clock driver, so each corner sees its own pulse, 0.34 ns (ff_cold) to 0.77 ns (ss_cold) wide. The stretch rows give 16 codes with no reversal at 300 MS/s at tt, ss_cold and ss_hot, 4.90 mW at tt and 300 MS/s, decision times up to 0.91 ns and a bottom-tap offset of 4.37 to 4.62 mV at 300 MS/s. They miss the 3 mW power budget (4.30 mW), the 0.8 ns decision time (0.89 ns at ss_hot) and the top-tap offset at 300 MS/s (5.16 mV at ss_cold). The converter bench also prints a power-down current of 5.5 to 20 uA (worst at ff_hot) and a wake-up of 7 to 9 cycles after PD falls (the architecture allows 16), over the five corners and both rates. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
 
 ![Code against sampled input at tt](doc/img/converter_ramp_tt.png)
 
-The plot is the converter run at tt of the same sign-off run, drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The transitions lie a few millivolts above the ideal ones. The ramp moves 3.3 mV a cycle, so part of this is the lag of the preamplifier behind the ramp, which the agreement bench will separate with a held staircase once it is built. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
+The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The transitions lie a few millivolts above the ideal ones. The ramp moves 3.3 mV a cycle, so part of this is the lag of the preamplifier behind the ramp, which the agreement bench will separate with a held staircase once it is built. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
 
 ## Commands
 
@@ -70,15 +70,15 @@ Both commands install the Python packages of `requirements.txt` on first use. Th
 
 ## Verification
 
-The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every source has 50 ohm and every edge the corner's `{tedge}` of 100 ps. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25 (user plus system time of the whole command, over all the runs that the rows ask for at tt).
+The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every signal source has 50 ohm and every edge the corner's `{tedge}` of 100 ps; the ladder ends are fed through 10 ohm, and VDD and the 20 uA bias current are ideal sources. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25, at commit 4175d51 for the four benches that it changed and at commit 5784f68 for preamp and sizing, which it left alone (user plus system time of the whole command, over all the runs that the rows ask for at tt).
 
 | Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
 |---|---|---|---|---|
-| converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at VREFP, 8 in power-down, 24 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles | 2 (250 and 300 MS/s) | 811 s |
-| decision | five slices with SR latches on one bias: 2 mV of each sign, input at the tap (metastable level), and full-scale of each sign followed by 2 mV of the other sign one cycle later | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 59 s |
-| offset | two slices with SR latches at the bottom and top taps; trip point by a ten-step binary search over +-30 mV, each step one decision from an equalized start; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 426 s |
+| converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at VREFP, 8 in power-down, 24 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles | 2 (250 and 300 MS/s) | 849 s |
+| decision | five slices with SR latches on one bias, clocked by the clock driver with capacitors for the other ten slices, each SR latch loaded as by the encoder: 2 mV of each sign, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign one cycle later | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_width_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 86 s |
+| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver; trip point by a ten-step binary search over +-30 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s |
 | preamp | preamplifier loaded by a latch held in reset; DC sweep, two current injections, and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s |
-| kickback | ladder with its tap decoupling, 15 slices, clock driver, input held at three levels | kickback_mv at the worst tap | 6 (three inputs, two rates) | 237 s |
+| kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels | kickback_mv at the worst tap | 6 (three inputs, two rates) | 243 s |
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
 
-The whole sign-off run of 2026-12-25, at all five corners with 30 mismatch samples where the rows ask, took 147 CPU-minutes (8689 s user and 131 s system), 21 minutes on 8 cores. The converter runs take most of it, about 7 CPU-minutes each at tt and up to 16 at ff_cold. The CI run of commit 5784f68 (`.ci/run` on a clean clone, 2026-12-25), which gave the same figures as the table above and SIGNOFF OPEN, took 106 CPU-minutes for `make test` (6261 s user and 127 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. `.ci/run` prints this time as its last timing line.
+The CI run of commit 4175d51 (`.ci/run` on a clean clone, 2026-12-25, SIGNOFF OPEN), at all five corners with 30 mismatch samples where the rows ask, took 120 CPU-minutes for `make test` (7055 s user and 123 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. The converter runs take the largest share, about 7 CPU-minutes each at tt. `.ci/run` prints this time as its last timing line.

@@ -2,7 +2,7 @@
 
 Saarl converts a single-ended input of 0.8 to 1.2 V into a registered 4-bit code at 250 MS/s. Fifteen preamplifier-latch comparator slices compare the input with the taps of a res_high_po ladder, an SR latch holds each decision through the reset phase, and a bubble-correcting encoder feeds a 4-bit register. One LSB is 25 mV and the latency is one clock cycle.
 
-All figures here are from the schematic with estimated wire loads, from the sign-off run inside the CI run of commit 5784f68 (2026-12-25); the thresholds of the latch table come from its sizing bench, `design/size.py`. The slice is not drawn yet, so no figure comes from an extracted layout, and the error model is not built yet. The results table with the run that made each figure is in the README.
+All figures here are from the schematic with estimated wire loads, from the sign-off run inside the CI run of commit 4175d51 (2026-12-25); the thresholds of the latch table come from its sizing bench, `design/size.py`. The slice is not drawn yet, so no figure comes from an extracted layout, and the error model is not built yet. The results table with the run that made each figure is in the README.
 
 ## Pins
 
@@ -22,7 +22,7 @@ All figures here are from the schematic with estimated wire loads, from the sign
 
 ![Code against sampled input, 128-cycle ramp at tt](img/converter_ramp_tt.png)
 
-The curve is from `make sim` (the converter bench at tt, schematic, 250 MS/s). The code is plotted against VIN at the rising edge that converted it. The dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V.
+The curve is from the converter bench at tt, 250 MS/s, on the schematic, in the CI run named in the README; `make sim` draws the same plot from a fresh run. The code is plotted against VIN at the rising edge that converted it. The dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V.
 
 ## Latch sizing against the paper
 
@@ -35,11 +35,11 @@ The latch follows the delay model of Zheng and Fan (A novel method of optimizing
 | beta | 0.25 | 0.071 | M13 and M14 are wide for offset, M11 and M12 stay at 1 um |
 | vov13 | 0.25 V | 0.135 V | the supply is 0.18 V lower and both thresholds are higher |
 
-The overdrive stays positive at every corner (0.135 V at ss_cold and 0.518 V at tt). At the metastable level, which we hold at least 0.1 V above mid-supply, M11 and M12 carry almost nothing, so the regeneration comes from M13 and M14 alone. Small-beta latches are the fast end of the paper's Fig. 5, and our decision time is 0.55 ns at ss_cold.
+The overdrive stays positive at every corner (0.135 V at ss_cold and 0.518 V at tt). At the metastable level, which we hold at least 0.1 V above mid-supply, M11 and M12 carry almost nothing, so the regeneration comes from M13 and M14 alone. Small-beta latches are the fast end of the paper's Fig. 5, and our decision time is 0.60 to 0.61 ns at ss_cold.
 
 ## Departures from the plan
 
 - Each preamplifier output carries a long PMOS bleeder that supplies three quarters of its current. The diode and cross-coupled loads then run at low gm, and k = 0.6 gives more than 21 dB at every corner, where plain loads gave 14 to 21 dB.
-- The preamplifier outputs are equalized by a pulse (EQS) at the start of CLK low, so that a full-scale input never leaves the cross-coupled load steered into the next sample.
+- The preamplifier outputs are equalized by a pulse (EQS) at the start of CLK low, so that a full-scale input never leaves the cross-coupled load steered into the next sample. The clock driver makes it with a kit nand3 and a last inverter of our own on pfet_01v8, because the kit cells' hvt PMOS left the pulse slow and below the rail at ss_cold. Its width at mid-supply is 0.34 ns (ff_cold) to 0.77 ns (ss_cold).
 - The latch has gated PMOS keepers that hold Vm above mid-supply and switch off on the losing side, and two inverters a side that isolate its nodes from the SR latch.
 - Each ladder tap carries 1 pF of MIM, twice the plan's figure, because the equalizing kick of 15 slices reached 7.4 mV with 0.5 pF.
