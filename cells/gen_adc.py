@@ -26,12 +26,12 @@ def lines():
     yield ""
     yield "* REFERENCE, BIAS AND CLOCKS"
     yield f"xladder VREFP VREFN VSS {' '.join(taps)} saarl_ladder"
-    yield "xbias VDD VSS IBIAS PD NBIAS saarl_bias"
+    yield "xbias VDD VSS IBIAS PD EN saarl_bias"
     yield "xclock VDD VSS CLK PD CLKS CLKR EQS saarl_clkdrv"
     yield ""
     yield "* COMPARATOR SLICES"
     for k in range(1, SLICES + 1):
-        yield f"xslice{k} VDD VSS VIN T{k} NBIAS CLKS EQS OUTP{k} OUTN{k} saarl_slice"
+        yield f"xslice{k} VDD VSS VIN T{k} IBIAS EN CLKS EQS OUTP{k} OUTN{k} saarl_slice"
         yield f"xsr{k} VDD VSS OUTP{k} OUTN{k} Q{k} saarl_srlatch"
     yield ""
     yield "* ENCODER AND OUTPUT REGISTER"
@@ -41,6 +41,8 @@ def lines():
     yield f"cwire_vin VIN VSS {VIN_WIRE_FF}f"
     yield f"cwire_clks CLKS VSS {CLOCK_WIRE_FF}f"
     yield f"cwire_eqs EQS VSS {CLOCK_WIRE_FF}f"
+    yield f"cwire_ibias IBIAS VSS {CLOCK_WIRE_FF}f"
+    yield f"cwire_en EN VSS {CLOCK_WIRE_FF}f"
     for k in range(1, SLICES + 1):
         yield f"cwire_t{k} T{k} VSS {TAP_WIRE_FF}f"
         yield f"cwire_q{k} Q{k} VSS {THERMOMETER_WIRE_FF}f"

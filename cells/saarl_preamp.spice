@@ -1,10 +1,15 @@
-.subckt saarl_preamp VDD VSS INP INN NBIAS EQ OUTP OUTN
+.subckt saarl_preamp VDD VSS INP INN NBIAS EN EQ OUTP OUTN
 
 * TAIL
-xtail1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, four units copy 40 uA
-xtail2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
-xtail3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
-xtail4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail1 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, four units copy 40 uA
+xtail2 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail3 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail4 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+
+* POWER-DOWN SWITCHES
+* NBIAS stays biased in power-down, so these cut the tail and the bleeder reference instead, and the
+* first conversion after EN rises finds the mirror already settled.
+xentail TAIL EN MIRROR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; P12, about 6 mV at 40 uA at ss_cold, out of the tail's margin
 
 * INPUT PAIR
 * OUTP is the drain of the INN side, so OUTP rises when INP is above INN.
@@ -50,7 +55,8 @@ xcrossn3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as
 * Each side takes three quarters of its 20 uA from a long PMOS source, so the loads carry about
 * 5 uA and their lower gm raises the gain above 21 dB at every corner with k = 0.6. The bleeder
 * bias takes one 10 uA mirror unit.
-xref PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, 10 uA reference
+xref REFERENCE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, 10 uA reference
+xenref PBIAS EN REFERENCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P13, PBIAS has a volt of room
 xpbias1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, two units take the 10 uA
 xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedp1 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, 15 uA a side, low gm keeps its offset share small
@@ -87,6 +93,8 @@ xdelay2n EQLATE EQDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 cwire_outp OUTP VSS 3f
 cwire_outn OUTN VSS 3f
 cwire_tail TAIL VSS 2f
+cwire_mirror MIRROR VSS 1f
+cwire_reference REFERENCE VSS 0.5f
 cwire_pbias PBIAS VSS 1f
 cwire_eqb EQB VSS 1f
 cwire_eqdelay EQDELAY VSS 1f

@@ -1,6 +1,6 @@
-.subckt saarl_slice VDD VSS INP INN NBIAS CLK EQ OUTP OUTN
+.subckt saarl_slice VDD VSS INP INN NBIAS EN CLK EQ OUTP OUTN
 * OUTP falls when INP is above INN at the rising edge of CLK.
-xpreamp VDD VSS INP INN NBIAS EQ PREP PREN saarl_preamp
+xpreamp VDD VSS INP INN NBIAS EN EQ PREP PREN saarl_preamp
 xlatch VDD VSS PREP PREN CLK OUTP OUTN saarl_latch
 
 * WIRE LOADS

@@ -36,7 +36,6 @@ CROSSINGS = {
 # Each entry names one instance of the cells that carries its size. Counts are instances.
 ENTRIES = [
     ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 4 in each tail, 1 for the bleeder bias"),
-    ("B2", "saarl_bias", "xoff", 1, "power-down switches"),
     ("B3", "saarl_bias", "xinvn", 1, "power-down inverter (with a 1 um PMOS)"),
     ("P1", "saarl_preamp", "xinp1", 4, "input pair, a side"),
     ("P2", "saarl_preamp", "xdump1", 2, "neutralizing dummies, a side"),
@@ -49,6 +48,8 @@ ENTRIES = [
     ("P9", "saarl_preamp", "xeqinvp", 1, "EQ inverter (with a 1 um NMOS)"),
     ("P10", "saarl_preamp", "xstopp", 1, "pull-down stop switch, a side"),
     ("P11", "saarl_preamp", "xdelay1p", 2, "pull-down stop delay, two inverters (equal NMOS)"),
+    ("P12", "saarl_preamp", "xentail", 1, "tail power-down switch"),
+    ("P13", "saarl_preamp", "xenref", 1, "bleeder reference power-down switch"),
     ("L1", "saarl_latch", "xm9_1", 12, "folded input M9, M10, a side"),
     ("L2", "saarl_latch", "xm11", 1, "cross-coupled PMOS M11, M12"),
     ("L3", "saarl_latch", "xm13", 1, "cross-coupled NMOS M13, M14"),
@@ -141,31 +142,32 @@ def preamp_nodes(runner, vdd):
     """Node voltages of two preamplifiers, one at each end tap, each loaded by a latch in reset."""
     body = f"""
 vdd VDD 0 {vdd}
-ibias VDD IBIAS 20u
+ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 IBIAS PD NBIAS saarl_bias
+xbias VDD 0 NBIAS PD EN saarl_bias
 vclk CLK 0 0
 veq EQ 0 0
 vbottom BOTTOM 0 {TAP_BOTTOM}
 vtop TOP 0 {TAP_TOP}
-xprebottom VDD 0 BOTTOM BOTTOM NBIAS EQ PBOTTOM NBOTTOM saarl_preamp
+xprebottom VDD 0 BOTTOM BOTTOM NBIAS EN EQ PBOTTOM NBOTTOM saarl_preamp
 xlatbottom VDD 0 PBOTTOM NBOTTOM CLK OPB ONB saarl_latch
-xpretop VDD 0 TOP TOP NBIAS EQ PTOP NTOP saarl_preamp
+xpretop VDD 0 TOP TOP NBIAS EN EQ PTOP NTOP saarl_preamp
 xlattop VDD 0 PTOP NTOP CLK OPT ONT saarl_latch
 .control
 set num_threads=1
 op
-print v(NBIAS) v(PBOTTOM) v(NBOTTOM) v(xprebottom.TAIL) v(xprebottom.PBIAS) v(PTOP) v(NTOP) v(xpretop.TAIL) v(xpretop.PBIAS)
+print v(NBIAS) v(PBOTTOM) v(NBOTTOM) v(xprebottom.TAIL) v(xprebottom.MIRROR) v(xprebottom.PBIAS) v(PTOP) v(NTOP) v(xpretop.TAIL) v(xpretop.MIRROR) v(xpretop.PBIAS)
 .endc"""
-    names = ["v(nbias)", "v(pbottom)", "v(nbottom)", "v(xprebottom.tail)", "v(xprebottom.pbias)",
-             "v(ptop)", "v(ntop)", "v(xpretop.tail)", "v(xpretop.pbias)"]
+    names = ["v(nbias)", "v(pbottom)", "v(nbottom)", "v(xprebottom.tail)", "v(xprebottom.mirror)", "v(xprebottom.pbias)",
+             "v(ptop)", "v(ntop)", "v(xpretop.tail)", "v(xpretop.mirror)", "v(xpretop.pbias)"]
     values = runner.run("preamplifier operating point", body, names)
     if abs(values["v(pbottom)"] - values["v(nbottom)"]) > 1e-3 or abs(values["v(ptop)"] - values["v(ntop)"]) > 1e-3:
         raise SizingError("the preamplifier outputs do not balance with equal inputs")
     nodes = {}
     for tap, name, vcm in (("bottom", "bottom", TAP_BOTTOM), ("top", "top", TAP_TOP)):
         nodes[tap] = dict(vcm=vcm, nbias=values["v(nbias)"], out=values[f"v(p{name})"],
-                          tail=values[f"v(xpre{name}.tail)"], pbias=values[f"v(xpre{name}.pbias)"])
+                          tail=values[f"v(xpre{name}.tail)"],
+                          mirror=values[f"v(xpre{name}.mirror)"], pbias=values[f"v(xpre{name}.pbias)"])
     return nodes
 
 
@@ -208,7 +210,7 @@ def preamp_devices(runner, header, sizes, nodes, vdd):
     body, wanted = "", []
     for tap, node in nodes.items():
         body += replica(f"pair{tap}", pair, node["out"], node["vcm"], node["tail"], 0)
-        body += replica(f"tail{tap}", tail, node["tail"], node["nbias"], 0, 0)
+        body += replica(f"tail{tap}", tail, node["mirror"], node["nbias"], 0, 0)
         body += replica(f"diode{tap}", diode, node["out"], node["out"], vdd, vdd)
         body += replica(f"cross{tap}", cross, node["out"], node["out"], vdd, vdd)
         body += replica(f"bleed{tap}", bleeder, node["out"], node["pbias"], vdd, vdd)
@@ -241,7 +243,8 @@ def preamp_devices(runner, header, sizes, nodes, vdd):
             loop_gain_3sigma=gm_c3 / (gm_d3 + gds),
             pair_vds=node["out"] - node["tail"],
             pair_vdsat=get(f"xpair{tap}", n, "vdsat"),
-            tail_vds=node["tail"],
+            tail_vds=node["mirror"],
+            switch_vds=node["tail"] - node["mirror"],
             tail_vdsat=get(f"xtail{tap}", tail["model"], "vdsat"),
             load_vsg=vdd - node["out"],
             gm_n=gm_n, gds=gds, gm_d=gm_d, gm_c=gm_c,
@@ -331,7 +334,8 @@ def figures(result):
         ("vthp_v", latch["vthp"]),
         ("vthp_vds_v", latch["vds"]),
         ("pmos_share", latch["pmos_share"]),
-        ("tap_span_v", top["tail_vds"] - bottom["tail_vds"]),
+        ("tap_span_v", top["tail_vds"] + top["switch_vds"] - bottom["tail_vds"] - bottom["switch_vds"]),
+        ("switch_vds_bottom_v", bottom["switch_vds"]),
         ("tail_vds_bottom_v", bottom["tail_vds"]),
         ("pair_vds_top_v", top["pair_vds"]),
         ("load_vsg_top_v", top["load_vsg"]),
