@@ -1,4 +1,4 @@
-saarl kickback: ladder taps disturbed by 15 clocked slices at one held input
+saarl kickback: ladder taps disturbed by 15 clocked slices at one held input and by full-scale input steps
 
 .include ../cells/saarl_ladder.spice
 .include ../cells/saarl_bias.spice
@@ -12,6 +12,12 @@ saarl kickback: ladder taps disturbed by 15 clocked slices at one held input
 .param vin=1.0125
 .param period={1/fclk}
 
+* The full-scale steps start from the bottom of the range, so only the run held below the first
+* tap carries them, after its held section. The other runs end with the held section, which keeps
+* the bench near its old CPU time.
+.param steps={vin < vrefn+(vrefp-vrefn)/16 ? 1 : 0}
+.param stop={steps ? 12*period : 4.5*period}
+
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vrefp refp_source 0 {vrefp}
@@ -23,14 +29,20 @@ ibias bias_supply nbias 20u
 
 * STIMULUS
 * CLK is low for the first half cycle, so rising edges start at (n + 0.5) periods and falling
-* edges at whole periods. The period node carries the period into the control section.
-vin_source vin_source 0 {vin}
+* edges at whole periods. The period and steps nodes carry their values into the control section.
+* VIN is held for 4.5 periods, goes to VREFN, and then steps to VREFP and back at the falling edges
+* 5 and 7 and at the rising edges 8.5 and 10.5.
+vin_source vin_source 0 pwl(0 {vin} {4.5*period} {vin} {4.5*period+tedge} {vrefn}
++ {5*period} {vrefn} {5*period+tedge} {vrefp} {7*period} {vrefp} {7*period+tedge} {vrefn}
++ {8.5*period} {vrefn} {8.5*period+tedge} {vrefp} {10.5*period} {vrefp} {10.5*period+tedge} {vrefn})
 rin vin_source vin 50
 vclk clk_source 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2-tedge} {period})
 rclk clk_source clk 50
 vpd pd_source 0 0
 rpd pd_source pd 50
 vperiod period 0 {period}
+vsteps steps 0 {steps}
+vstop stop 0 {stop}
 
 * REFERENCE, BIAS AND CLOCKS
 xladder vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 saarl_ladder
@@ -128,25 +140,27 @@ cwire_q14 q14 0 6f
 cwire_q15 q15 0 6f
 
 * The print step also caps the internal step. At 50 ps the peaks read 3% low.
-.tran 25p {4.5*period}
-.save v(period) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+.tran 25p {stop}
+.save v(period) v(steps) v(stop) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
 .control
 set num_threads=1
 run
+let period = v(period)[0]
+let steps = v(steps)[0]
+let stop = v(stop)[0]
 
 * TAP DISTURBANCE
-* The edges of the third and fourth cycles are taken. Each tap is compared with its own value at the
-* start of the edge, over the half cycle that follows.
-let period = v(period)[0]
+* Every edge from the third cycle on is taken, the steps included. Each tap is compared with its
+* own value at the start of the edge, over the half cycle that follows.
 let worst = 0
 foreach tap t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
   let edge = 2.5*period
-  while edge < 4.4*period
-    let stop = edge + period/2
+  while edge < stop - 0.4*period
+    let finish = edge + period/2
     meas tran before find v($tap) at=$&edge
-    meas tran highest max v($tap) from=$&edge to=$&stop
-    meas tran lowest min v($tap) from=$&edge to=$&stop
+    meas tran highest max v($tap) from=$&edge to=$&finish
+    meas tran lowest min v($tap) from=$&edge to=$&finish
     if highest - before > worst
       let worst = highest - before
     end
@@ -158,5 +172,25 @@ foreach tap t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 end
 let kickback_mv = worst*1000
 print kickback_mv
+
+* TAP SETTLING
+* Each tap at the first rising edge after each step, against its operating point at the start of
+* the run. No DC current flows into a tap, so the operating point is the value that the tap
+* settles to at any input.
+if steps > 0.5
+  let worst = 0
+  foreach tap t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+    meas tran settled find v($tap) at=0
+    foreach sample 5.5 7.5 9.5 11.5
+      let moment = $sample*period
+      meas tran sampled find v($tap) at=$&moment
+      if abs(sampled - settled) > worst
+        let worst = abs(sampled - settled)
+      end
+    end
+  end
+  let tap_settling_mv = worst*1000
+  print tap_settling_mv
+end
 .endc
 .end

@@ -4,14 +4,23 @@
 from pathlib import Path
 
 SEGMENTS = 16
+RESISTORS = 8           # parallel units a segment
+CAPACITORS = 3          # parallel units a tap
+TAP_WIRE_FF = 2
 OUTPUT = Path(__file__).with_name("saarl_ladder.spice")
 
-SEGMENT = "sky130_fd_pr__res_high_po w=5.73 l=0.5"
-SEGMENT_REASON = ("5.73 um: the head resistance, 345.8 ohm um over W + 0.156 um, is only 59 ohm, so a segment is about "
-                  "101 ohm and the string 1.6 kohm at 250 uA (DR5)")
+UNIT = "sky130_fd_pr__res_high_po w=5.73 l=0.5"
+UNIT_REASON = ("5.73 um by 0.5 um is about 101 ohm, most of it the heads (DR5); eight in parallel make a "
+               "12.6 ohm segment and a 200 ohm string, so a full-scale step settles at the next edge (DR14)")
 DECOUPLING = "sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
-DECOUPLING_REASON = "22.2 um square is 1 pF; 0.5 pF let the equalizing kick of 15 slices reach 7.4 mV at tt"
-TAP_WIRE_FF = 2
+DECOUPLING_REASON = ("22.2 um square is 1 pF, inside the 30 um that the kit's MIM generator draws; three a tap hold "
+                     "the kick of a full-scale step near 6 mV at ff_cold, where 2 pF gave 8.2 mV")
+
+
+def reason(position, unit, first, repeated):
+    if position == 1 and unit == 1:
+        return first
+    return repeated if unit == 1 else "parallel unit"
 
 
 def lines():
@@ -23,13 +32,15 @@ def lines():
     yield ""
     yield "* STRING"
     for k in range(1, SEGMENTS + 1):
-        reason = SEGMENT_REASON if k == 1 else "same segment, equal steps"
-        yield f"xr{k} {nodes[k - 1]} {nodes[k]} VSS {SEGMENT} ; {reason}"
+        for unit in range(1, RESISTORS + 1):
+            why = reason(k, unit, UNIT_REASON, "same segment, equal steps")
+            yield f"xr{k}_{unit} {nodes[k - 1]} {nodes[k]} VSS {UNIT} ; {why}"
     yield ""
     yield "* TAP DECOUPLING"
     for k, tap in enumerate(taps, 1):
-        reason = DECOUPLING_REASON if k == 1 else "same decoupling on every tap"
-        yield f"xc{k} {tap} VSS {DECOUPLING} ; {reason}"
+        for unit in range(1, CAPACITORS + 1):
+            why = reason(k, unit, DECOUPLING_REASON, "same decoupling on every tap")
+            yield f"xc{k}_{unit} {tap} VSS {DECOUPLING} ; {why}"
     yield ""
     yield "* WIRE LOADS"
     for tap in taps:
