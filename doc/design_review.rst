@@ -3,9 +3,10 @@ Design review
 
 The converter plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases by hand with SKY130 values, and reported only
-faults that they could show. A second reading of the plan added one more case (R1). Every finding
-below is kept with the bench or row that now covers it. Where the covering part is not built yet,
-the row stands in ``signoff/pending`` and the table says so.
+faults that they could show. A second reading of the plan added one more case (R1). A review of
+the first converter found DR11 to DR17, and the table holds those of them that are fixed so far.
+Every finding below is kept with the bench or row that now covers it. Where the covering part is
+not built yet, the row stands in ``signoff/pending`` and the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,22 @@ the row stands in ``signoff/pending`` and the table says so.
        opposite sign one cycle later), with CLK and EQ from the clock driver, at every corner, as
        the project's row overdrive_recovery
        (at most 1.2 ns). The error model has no memory and does not cover this case.
+   * - DR14
+     - After VIN steps down by about 200 mV at a falling CLK edge, tap T8 is still about 5 mV low
+       at the next rising edge at tt, and the code is one too high. All taps are pulled together,
+       and the 1.6 kohm ladder with 1 pF a tap returns them in about three cycles. The kickback
+       bench held its input constant, so it never saw this kick.
+     - Wrong codes on the application's signal.
+     - Each segment is eight parallel res_high_po units (a 200 ohm string fed by the bench), and
+       each tap carries three 1 pF MIM units. The kickback bench steps VIN by full scale at a
+       falling and at a rising edge, both ways, after its held section.
+     - The kickback row, whose peak now includes the steps, and the project's row tap_settling
+       (at most 2 mV at the first rising edge after each step) at every corner.
+   * - DR15
+     - NBIAS fell to 0 V in power-down, and the 20 uA of IBIAS took tens of nanoseconds to
+       recharge the tail gates of 15 slices, so the converter bench counted 7 to 9 cycles from PD
+       falling to the first right code.
+     - Wrong codes of up to 7 LSB after wake-up.
+     - NBIAS stays at its operating point in power-down, and an EN switch in each preamplifier
+       cuts its tail and its bleeder reference.
+     - The project's row wake_cycles (at most 4 cycles) at every corner, from the converter bench.
