@@ -2,9 +2,10 @@ BUILD := build
 ENCODER := $(BUILD)/encoder
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 2
 CPU_TIME := /usr/bin/time -f "cpu: %C took %U s user, %S s system, %e s elapsed"
 
-.PHONY: all setup encoder encoder-tb sim test pytest signoff pending
+.PHONY: all setup encoder encoder-tb sim test pytest signoff pending crossings mismatch
 .DELETE_ON_ERROR:
 
 all: encoder cells/saarl_adc.spice cells/saarl_ladder.spice
@@ -60,3 +61,11 @@ signoff:
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
+
+# RUNS OUTSIDE CI
+# Both print their rows and end SIGNOFF PARTIAL when every row holds. doc/crossings.md records them.
+crossings: setup cells/saarl_ladder.spice
+	$(CPU_TIME) signoff run design/crossings.toml --only spec -j $(JOBS) --out $(BUILD)/crossings
+
+mismatch: setup
+	$(CPU_TIME) signoff run design/mismatch.toml --only spec -j $(JOBS) --out $(BUILD)/mismatch
