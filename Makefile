@@ -63,7 +63,8 @@ pending:
 	@cat signoff/pending
 
 # RUNS OUTSIDE CI
-# Both print their rows and end SIGNOFF PARTIAL when every row holds. doc/crossings.md records them.
+# Both print their rows and end SIGNOFF PARTIAL when every row holds. The note Crossings and
+# mismatch runs records their figures.
 crossings: setup cells/saarl_ladder.spice
 	$(CPU_TIME) signoff run design/crossings.toml --only spec -j $(JOBS) --out $(BUILD)/crossings
 

@@ -43,6 +43,10 @@ Every figure below is from the CI run of commit 4175d51 on 2026-12-25 (`.ci/run`
 
 The slice benches take their clock and equalizing pulse from the clock driver, so each corner sees its own pulse, 0.34 ns (ff_cold) to 0.77 ns (ss_cold) wide. The stretch rows give 16 codes with no reversal at 300 MS/s at tt, ss_cold and ss_hot, 4.90 mW at tt and 300 MS/s, decision times up to 0.91 ns and a bottom-tap offset of 4.37 to 4.62 mV at 300 MS/s. They miss the 3 mW power budget (4.30 mW), the 0.8 ns decision time (0.89 ns at ss_hot) and the top-tap offset at 300 MS/s (5.16 mV at ss_cold). The converter bench also prints a power-down current of 5.5 to 20 uA (worst at ff_hot) and a wake-up of 7 to 9 cycles after PD falls (the architecture allows 16), over the five corners and both rates. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
 
+Two changes since that CI run have project rows of their own, and their figures come from `signoff sim` runs on 2026-12-25, not from CI. The ladder is now a 200 ohm string with 3 pF a tap (design review DR14). At commit a84b188 the kickback bench gives a peak of 1.1 to 6.1 mV over the five corners (worst at ff_cold in the run with the full-scale steps) and a tap error of 1.14 to 1.34 mV at the first sampling edge after a step (tap_settling, at most 2 mV, worst at ss_hot), 1.20 to 1.72 mV at 300 MS/s. NBIAS now stays biased in power-down (DR15). The converter bench at tt at the same commit gives wake_cycles of 1 at both rates (wake_cycles, at most 4), 16 codes with no reversal and 4.29 mW. The other corners of wake_cycles wait for the next CI run.
+
+The runs outside CI are recorded in `doc/crossings.md`, on commit b006b8a. At the eight crossings the ladder holds its kickback (at most 5.0 mV) and tap settling (at most 1.51 mV) rows. Two rows are missed and stand in `signoff/pending`: the preamplifier gain at the top tap at sf, 1.62 V and -40 C (11.7 dB), and the recovery case at fs, 1.62 V and -40 C, which gives no time. The 30-sample mismatch runs meet every row: the preamplifier gain is 20.3 dB or more and its loop gain at most 0.59 at ff_cold, and the latch alone has 15.96 mV of trip-point sigma at its input at ss_hot.
+
 ![Code against sampled input at tt](doc/img/converter_ramp_tt.png)
 
 The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The transitions lie a few millivolts above the ideal ones. The ramp moves 3.3 mV a cycle, so part of this is the lag of the preamplifier behind the ramp, which the agreement bench will separate with a held staircase once it is built. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
@@ -53,8 +57,10 @@ The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ram
 |---|---|
 | `make sim` | builds the encoder netlist, runs the converter ramp at tt (250 and 300 MS/s) and writes `build/plots/converter_ramp_tt.png` |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make crossings` | runs the shortest bench of each block once at the crossings of `design/crossings.toml`, outside CI (results in `doc/crossings.md`) |
+| `make mismatch` | runs the 30-sample preamp bench at ff_cold and the 30-sample latch-alone bench at ss_hot of `design/mismatch.toml`, outside CI |
 
-Both commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys and Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
+The commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys and Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
 
 ## Layout of the repository
 
@@ -62,15 +68,15 @@ Both commands install the Python packages of `requirements.txt` on first use. Th
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `saarl_adc.spice` and `saarl_ladder.spice` are typed out by `gen_adc.py` and `gen_ladder.py` |
 | `rtl/` | the encoder in SystemVerilog, its synthesis script and the writer of its SPICE netlist |
-| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, and two design checks |
-| `design/` | `size.py`, the sizing bench, and the device table that it writes |
+| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch (outside CI), and two design checks |
+| `design/` | `size.py`, the sizing bench, and the device table that it writes; the configurations of the crossings and mismatch runs, which CI does not run |
 | `saarl/` | measurement code that turns waveforms into figures, and the ramp plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, and one note for each design failure met |
 
 ## Verification
 
-The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every signal source has 50 ohm and every edge the corner's `{tedge}` of 100 ps; the ladder ends are fed through 10 ohm, and VDD and the 20 uA bias current are ideal sources. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25, at commit 4175d51 for the four benches that it changed and at commit 5784f68 for preamp and sizing, which it left alone (user plus system time of the whole command, over all the runs that the rows ask for at tt).
+The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every signal source has 50 ohm and every edge the corner's `{tedge}` of 100 ps; the ladder ends are fed through 10 ohm, and VDD and the 20 uA bias current are ideal sources. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25, at commit a84b188 for kickback, at commit 4175d51 for the other three benches that it changed and at commit 5784f68 for preamp and sizing, which it left alone (user plus system time of the whole command, over all the runs that the rows ask for at tt).
 
 | Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
 |---|---|---|---|---|
@@ -78,7 +84,8 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | decision | five slices with SR latches on one bias, clocked by the clock driver with capacitors for the other ten slices, each SR latch loaded as by the encoder: 2 mV of each sign, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign one cycle later | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_width_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 86 s |
 | offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver; trip point by a ten-step binary search over +-30 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s |
 | preamp | preamplifier loaded by a latch held in reset; DC sweep, two current injections, and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s |
-| kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels | kickback_mv at the worst tap | 6 (three inputs, two rates) | 243 s |
+| kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels; the run held at 0.8125 V then steps VIN from VREFN to VREFP and back at two falling and at two rising CLK edges | kickback_mv at the worst tap over every edge, steps included; tap_settling_mv, the worst tap error at the rising edge after each step | 6 (three inputs, two rates) | 294 s |
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
+| latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit 4175d51 (`.ci/run` on a clean clone, 2026-12-25, SIGNOFF OPEN), at all five corners with 30 mismatch samples where the rows ask, took 120 CPU-minutes for `make test` (7055 s user and 123 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. The converter runs take the largest share, about 7 CPU-minutes each at tt. `.ci/run` prints this time as its last timing line.
+The CI run of commit 4175d51 (`.ci/run` on a clean clone, 2026-12-25, SIGNOFF OPEN), at all five corners with 30 mismatch samples where the rows ask, took 120 CPU-minutes for `make test` (7055 s user and 123 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. The converter runs take the largest share, about 7 CPU-minutes each at tt. `.ci/run` prints this time as its last timing line. At commit a84b188 the kickback bench took 294 s at tt and 1,088 s at the other four corners together, and the converter 966 s at tt (both rates).
