@@ -11,7 +11,8 @@ OUTPUT = Path(__file__).with_name("saarl_ladder.spice")
 
 UNIT = "sky130_fd_pr__res_high_po w=5.73 l=0.5"
 UNIT_REASON = ("5.73 um by 0.5 um is about 101 ohm, most of it the heads (DR5); eight in parallel make a "
-               "12.6 ohm segment and a 200 ohm string, so a full-scale step settles at the next edge (DR14)")
+               "12.6 ohm segment and a 200 ohm string, so that every tap is back within 2 mV at the edge "
+               "after a full-scale step (DR14)")
 DECOUPLING = "sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
 DECOUPLING_REASON = ("22.2 um square is 1 pF, inside the 30 um that the kit's MIM generator draws; three a tap hold "
                      "the kick of a full-scale step near 6 mV at ff_cold, where 2 pF gave 8.2 mV")

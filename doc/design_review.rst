@@ -90,9 +90,9 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
        input's gate-drain capacitance this is a common-mode kick that the dummies add to, about
        28 mV at the middle tap.
      - Can block the kickback row.
-     - The kick is budgeted as common mode. Each tap carries 1 pF of MIM decoupling, twice the
+     - The kick is budgeted as common mode. Each tap carried 1 pF of MIM decoupling, twice the
        plan's figure, because the equalizing kick at the falling edge reached 7.4 mV at tt with
-       0.5 pF.
+       0.5 pF. Since DR14 it carries 3 pF on a 200 ohm string.
      - The kickback row, whose bench holds the ladder, its decoupling and all 15 slices.
    * - DR10
      - A 128-cycle ramp moves 0.13 LSB a conversion, so the agreement bench spent most of its own
