@@ -13,8 +13,8 @@ saarl kickback: ladder taps disturbed by 15 clocked slices at one held input and
 .param period={1/fclk}
 
 * The full-scale steps start from the bottom of the range, so only the run held below the first
-* tap carries them, after its held section. The other runs end with the held section, which keeps
-* the bench near its old CPU time.
+* tap carries them, after its held section. The other runs stop after 4.5 periods to save CPU time,
+* because the steps would repeat the same case in each of them.
 .param steps={vin < vrefn+(vrefp-vrefn)/16 ? 1 : 0}
 .param stop={steps ? 12*period : 4.5*period}
 
@@ -29,7 +29,7 @@ ibias bias_supply nbias 20u
 
 * STIMULUS
 * CLK is low for the first half cycle, so rising edges start at (n + 0.5) periods and falling
-* edges at whole periods. The period and steps nodes carry their values into the control section.
+* edges at whole periods. The period, steps and stop nodes carry their values into the control section.
 * VIN is held for 4.5 periods, goes to VREFN, and then steps to VREFP and back at the falling edges
 * 5 and 7 and at the rising edges 8.5 and 10.5.
 vin_source vin_source 0 pwl(0 {vin} {4.5*period} {vin} {4.5*period+tedge} {vrefn}
