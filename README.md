@@ -88,4 +88,4 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit 4175d51 (`.ci/run` on a clean clone, 2026-12-25, SIGNOFF OPEN), at all five corners with 30 mismatch samples where the rows ask, took 120 CPU-minutes for `make test` (7055 s user and 123 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. The converter runs take the largest share, about 7 CPU-minutes each at tt. `.ci/run` prints this time as its last timing line. At commit a84b188 the kickback bench took 294 s at tt and 1,088 s at the other four corners together, and the converter 966 s at tt (both rates).
+The CI run of commit 4175d51 (`.ci/run` on a clean clone, 2026-12-25, SIGNOFF OPEN), at all five corners with 30 mismatch samples where the rows ask, took 120 CPU-minutes for `make test` (7055 s user and 123 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. The converter runs take the largest share, about 7 CPU-minutes each at tt. `.ci/run` prints this time as its last timing line. At commit a84b188 the kickback bench took 294 s at tt (about 63 s for a run with the steps and 30 s for a held run) and 1,088 s at the other four corners together, and the converter 966 s at tt (both rates).
