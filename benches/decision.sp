@@ -5,11 +5,12 @@ Saarl decision time, metastable level and overdrive recovery of one slice
 *   plus, minus   2 mV of each sign against the tap
 *   meta          input equal to the tap, with two SR latches wired crosswise so that both
 *                 latch nodes see the same load and stay balanced through the falling edge
-*   fullhigh      1.2 V in cycle 0, then the tap minus 2 mV from 0.25 of a period after the edge
+*   fullhigh      1.2 V in cycle 0, then the tap minus 2 mV from the falling CLK edge on
 *   fulllow       0.8 V in cycle 0, then the tap plus 2 mV
 * OUTP falls when INP is above INN, so the losing output is OUTP for a positive input.
 * The clock driver makes CLKS and EQS, so each corner gets its own equalizing pulse width, and
-* capacitors stand in for the other ten slices on those nets. Times are taken from CLKS.
+* capacitors stand in for the other ten slices on those nets. Times are taken from the CLK pin
+* (after the 50 ohm source) at mid-supply, so they include the clock driver.
 
 .include ../cells/saarl_bias.spice
 .include ../cells/saarl_preamp.spice
@@ -20,7 +21,7 @@ Saarl decision time, metastable level and overdrive recovery of one slice
 
 .param vcm=1.0
 .param period={1/fclk}
-.param tstep={0.75*period}
+.param tstep={period}
 
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
@@ -94,7 +95,7 @@ cqqfulllow QFULLLOW 0 24f
 
 .control
 set num_threads=1
-save v(VDD) v(CLKS) v(EQS) v(OUTPPLUS) v(OUTNPLUS) v(OUTPMINUS) v(OUTNMINUS)
+save v(VDD) v(CLK) v(CLKS) v(CLKR) v(EQS) v(OUTPPLUS) v(OUTNPLUS) v(OUTPMINUS) v(OUTNMINUS)
 + v(OUTPMETA) v(OUTNMETA) v(xmeta.xlatch.XP) v(xmeta.xlatch.XN)
 + v(OUTPFULLHIGH) v(OUTNFULLHIGH) v(OUTPFULLLOW) v(OUTNFULLLOW)
 tran 5p 9n
@@ -108,6 +109,15 @@ meas tran rise1 when v(CLKS)=half rise=2
 meas tran fall1 when v(CLKS)=half fall=2
 let end0 = fall0-100p
 let end1 = fall1-100p
+meas tran pinrise1 when v(CLK)=half rise=2
+let clk_to_clks_ns = 1e9*(rise1-pinrise1)
+print clk_to_clks_ns
+
+* REGISTER CLOCK SKEW
+* CLKR may not lag CLKS, because the register's hold relies on the new decision coming later.
+meas tran clkrrise1 when v(CLKR)=half rise=2
+let clkr_lag_ns = 1e9*(clkrrise1-rise1)
+print clkr_lag_ns
 
 * EQUALIZING PULSE
 * Width of the clock driver's pulse at mid-supply, at the falling edge before cycle 1.
@@ -128,7 +138,7 @@ meas tran pluswinner min v(OUTNPLUS) from=$&rise1 to=$&fall1
 meas tran minusloser when v(OUTNMINUS)=half fall=1 from=$&rise1 to=$&fall1
 meas tran minuswinner min v(OUTPMINUS) from=$&rise1 to=$&fall1
 if (plusloser > 0) & (minusloser > 0) & (pluswinner > half) & (minuswinner > half)
-  let decision_time_ns = 1e9*(max(plusloser, minusloser)-rise1)
+  let decision_time_ns = 1e9*(max(plusloser, minusloser)-pinrise1)
   print decision_time_ns
 end
 
@@ -157,7 +167,7 @@ meas tran highwinner min v(OUTPFULLHIGH) from=$&rise1 to=$&fall1
 meas tran lowloser when v(OUTPFULLLOW)=half fall=1 from=$&rise1 to=$&fall1
 meas tran lowwinner min v(OUTNFULLLOW) from=$&rise1 to=$&fall1
 if (highloser > 0) & (lowloser > 0) & (highfirst < half) & (lowfirst < half) & (highwinner > half) & (lowwinner > half)
-  let recovery_time_ns = 1e9*(max(highloser, lowloser)-rise1)
+  let recovery_time_ns = 1e9*(max(highloser, lowloser)-pinrise1)
   print recovery_time_ns
 end
 .endc
