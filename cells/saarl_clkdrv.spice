@@ -1,22 +1,37 @@
 .subckt saarl_clkdrv VDD VSS CLK PD CLKS CLKR EQS
 
 * PD GATING
-* A NAND gate does the gating, because the series PMOS of a NOR made CLKS rise about 0.2 ns
-* later than it fell and took that from the evaluate phase.
+* The clock path is two stages of our own devices on pfet_01v8, because the kit cells' PMOS are hvt
+* and took 0.45 ns from the CLK pin to CLKS at ss_hot, out of the decision time. CLK drives the
+* NMOS next to the output, so the series node is already discharged when it rises.
 xpdinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1 ; static
-xgate CLK PDB VSS VSS VDD VDD CLKN sky130_fd_sc_hd__nand2_2 ; balanced rise and fall
-xgateinv CLKN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__clkinv_2 ; drives both clock buffers and the delay cell
+xgatena CLKN CLK GATEMID VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; C1, series pair pulls CLKN down in about 40 ps at ss_hot
+xgatenb GATEMID PDB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; C1
+xgatepa CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; C2, falling CLK edge, sets the start of EQS
+xgatepb CLKN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; C2
+xgateinv CLKN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__clkinv_2 ; drives the delay cell only
 
 * SLICE AND REGISTER CLOCKS
-xslices CLKG VSS VSS VDD VDD CLKS sky130_fd_sc_hd__clkbuf_16 ; 15 latch tails and reset gates, 80 fF, and the spine
-xregister CLKG VSS VSS VDD VDD CLKR sky130_fd_sc_hd__clkbuf_2 ; 4 flip-flop clock pins, leads CLKS at every corner
+xslicesp CLKS CLKN VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; C3, 15 latch tails and reset gates (77 fF) and the spine (100 fF)
+xslicesn CLKS CLKN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; C3
+* CLKR is sized to lead CLKS by a few ps at every corner, since the register's hold needs the
+* new decision to come after its edge.
+xregisterp CLKR CLKN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; C4, 4 flip-flop clock pins and 20 fF of wire
+xregistern CLKR CLKN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; C4
 
 * EQUALIZING PULSE
-* EQS is high from the falling edge of CLKG until the delay cell follows it. The width tracks
+* EQS is high from the falling edge of CLKG until the delay follows it. The width tracks
 * gate delay, so it is widest at ss_cold and narrowest at the fast corners. PDB keeps a PD edge that
 * lands while CLK is high from starting a pulse.
-xdelay CLKG VSS VSS VDD VDD DELAYED sky130_fd_sc_hd__clkdlybuf4s50_1 ; sets the pulse width
-xpulse CLKN DELAYED PDB VSS VSS VDD VDD EQSB sky130_fd_sc_hd__nand3_4 ; drives 56 um of gate in about 0.2 ns at ss_cold
+xdelay CLKG VSS VSS VDD VDD DELAYED sky130_fd_sc_hd__clkdlybuf4s50_1 ; sets most of the pulse width
+* The pulse ends through a slow PMOS rise, so it is longer where the PMOS half of the equalizer is
+* weak. At fs, -40 C and 1.62 V the kit delay alone gave 0.43 ns and left the old sign on the
+* preamplifier outputs after a full-scale input.
+xwidenp WIDEN DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; C5, long PMOS sets the added delay
+xwidenn WIDEN DELAYED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; C5
+xwidenbp DELAYED2 WIDEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; C6, drives one NAND3 input
+xwidenbn DELAYED2 WIDEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; C6
+xpulse CLKN DELAYED2 PDB VSS VSS VDD VDD EQSB sky130_fd_sc_hd__nand3_4 ; drives 56 um of gate in about 0.2 ns at ss_cold
 * The last stage is our own inverter on pfet_01v8. The kit cells' PMOS are hvt: a clkinv_16 took
 * 0.45 ns to lift EQS at ss_cold and topped out at 1.54 V, where the equalizer's NMOS half no longer
 * conducted at the preamplifier's common mode and a full-scale input outlived the pulse.
@@ -25,8 +40,11 @@ xeqsn EQS EQSB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 p
 
 * WIRE LOADS
 cwire_pdb PDB VSS 2f
-cwire_clkn CLKN VSS 1f
-cwire_clkg CLKG VSS 3f
+cwire_clkn CLKN VSS 4f
+cwire_clkg CLKG VSS 1f
+cwire_gatemid GATEMID VSS 1f
 cwire_delayed DELAYED VSS 1f
+cwire_widen WIDEN VSS 0.5f
+cwire_delayed2 DELAYED2 VSS 0.5f
 cwire_eqsb EQSB VSS 1f
 .ends saarl_clkdrv
