@@ -1,32 +1,43 @@
 .subckt saarl_latch VDD VSS INP INN CLK OUTP OUTN
 
 * FOLDED INPUT M9 M10
-* Same unit as the preamplifier loads, so the gate voltage sets a copy of their current.
+* Two load fingers wide at minimum length, so the gate voltage sets a copy of the load current,
+* raised by the lower |Vthp| of the short device. Their share of the latch current sets how much of
+* the M13, M14 mismatch reaches the input: 24 units at 0.18 um about halved it against 12, and 16
+* units at 0.15 um with the 30 uA pair halved it again, with less gate load on PREP and PREN.
 * A higher INP starves XP, so OUTP falls when INP is above INN.
-xm9_1 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1, two P3 fingers, twelve units copy about 15 uA
-xm9_2 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_3 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_4 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_5 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_6 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_7 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_8 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_9 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_10 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_11 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm9_12 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_1 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_2 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_3 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_4 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_5 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_6 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_7 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_8 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_9 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_10 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_11 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
-xm10_12 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_1 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1, two P3 fingers at minimum length, sixteen units
+xm9_2 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_3 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_4 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_5 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_6 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_7 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_8 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_9 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_10 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_11 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_12 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_13 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_14 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_15 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm9_16 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_1 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_2 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_3 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_4 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_5 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_6 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_7 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_8 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_9 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_10 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_11 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_12 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_13 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_14 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_15 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
+xm10_16 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 ; L1
 
 * CROSS-COUPLED INVERTERS M11 TO M14
 xm11 XP XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L2, minimum length for the lowest |Vthp|
@@ -53,7 +64,7 @@ xkeepoffnn KN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0
 * M10 into the preamplifier output and would leave the old sign there.
 xm15 XP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5, restores the losing node within the EQ pulse
 xm16 XN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5
-xm17 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L6, strong for a fast common-mode fall
+xm17 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; L6, 4 um took 0.18 ns off the decision at ss_hot, Vm stays 0.12 V above mid-supply at ff_cold
 
 * OUTPUT BUFFERS
 * The SR latch loads its two inputs unequally according to its state, which shifted the trip

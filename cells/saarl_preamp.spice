@@ -1,10 +1,12 @@
 .subckt saarl_preamp VDD VSS INP INN NBIAS EN EQ OUTP OUTN
 
 * TAIL
-xtail1 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, four units copy 40 uA
+xtail1 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, six units copy 60 uA, 30 uA a side for gm at the decision
 xtail2 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
 xtail3 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
 xtail4 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail5 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail6 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
 
 * POWER-DOWN SWITCHES
 * NBIAS stays biased in power-down, so these cut the tail and the bleeder reference instead, and the
@@ -13,7 +15,7 @@ xentail TAIL EN MIRROR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.
 
 * INPUT PAIR
 * OUTP is the drain of the INN side, so OUTP rises when INP is above INN.
-xinp1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1, 20 um2 a side for 1.7 mV, gm/Id 22 at tt
+xinp1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1, 20 um2 a side for 1.7 mV
 xinp2 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
 xinp3 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
 xinp4 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P1
@@ -25,10 +27,12 @@ xinn4 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2
 * NEUTRALIZING DUMMIES
 * Half the pair width from each input to the opposite output (Zheng and Fan, A novel method of
 * optimizing latch comparators, Section 2.5), so a differential kick on the outputs cancels at the input.
-xdump1 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2, half of P1
-xdump2 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
-xdumn1 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
-xdumn2 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+* They are standard-threshold devices, because lvt dummies were partly inverted at the top tap at
+* ss_cold and loaded the outputs with their channel.
+xdump1 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2, half of P1, same overlap, no channel at the top tap
+xdump2 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+xdumn1 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+xdumn2 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
 
 * DIODE LOADS
 xdiodep1 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3, L sets Vsg near 0.95 V at ss_cold for headroom
@@ -52,42 +56,47 @@ xcrossn2 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as
 xcrossn3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
 
 * BLEEDERS
-* Each side takes three quarters of its 20 uA from a long PMOS source, so the loads carry about
-* 5 uA and their lower gm raises the gain above 21 dB at every corner with k = 0.6. The bleeder
-* bias takes one 10 uA mirror unit.
+* Each side takes 25 of its 30 uA from a long PMOS source, so the loads carry about 5 uA and
+* their lower gm keeps the gain above 23 dB at every corner with k = 0.6. The bleeder bias takes
+* one 10 uA mirror unit.
 xref REFERENCE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, 10 uA reference
 xenref PBIAS EN REFERENCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P13, PBIAS has a volt of room
 xpbias1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, two units take the 10 uA
 xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
-xbleedp1 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, 15 uA a side, low gm keeps its offset share small
+xbleedp1 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, 25 uA a side, low gm keeps its offset share small
 xbleedp2 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedp3 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedp4 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedp5 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn1 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn2 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn3 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedn4 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedn5 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 
 * EQUALIZER
 * A full-scale input leaves one output near VDD and the common mode of both far above its
 * balance, where neither half of the transmission gate conducts at ss_cold. The pull-downs bring
 * the common mode back into the range of the NMOS half while the gate shorts the outputs. They
-* stop about 0.2 ns into the pulse (EQLATE, two gate delays after EQB), so that the common mode
-* is back near its balance when the gate opens: load mismatch amplified by a low common mode
-* tripled the offset of the slice. The switches are placed in both orientations to keep the
+* stop when EQLATE falls, three gate delays after EQ, so that the common mode is back near its
+* balance when the gate opens: load mismatch amplified by a low common mode tripled the offset of
+* the slice, and a longer pull-down kicked the ladder taps. The first stage of that delay is a
+* long PMOS, so the pull-downs run longest where the PMOS half is weak (slow PMOS, cold). The switches are placed in both orientations to keep the
 * outputs symmetric.
 xeqn1 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6, conducts at the balanced common mode of the cold corners
 xeqn2 OUTN EQ OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6
 xeqp1 OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7, conducts with an output near VDD and at the hot corners
 xeqp2 OUTN EQB OUTP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7
-xdownp OUTP EQ DOWNP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8, about 150 uA for 0.2 ns
+xdownp OUTP EQ DOWNP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8, about 150 uA while EQLATE is high
 xdownn OUTN EQ DOWNN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8
 xstopp DOWNP EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10, ends the pull-down, wide so P8 sets the current
 xstopn DOWNN EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10
 xeqinvp EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P9, drives 16 um of P7 gate
 xeqinvn EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P9
-xdelay1p EQDELAY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11, minimum inverters set the 0.2 ns
-xdelay1n EQDELAY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
-xdelay2p EQLATE EQDELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
-xdelay2n EQLATE EQDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
+xdelay1p EQDELAY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11, the long PMOS makes the delay track the PMOS half
+xdelay1n EQDELAY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xdelay2p EQLATE EQDELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xdelay2n EQLATE EQDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * WIRE LOADS
 cwire_outp OUTP VSS 3f

@@ -4,6 +4,8 @@ xpreamp VDD VSS INP INN NBIAS EN EQ PREP PREN saarl_preamp
 xlatch VDD VSS PREP PREN CLK OUTP OUTN saarl_latch
 
 * WIRE LOADS
-cwire_prep PREP VSS 2f
-cwire_pren PREN VSS 2f
+* Routing PREP and PREN across the common-centroid pair and the sixteen M9, M10 units is expected
+* to give 8 to 10 fF a side.
+cwire_prep PREP VSS 10f
+cwire_pren PREN VSS 10f
 .ends saarl_slice

@@ -35,22 +35,22 @@ CROSSINGS = {
 # DEVICE TABLE ENTRIES
 # Each entry names one instance of the cells that carries its size. Counts are instances.
 ENTRIES = [
-    ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 4 in each tail, 1 for the bleeder bias"),
+    ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 6 in each tail, 1 for the bleeder bias"),
     ("B3", "saarl_bias", "xinvn", 1, "power-down inverter (with a 1 um PMOS)"),
     ("P1", "saarl_preamp", "xinp1", 4, "input pair, a side"),
     ("P2", "saarl_preamp", "xdump1", 2, "neutralizing dummies, a side"),
     ("P3", "saarl_preamp", "xdiodep1", 5, "diode load, a side"),
     ("P4", "saarl_preamp", "xcrossp1", 3, "cross-coupled load, a side"),
-    ("P5", "saarl_preamp", "xbleedp1", 3, "bleeder, a side (2 more as the bias diode)"),
+    ("P5", "saarl_preamp", "xbleedp1", 5, "bleeder, a side (2 more as the bias diode)"),
     ("P6", "saarl_preamp", "xeqn1", 2, "equalizer, NMOS half"),
     ("P7", "saarl_preamp", "xeqp1", 2, "equalizer, PMOS half"),
-    ("P8", "saarl_preamp", "xdownp", 1, "equalizer pull-down, a side, for the first 0.2 ns of EQ"),
+    ("P8", "saarl_preamp", "xdownp", 1, "equalizer pull-down, a side, for the start of EQ"),
     ("P9", "saarl_preamp", "xeqinvp", 1, "EQ inverter (with a 1 um NMOS)"),
     ("P10", "saarl_preamp", "xstopp", 1, "pull-down stop switch, a side"),
-    ("P11", "saarl_preamp", "xdelay1p", 2, "pull-down stop delay, two inverters (equal NMOS)"),
+    ("P11", "saarl_preamp", "xdelay1p", 1, "pull-down stop delay, first PMOS (the other three devices 0.42/0.15 um)"),
     ("P12", "saarl_preamp", "xentail", 1, "tail power-down switch"),
     ("P13", "saarl_preamp", "xenref", 1, "bleeder reference power-down switch"),
-    ("L1", "saarl_latch", "xm9_1", 12, "folded input M9, M10, a side"),
+    ("L1", "saarl_latch", "xm9_1", 16, "folded input M9, M10, a side"),
     ("L2", "saarl_latch", "xm11", 1, "cross-coupled PMOS M11, M12"),
     ("L3", "saarl_latch", "xm13", 1, "cross-coupled NMOS M13, M14"),
     ("L4", "saarl_latch", "xkeepp", 1, "keeper, a side"),
@@ -80,6 +80,11 @@ def devices():
             values = dict(re.findall(r"(\w+)=([-\d.eE+]+)", line))
             found[(cell, words[0])] = dict(model=model, **{key: float(value) for key, value in values.items()})
     return found
+
+
+def units(sizes, cell, prefix):
+    """Number of instances of a repeated unit, named prefix1, prefix2 and so on."""
+    return sum(1 for (owner, name) in sizes if owner == cell and name[len(prefix):].isdigit() and name.startswith(prefix))
 
 
 def geometry(device):
@@ -196,13 +201,15 @@ def preamp_devices(runner, header, sizes, nodes, vdd):
     pair, tail = sizes[("saarl_preamp", "xinp1")], sizes[("saarl_preamp", "xtail1")]
     diode, cross = sizes[("saarl_preamp", "xdiodep1")], sizes[("saarl_preamp", "xcrossp1")]
     bleeder = sizes[("saarl_preamp", "xbleedp1")]
+    pairs, diodes = units(sizes, "saarl_preamp", "xinp"), units(sizes, "saarl_preamp", "xdiodep")
+    crosses, bleeders = units(sizes, "saarl_preamp", "xcrossp"), units(sizes, "saarl_preamp", "xbleedp")
 
     # 3 SIGMA POINT OF THE LOOP GAIN
     # T is the product of two half loops, each the ratio of a cross device to a diode, so its
     # logarithm moves with the sum of (diode - cross) threshold shifts over four devices. The most
     # likely 3 sigma point weakens each diode by 3 sd^2/s and strengthens each cross device by 3 sc^2/s.
-    sigma_diode = mismatch_sigma(header, "sky130_fd_pr__pfet_01v8", diode) / math.sqrt(5)
-    sigma_cross = mismatch_sigma(header, "sky130_fd_pr__pfet_01v8", cross) / math.sqrt(3)
+    sigma_diode = mismatch_sigma(header, "sky130_fd_pr__pfet_01v8", diode) / math.sqrt(diodes)
+    sigma_cross = mismatch_sigma(header, "sky130_fd_pr__pfet_01v8", cross) / math.sqrt(crosses)
     spread = math.sqrt(2 * sigma_diode ** 2 + 2 * sigma_cross ** 2)
     shift_diode = SIGMA_POINT * sigma_diode ** 2 / spread
     shift_cross = SIGMA_POINT * sigma_cross ** 2 / spread
@@ -230,13 +237,13 @@ def preamp_devices(runner, header, sizes, nodes, vdd):
     results = {}
     for tap, node in nodes.items():
         n, p = pair["model"], diode["model"]
-        gm_n = 4 * get(f"xpair{tap}", n, "gm")
-        gds_n = 4 * get(f"xpair{tap}", n, "gds")
-        gm_d, gds_d = 5 * get(f"xdiode{tap}", p, "gm"), 5 * get(f"xdiode{tap}", p, "gds")
-        gm_c, gds_c = 3 * get(f"xcross{tap}", p, "gm"), 3 * get(f"xcross{tap}", p, "gds")
-        gds_b = 3 * get(f"xbleed{tap}", p, "gds")
+        gm_n = pairs * get(f"xpair{tap}", n, "gm")
+        gds_n = pairs * get(f"xpair{tap}", n, "gds")
+        gm_d, gds_d = diodes * get(f"xdiode{tap}", p, "gm"), diodes * get(f"xdiode{tap}", p, "gds")
+        gm_c, gds_c = crosses * get(f"xcross{tap}", p, "gm"), crosses * get(f"xcross{tap}", p, "gds")
+        gds_b = bleeders * get(f"xbleed{tap}", p, "gds")
         gds = gds_n + gds_d + gds_c + gds_b
-        gm_d3, gm_c3 = 5 * get(f"xdiodeshift{tap}", p, "gm"), 3 * get(f"xcrossshift{tap}", p, "gm")
+        gm_d3, gm_c3 = diodes * get(f"xdiodeshift{tap}", p, "gm"), crosses * get(f"xcrossshift{tap}", p, "gm")
         results[tap] = dict(
             gain_db=20 * math.log10(gm_n / (gm_d - gm_c + gds)),
             loop_gain=gm_c / (gm_d + gds),
@@ -248,8 +255,8 @@ def preamp_devices(runner, header, sizes, nodes, vdd):
             tail_vdsat=get(f"xtail{tap}", tail["model"], "vdsat"),
             load_vsg=vdd - node["out"],
             gm_n=gm_n, gds=gds, gm_d=gm_d, gm_c=gm_c,
-            load_current=5 * abs(get(f"xdiode{tap}", p, "id")) + 3 * abs(get(f"xcross{tap}", p, "id")),
-            bleed_current=3 * abs(get(f"xbleed{tap}", p, "id")),
+            load_current=diodes * abs(get(f"xdiode{tap}", p, "id")) + crosses * abs(get(f"xcross{tap}", p, "id")),
+            bleed_current=bleeders * abs(get(f"xbleed{tap}", p, "id")),
             points={"P1": ("xpair", n), "B1": ("xtail", tail["model"]), "P3": ("xdiode", p),
                     "P4": ("xcross", p), "P5": ("xbleed", p)},
             raw=values,
