@@ -28,7 +28,7 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - The sizing bench prints the four headroom terms and both margins at every corner. The
        preamp_gain and decision_time rows run at vcm 0.825 and 1.175 V at every corner. The
        crossings run outside CI (make crossings) meets the gain at ff, 1.62 V and 125 C, but
-       gives 11.7 dB at the top tap at sf, 1.62 V and -40 C, which the pending list carries.
+       gives 13.1 dB at the top tap at sf, 1.62 V and -40 C, which the pending list carries.
    * - DR2
      - The gain formula left out the output conductances, so 22 dB on paper was 18 dB at tt and
        about 16 dB at ss_hot.
@@ -37,8 +37,8 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
        three quarters of each side's current, so the diode and cross-coupled loads run at lower gm,
        and k is 0.6, below the 0.8 ceiling.
      - preamp_gain and preamp_loop_gain at every corner and both end taps. The 30-sample
-       mismatch run of the preamp bench at ff_cold, outside CI (make mismatch), gives 20.3 dB
-       or more and a loop gain of at most 0.59 in every sample (Crossings and mismatch runs,
+       mismatch run of the preamp bench at ff_cold, outside CI (make mismatch), gives 21.3 dB
+       or more and a loop gain of at most 0.58 in every sample (Crossings and mismatch runs,
        section Mismatch).
    * - DR3
      - A latch sized for speed alone has about 29 mV of offset at its input, and the plan divided
@@ -47,8 +47,8 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - The latch devices are enlarged and its offset is referred through the worst-corner gain
        of 10. Budget: pair 1.7 mV, loads 2.1 mV, latch 2.5 mV, total 3.7 mV.
      - offset_sigma_bottom and offset_sigma_top, 30 samples at five corners. The latch-alone
-       30-sample run at ss_hot, outside CI (make mismatch), gives 15.96 mV sigma at the latch
-       input, about 1.6 mV at the slice input (Crossings and mismatch runs, section Mismatch).
+       30-sample run at ss_hot, outside CI (make mismatch), gives 7.67 mV sigma at the latch
+       input, about 0.8 mV at the slice input (Crossings and mismatch runs, section Mismatch).
    * - DR4
      - The plan's benches with the 300 MS/s stretch rows and the planted faults add to about
        235 CPU-minutes, over the 120-minute limit on a 2-core runner.

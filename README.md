@@ -45,7 +45,7 @@ The slice benches take their clock and equalizing pulse from the clock driver, s
 
 Two changes since that CI run have project rows of their own, and their figures come from `signoff sim` runs on 2026-12-25, not from CI. The ladder is now a 200 ohm string with 3 pF a tap (design review DR14). At commit a84b188 the kickback bench gives a peak of 1.1 to 6.1 mV over the five corners (worst at ff_cold in the run with the full-scale steps) and a tap error of 1.14 to 1.34 mV at the first sampling edge after a step (tap_settling, at most 2 mV, worst at ss_hot), 1.20 to 1.72 mV at 300 MS/s. NBIAS now stays biased in power-down (DR15). The converter bench at tt at the same commit gives wake_cycles of 1 at both rates (wake_cycles, at most 4), 16 codes with no reversal and 4.29 mW. The other corners of wake_cycles wait for the next CI run.
 
-The runs outside CI are recorded in `doc/crossings.md`, on commit b006b8a. At the eight crossings the ladder holds its kickback (at most 5.0 mV) and tap settling (at most 1.51 mV) rows. Two rows are missed and stand in `signoff/pending`: the preamplifier gain at the top tap at sf, 1.62 V and -40 C (11.7 dB), and the recovery case at fs, 1.62 V and -40 C, which gives no time. The 30-sample mismatch runs meet every row: the preamplifier gain is 20.3 dB or more and its loop gain at most 0.59 at ff_cold, and the latch alone has 15.96 mV of trip-point sigma at its input at ss_hot.
+The runs outside CI are recorded in `doc/crossings.md`, on commit a5e81b7, which merges the slice devices of commit ec7e02f. At the eight crossings the ladder holds its kickback (at most 5.2 mV) and tap settling (at most 1.58 mV) rows. Two rows are missed and stand in `signoff/pending`: the preamplifier gain at the top tap at sf, 1.62 V and -40 C (13.1 dB), and the recovery case at fs, 1.62 V and -40 C, which gives no time. The 30-sample mismatch runs meet every row: the preamplifier gain is 21.3 dB or more and its loop gain at most 0.58 at ff_cold, and the latch alone has 7.67 mV of trip-point sigma at its input at ss_hot.
 
 ![Code against sampled input at tt](doc/img/converter_ramp_tt.png)
 
