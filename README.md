@@ -43,7 +43,7 @@ Every figure below is from the CI run of commit 4175d51 on 2026-12-25 (`.ci/run`
 
 The slice benches take their clock and equalizing pulse from the clock driver, so each corner sees its own pulse, 0.34 ns (ff_cold) to 0.77 ns (ss_cold) wide. The stretch rows give 16 codes with no reversal at 300 MS/s at tt, ss_cold and ss_hot, 4.90 mW at tt and 300 MS/s, decision times up to 0.91 ns and a bottom-tap offset of 4.37 to 4.62 mV at 300 MS/s. They miss the 3 mW power budget (4.30 mW), the 0.8 ns decision time (0.89 ns at ss_hot) and the top-tap offset at 300 MS/s (5.16 mV at ss_cold). The converter bench also prints a power-down current of 5.5 to 20 uA (worst at ff_hot) and a wake-up of 7 to 9 cycles after PD falls (the architecture allows 16), over the five corners and both rates. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
 
-Two changes since that CI run have project rows of their own, and their figures come from `signoff sim` runs on 2026-12-25, not from CI. The ladder is now a 200 ohm string with 3 pF a tap (design review DR14). At commit a84b188 the kickback bench gives a peak of 1.1 to 6.1 mV over the five corners (worst at ff_cold in the run with the full-scale steps) and a tap error of 1.14 to 1.34 mV at the first sampling edge after a step (tap_settling, at most 2 mV, worst at ss_hot), 1.20 to 1.72 mV at 300 MS/s. NBIAS now stays biased in power-down (DR15). The converter bench at tt at the same commit gives wake_cycles of 1 at both rates (wake_cycles, at most 4), 16 codes with no reversal and 4.29 mW. The other corners of wake_cycles wait for the next CI run.
+Two changes since that CI run have project rows of their own, and their figures come from `signoff sim` runs on 2026-12-25, not from CI. The ladder is now a 200 ohm string with 3 pF a tap (design review DR14). At commit a84b188 the kickback bench gives a peak of 1.1 to 6.1 mV over the five corners (worst at ff_cold in the run with the full-scale steps) and a tap error of 1.14 to 1.34 mV at the first sampling edge after a step (tap_settling, at most 2 mV, worst at ss_hot), 1.20 to 1.72 mV at 300 MS/s. NBIAS now stays biased in power-down (DR15). The converter bench at tt at the same commit gives wake_cycles of 1 at both rates (wake_cycles, at most 4), 16 codes with no reversal and 4.29 mW. The other corners of wake_cycles wait for the next CI run. With the slice devices of commit ec7e02f merged (commit a5e81b7), the kickback run with the steps gives a peak of 3.7 to 6.3 mV and a tap error of 1.21 to 1.78 mV over the five corners (worst at ss_cold), so tap_settling still holds with less margin, and its 300 MS/s stretch row is missed at ss_cold (2.20 mV) and ss_hot (2.02 mV).
 
 The runs outside CI are recorded in `doc/crossings.md`, on commit a5e81b7, which merges the slice devices of commit ec7e02f. At the eight crossings the ladder holds its kickback (at most 5.2 mV) and tap settling (at most 1.58 mV) rows. Two rows are missed and stand in `signoff/pending`: the preamplifier gain at the top tap at sf, 1.62 V and -40 C (13.1 dB), and the recovery case at fs, 1.62 V and -40 C, which gives no time. The 30-sample mismatch runs meet every row: the preamplifier gain is 21.3 dB or more and its loop gain at most 0.58 at ff_cold, and the latch alone has 7.67 mV of trip-point sigma at its input at ss_hot.
 

@@ -42,5 +42,5 @@ The overdrive stays positive at every corner (0.135 V at ss_cold and 0.518 V at 
 - Each preamplifier output carries a long PMOS bleeder that supplies three quarters of its current. The diode and cross-coupled loads then run at low gm, and k = 0.6 gives more than 21 dB at every corner, where plain loads gave 14 to 21 dB.
 - The preamplifier outputs are equalized by a pulse (EQS) at the start of CLK low, so that a full-scale input never leaves the cross-coupled load steered into the next sample. The clock driver makes it with a kit nand3 and a last inverter of our own on pfet_01v8, because the kit cells' hvt PMOS left the pulse slow and below the rail at ss_cold. Its width at mid-supply is 0.34 ns (ff_cold) to 0.77 ns (ss_cold).
 - The latch has gated PMOS keepers that hold Vm above mid-supply and switch off on the losing side, and two inverters a side that isolate its nodes from the SR latch.
-- Each ladder segment is eight parallel res_high_po units (a 200 ohm string), and each tap carries three 1 pF MIM units. With 1.6 kohm and 1 pF a tap, a full-scale input step left the taps up to 7.5 mV off at the next sampling edge and gave wrong codes. The string now returns them within 1.4 mV at every corner (tap_settling, at most 2 mV), and the peak kick, steps included, is at most 6.1 mV. These two figures are from `signoff sim signoff/saarl.toml kickback` at commit a84b188, not from the CI run above.
+- Each ladder segment is eight parallel res_high_po units (a 200 ohm string), and each tap carries three 1 pF MIM units. With 1.6 kohm and 1 pF a tap, a full-scale input step left the taps up to 7.5 mV off at the next sampling edge and gave wrong codes. The string now returns them within 1.78 mV at every corner (tap_settling, at most 2 mV), and the peak kick, steps included, is at most 6.3 mV. These two figures are from `signoff sim signoff/saarl.toml kickback` at commit a5e81b7, not from the CI run above.
 - The bench feeds the ladder ends through 10 ohm, so the end taps sit about 16 mV inside the ideal levels (T1 at 0.841 V and T15 at 1.159 V at tt), a gain error of 9% with equal steps. A reference that senses at the ladder ends removes it.
