@@ -43,4 +43,4 @@ More capacitance alone lowers the peak but slows the return, so the error at the
 
 - The bench feeds the ladder ends through 10 ohm each, so the string now draws about 1.8 mA and the ends sit 18 mV inside VREFP and VREFN. The taps keep equal steps, but the full scale shrinks by 9% (T1 at 0.841 V and T15 at 1.159 V at tt instead of 0.825 and 1.175 V). A reference that senses at the ladder ends removes this.
 - The MIM area is about 22,000 um2, three times the old ladder's.
-- The larger input pair of the slice devices of commit ec7e02f kicks the taps harder. In the bench's run with the steps at commit a5e81b7 the worst tap error rose from 1.34 to 1.78 mV (ss_cold), and at 300 MS/s it is 2.20 mV, over the stretch row's 2 mV.
+- With the slice devices of commit ec7e02f merged (commit a5e81b7), the worst tap error in the bench's run with the steps rose from 1.34 to 1.78 mV (ss_cold), and at 300 MS/s from 1.72 to 2.20 mV, over the stretch row's 2 mV. We have not yet separated which device change moved it.
