@@ -3,7 +3,7 @@ Saarl offset, two slices at the end taps, trip points by binary search
 * CLK high, so that the next decision starts as at a falling clock edge in the converter: the clock
 * driver resets the latches and makes the corner's equalizing pulse, CLK rises half a period after
 * it fell, and the outputs are read 1.3 ns after CLKS rises. No earlier decision can bias the next.
-* Ten steps over +-30 mV leave 0.06 mV of resolution.
+* Nine steps over +-16 mV (about four sigma of the slice) leave 0.0625 mV of resolution.
 
 .include ../cells/saarl_bias.spice
 .include ../cells/saarl_preamp.spice
@@ -61,24 +61,31 @@ cqqt QT 0 24f
 .control
 set num_threads=1
 save v(VDD) v(CLKS) v(OUTPB) v(OUTPT)
-let lowb = -0.03
-let highb = 0.03
-let lowt = -0.03
-let hight = 0.03
+let lowb = -0.016
+let highb = 0.016
+let lowt = -0.016
+let hight = 0.016
+* The run stops 1.3 ns after the latest CLKS edge that 250 MS/s and faster can give; a slower
+* clock is caught below and prints nothing.
+let tstop = 3.7n
+let inside = 1
 
 * BINARY SEARCH
 * OUTP low after the edge means the input was above the trip point.
-repeat 10
+repeat 9
   let midb = (lowb+highb)/2
   let midt = (lowt+hight)/2
   alterparam stepbottom = $&midb
   alterparam steptop = $&midt
   reset
-  tran 10p 4.2n
+  tran 20p $&tstop
   meas tran supply find v(VDD) at=1n
   let half = supply/2
   meas tran trise when v(CLKS)=half rise=1
   let tread = trise+1.3n
+  if tread > tstop-20p
+    let inside = 0
+  end
   meas tran outb find v(OUTPB) at=$&tread
   meas tran outt find v(OUTPT) at=$&tread
   if outb < half
@@ -96,11 +103,11 @@ end
 
 * RESULTS
 * A search that ends against a bound found no flip inside the range and prints nothing.
-if (lowb > -0.0299) & (highb < 0.0299)
+if (inside > 0) & (lowb > -0.0159) & (highb < 0.0159)
   let offset_bottom_mv = 500*(lowb+highb)
   print offset_bottom_mv
 end
-if (lowt > -0.0299) & (hight < 0.0299)
+if (inside > 0) & (lowt > -0.0159) & (hight < 0.0159)
   let offset_top_mv = 500*(lowt+hight)
   print offset_top_mv
 end
