@@ -75,8 +75,8 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
 |---|---|---|---|---|
 | converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at VREFP, 8 in power-down, 24 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles | 2 (250 and 300 MS/s) | 849 s |
-| decision | five slices with SR latches on one bias, clocked by the clock driver with capacitors for the other ten slices, each SR latch loaded as by the encoder: 2 mV of each sign, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign one cycle later | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_width_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 86 s |
-| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver; trip point by a ten-step binary search over +-30 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s |
+| decision | five slices with SR latches on one bias, clocked by the clock driver with capacitors for the other ten slices, each SR latch loaded as by the encoder: 2 mV of each sign, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign from the falling CLK edge on; times from the CLK pin at mid-supply | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_width_ns, clk_to_clks_ns, clkr_lag_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 86 s |
+| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver; trip point by a nine-step binary search over +-16 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine-step search) |
 | preamp | preamplifier loaded by a latch held in reset; DC sweep, two current injections, and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s |
 | kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels | kickback_mv at the worst tap | 6 (three inputs, two rates) | 243 s |
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
