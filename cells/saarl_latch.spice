@@ -67,15 +67,4 @@ xb2p OUTP YP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3
 xb2n OUTP YP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L8
 xb2pn OUTN YN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; L8
 xb2nn OUTN YN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L8
-
-* WIRE LOADS
-cwire_xp XP VSS 2f
-cwire_xn XN VSS 2f
-cwire_tail TAIL VSS 1f
-cwire_yp YP VSS 0.5f
-cwire_yn YN VSS 0.5f
-cwire_kp KP VSS 0.5f
-cwire_kn KN VSS 0.5f
-cwire_outp OUTP VSS 1f
-cwire_outn OUTN VSS 1f
 .ends saarl_latch

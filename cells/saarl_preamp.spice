@@ -82,15 +82,4 @@ xdelay1p EQDELAY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xdelay1n EQDELAY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
 xdelay2p EQLATE EQDELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
 xdelay2n EQLATE EQDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11
-
-* WIRE LOADS
-cwire_outp OUTP VSS 3f
-cwire_outn OUTN VSS 3f
-cwire_tail TAIL VSS 2f
-cwire_pbias PBIAS VSS 1f
-cwire_eqb EQB VSS 1f
-cwire_eqdelay EQDELAY VSS 1f
-cwire_eqlate EQLATE VSS 1f
-cwire_downp DOWNP VSS 0.5f
-cwire_downn DOWNN VSS 0.5f
 .ends saarl_preamp

@@ -2,8 +2,4 @@
 * OUTP falls when INP is above INN at the rising edge of CLK.
 xpreamp VDD VSS INP INN NBIAS EQ PREP PREN saarl_preamp
 xlatch VDD VSS PREP PREN CLK OUTP OUTN saarl_latch
-
-* WIRE LOADS
-cwire_prep PREP VSS 2f
-cwire_pren PREN VSS 2f
 .ends saarl_slice
