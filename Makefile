@@ -1,13 +1,16 @@
 BUILD := build
 ENCODER := $(BUILD)/encoder
+LAYOUT := $(BUILD)/layout
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CPU_TIME := /usr/bin/time -f "cpu: %C took %U s user, %S s system, %e s elapsed"
 
-.PHONY: all setup encoder encoder-tb sim test pytest signoff pending
+.PHONY: all setup encoder encoder-tb layout layout-png sim test pytest signoff pending
 .DELETE_ON_ERROR:
 
-all: encoder cells/saarl_adc.spice cells/saarl_ladder.spice
+all: encoder cells/saarl_adc.spice cells/saarl_ladder.spice layout
 
 # SET-UP
 setup: $(BUILD)/setup.stamp
@@ -38,6 +41,18 @@ encoder-tb: rtl/tb_saarl_encoder.sv rtl/saarl_encoder.sv
 	mkdir -p $(ENCODER)
 	iverilog -g2012 -o $(ENCODER)/tb_saarl_encoder.vvp $^
 	vvp -n $(ENCODER)/tb_saarl_encoder.vvp
+
+# SLICE LAYOUT
+layout: $(LAYOUT)/saarl_slice.gds
+
+$(LAYOUT)/saarl_slice.gds: layout/saarl_slice.tcl
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/saarl_slice.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -5 $(LAYOUT)/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT)/saarl_slice.gds doc/img/saarl_slice_layout.png
 
 # CONVERTER RAMP AT TYPICAL
 sim: setup all
