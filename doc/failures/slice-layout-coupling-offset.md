@@ -2,7 +2,7 @@
 
 ## What failed
 
-After the drain junctions of the latch nodes were equal, the drawn slice still decided the wrong sign at 2 mV at one or two corners (ff_hot, then ff_cold, then tt after a change that was meant to help). With every coupling capacitor of the extracted netlist replaced by capacitors to ground, it decided both signs at every corner.
+After the drain junctions of the latch nodes were equal, the drawn slice still decided the wrong sign at 2 mV at one or two corners (ff_hot, then ff_cold, then tt after a change that was meant to help). With every coupling capacitor of the extracted netlist replaced by capacitors to ground, it decided both signs at ff_cold, the corner where this was tried.
 
 ## Cause
 
