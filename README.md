@@ -47,12 +47,35 @@ The slice benches take their clock and equalizing pulse from the clock driver, s
 
 The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The transitions lie a few millivolts above the ideal ones. The ramp moves 3.3 mV a cycle, so part of this is the lag of the preamplifier behind the ramp, which the agreement bench will separate with a held staircase once it is built. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
 
+## Drawn slice
+
+One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners. The converter's configuration still simulates the slice's schematic.
+
+- The input pair is two rows of ABBA fingers, each row ended by the neutralizing fingers of the output at its ends and a shorted dummy on each side. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of 24 fingers.
+- PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
+- The wire loads of the cells were removed, since the extracted netlist now carries the wiring.
+
+| Check (`signoff run signoff/saarl_slice.toml -j 1`) | Result |
+|---|---|
+| DRC, KLayout deck and Magic | 0 errors |
+| LVS | match, ports in the order of the cell |
+| Area | 3157 um2 |
+| Decision time at 2 mV of each sign, extracted slice with its SR latches | 0.73 ns (ff_cold) to 1.54 ns (ss_hot); **not met** at ss_hot and ff_hot (1.20 ns) |
+| Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
+
+The schematic gives 0.48 to 0.78 ns in the same bench. The drawn wiring puts about 68 fF on each preamplifier output and 42 fF on each latch node, where the schematics estimated 3 fF and 2 fF, and this doubles the decision time. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
+
+![Drawn slice](doc/img/saarl_slice_layout.png)
+
+The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 37 CPU-seconds (user and system) on 2026-12-25, with 7.9 s for DRC, 2.3 s for LVS, 2.4 s for extraction and about 7 s for each corner of the decision bench.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the encoder netlist, runs the converter ramp at tt (250 and 300 MS/s) and writes `build/plots/converter_ramp_tt.png` |
-| `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the slice into `build/layout/saarl_slice.gds` |
+| `make test` | draws the slice, runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Both commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys and Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
 
@@ -62,7 +85,8 @@ Both commands install the Python packages of `requirements.txt` on first use. Th
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `saarl_adc.spice` and `saarl_ladder.spice` are typed out by `gen_adc.py` and `gen_ladder.py` |
 | `rtl/` | the encoder in SystemVerilog, its synthesis script and the writer of its SPICE netlist |
-| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, and two design checks |
+| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, the drawn slice's decision, and two design checks |
+| `layout/` | the Magic script of the slice and its plot |
 | `design/` | `size.py`, the sizing bench, and the device table that it writes |
 | `saarl/` | measurement code that turns waveforms into figures, and the ramp plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
