@@ -1,4 +1,3 @@
-"""Draws the slice layout from its GDS into doc/img/saarl_slice_layout.png (run with $PYTHON_EXE)."""
 import argparse
 
 import klayout.db as db
@@ -19,7 +18,9 @@ LAYERS = [
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(
+        description="Draws the slice layout from its GDS into doc/img/saarl_slice_layout.png; run it with $PYTHON_EXE, "
+        "whose Python has the klayout module.")
     parser.add_argument("gds", nargs="?", default="build/layout/saarl_slice.gds")
     parser.add_argument("png", nargs="?", default="doc/img/saarl_slice_layout.png")
     parser.add_argument("--width", type=int, default=500)
