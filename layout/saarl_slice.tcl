@@ -52,14 +52,14 @@ set model(p)  sky130_fd_pr__pfet_01v8
 # CLK runs on the axis and TAILL outside the latch pair, because any difference between their
 # couplings to XP and XN is an offset: with CLK 0.8 um off the axis the slice missed 2 mV.
 array set trunk {
-    PREP -9.0   PREN 9.0
-    INP -9.8    INN 9.8
-    XP -10.6    XN 10.6
-    KP -11.4    KN 11.4
-    YP -12.2    YN 12.2
-    OUTP -13.0  OUTN 13.0
-    VDD {-13.8 13.8}
-    VSS {-14.6 14.6}
+    PREP -7.0   PREN 7.0
+    XP -7.8     XN 7.8
+    INP -8.6    INN 8.6
+    KP -9.4     KN 9.4
+    YP -10.2    YN 10.2
+    OUTP -11.0  OUTN 11.0
+    VDD {-11.8 11.8}
+    VSS {-12.6 12.6}
     MIRROR 0    REFERENCE 1.6   TAIL -0.8   PBIAS 0
     EQ -0.8     EQB -1.6        EQDELAY -2.4   EQLATE 1.6
     TAILL {-3.6 3.6}   CLK 0
