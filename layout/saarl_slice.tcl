@@ -281,7 +281,7 @@ proc row {group fingers cx cy args} {
 # terminal rises on a met1 stub to the channel above: the left and right columns step outward past
 # the upper gate pad, and a source on the ground or supply rail ties the ring where it crosses it.
 # The channel holds one met2 track per entry of levels, and nets in one entry share a track. A
-# rail level with no stub is a shield between trunks. For each net pair of pairs, the stubs of the
+# rail level with no stub is a shield between trunks, and an empty entry leaves a level free. For each net pair of pairs, the stubs of the
 # lower net rise on to the level of the upper one, so that both load their nodes alike.
 proc band {y devices levels {pairs {}}} {
     set width 0
@@ -468,7 +468,7 @@ lassign [band $y {
     {stop VSS EQLATE DOWNP} {down DOWNP EQ PREP} {eqn PREP EQ PREN}
     {delayn VSS EQB EQDELAY} {eqinvn VSS EQ EQB} {delayn EQLATE EQDELAY VSS}
     {eqn PREP EQ PREN} {down PREN EQ DOWNN} {stop DOWNN EQLATE VSS}
-} {VSS {DOWNP DOWNN} EQ EQB EQDELAY EQLATE VSS PREP VSS PREN VSS} {{PREP PREN}}] xr top
+} {VSS {DOWNP DOWNN} EQ EQB EQDELAY EQLATE VSS {} PREP {} PREN {} VSS} {{PREP PREN}}] xr top
 set nwellbottom [expr {$top + 1.5}]
 set y [expr {$nwellbottom + 0.3}]
 
@@ -476,7 +476,7 @@ set y [expr {$nwellbottom + 0.3}]
 lassign [band $y {
     {eqp PREP EQB PREN} {delayp VDD EQB EQDELAY} {eqinvp VDD EQ EQB}
     {delayp EQLATE EQDELAY VDD} {eqp PREP EQB PREN}
-} {EQ EQB EQDELAY EQLATE VDD PREP VDD PREN VDD} {{PREP PREN}}] xr top
+} {EQ EQB EQDELAY EQLATE VDD {} PREP {} PREN {} VDD} {{PREP PREN}}] xr top
 set y [expr {$top + 0.5}]
 
 # bleeders and their bias
