@@ -49,20 +49,21 @@ set model(p)  sky130_fd_pr__pfet_01v8
 
 # TRUNKS
 # Vertical met3 lines, x in um from the slice axis. Nets that share an x must not share a height.
-# CLK runs on the axis and TAILL outside the latch pair, because any difference between their
-# couplings to XP and XN is an offset: with CLK 0.8 um off the axis the slice missed 2 mV.
+# CLK runs on the axis, and the other nets that switch near the decision have a trunk on each side,
+# because any difference between their couplings to the two sides is an offset: with CLK 0.8 um
+# off the axis the slice missed 2 mV.
 array set trunk {
     PREP -7.0   PREN 7.0
     XP -7.8     XN 7.8
     INP -8.6    INN 8.6
-    KP -9.4     KN 9.4
-    YP -10.2    YN 10.2
-    OUTP -11.0  OUTN 11.0
-    VDD {-11.8 11.8}
-    VSS {-12.6 12.6}
+    VDD {-9.4 9.4}
+    VSS {-10.2 10.2}
     MIRROR 0    REFERENCE 1.6   TAIL -0.8   PBIAS 0
-    EQ -0.8     EQB -1.6        EQDELAY -2.4   EQLATE 1.6
+    EQ {-0.8 0.8}   EQB {-1.6 1.6}   EQDELAY {-2.4 2.4}   EQLATE {-3.2 3.2}
     TAILL {-3.6 3.6}   CLK 0
+    KP -4.4     KN 4.4
+    YP -5.2     YN 5.2
+    OUTP -6.0   OUTN 6.0
 }
 
 # GEOMETRY
@@ -517,6 +518,12 @@ set nwelltop [expr {$top + 0.3}]
 rect nwell -8.6 $nwellbottom 8.6 $nwelltop
 set y [expr {$nwelltop + 1.5}]
 
+# latch tail switch, keeper switch-off NMOS and output buffers
+lassign [band $y {
+    {b2n OUTP YP VSS} {b1n YP XP VSS} {keepoffn KP XP VSS} {m17 VSS CLK TAILL}
+    {keepoffn VSS XN KN} {b1n VSS XN YN} {b2n VSS YN OUTN}
+} {VSS {XP XN} {KP KN} {YP YN} {OUTP OUTN} CLK TAILL}] xr top
+
 # latch NMOS pair, ABBA
 # Two diffusions, A B and B A, so that XP and XN each own two end columns. In one diffusion XP
 # took both ends and twice the drain junction of XN, which alone gave the slice more than 2 mV of
@@ -527,19 +534,15 @@ set b {XN XP TAILL}
 set half [expr {$count(m13) / 2}]
 set nf [expr {2 * $half}]
 set xr [expr {$nf * [pitch [lindex $size(m13) 2] $nf] / 2.0 + 0.57}]
-set y [expr {$y + $w / 2.0 + 1.0}]
+set y [expr {$top + 0.6 + [ringy n $w]}]
 foreach side {-1 1} first [list $a $b] second [list $b $a] {
     set fingers [concat [repeat $first $half] [repeat $second $half]]
     lassign [row m13 $fingers [expr {$side * $xr}] $y tracks {XP -0.8 TAILL 0 XN 0.8} \
         top XN bottom XP tie {bottom top}] xr yr
 }
-set y [expr {$y + $yr + 0.6}]
 
-# latch tail switch, keeper switch-off NMOS and output buffers
-lassign [band $y {
-    {b2n OUTP YP VSS} {b1n YP XP VSS} {keepoffn KP XP VSS} {m17 VSS CLK TAILL}
-    {keepoffn VSS XN KN} {b1n VSS XN YN} {b2n VSS YN OUTN}
-} {VSS {XP XN} {KP KN} {YP YN} {OUTP OUTN} CLK TAILL}] xr top
+# TAILL trunks run on past the pair, so that they cross the XN gate track as they cross the XP one
+lappend hooks(TAILL) [expr {$y + $yr}]
 
 trunks
 
