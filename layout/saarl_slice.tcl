@@ -316,9 +316,10 @@ proc band {y devices levels {pairs {}}} {
             rect m1 [expr {$cx - $half}] [expr {$cy - $yp - 0.115}] [expr {$cx + $half}] [expr {$cy - $yp - 0.265}]
         }
         set step [expr {$half + 0.27}]
-        lappend stubs [list $left [expr {$cx - $step}] $cy]
+        set foot [expr {$cy + max($w / 2.0 - 0.3, 0)}]
+        lappend stubs [list $left [expr {$cx - $step}] $foot]
         lappend stubs [list $gate $cx [expr {$cy + $yp}]]
-        lappend stubs [list $right [expr {$cx + $step}] $cy]
+        lappend stubs [list $right [expr {$cx + $step}] $foot]
         foreach net [list $left $right] sign {-1 1} {
             if {$net in {VDD VSS}} { mcon [expr {$cx + $sign * ($step + 0.02)}] [expr {$cy + $yr}] }
         }
