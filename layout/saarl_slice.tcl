@@ -444,16 +444,17 @@ lassign [band $y $switches {MIRROR REFERENCE TAIL EN PBIAS}] xr top
 set y [expr {$top + 0.5}]
 
 # input pair rows
+# The shorted dummies at the row ends have their terminals on li, filled to their ring.
 set w [lindex $size(pair) 1]
 set yr [ringy n $w]
+set l [lindex $size(pair) 2]
 set dummy [devcell pair 1 {viasrc 0 viadrn 0 viagate 0 glc 0 grc 0}]
-set corners {}
 foreach first {A B} edge {bottom top} {
     set y [expr {$y + ($first eq "A" ? $yr + 0.6 : $yr)}]
     set fingers [pairrow $first]
     set nf [llength $fingers]
-    set xr [expr {$nf * [pitch 0.5 $nf] / 2.0 + 0.57}]
-    set xd [expr {[pitch 0.5 1] / 2.0 + 0.57}]
+    set xr [expr {$nf * [pitch $l $nf] / 2.0 + 0.57}]
+    set xd [expr {[pitch $l 1] / 2.0 + 0.57}]
     set corners [list [expr {-$xr - 2 * $xd}] [expr {-$xr}] $xr [expr {$xr + 2 * $xd}]]
     row pair $fingers 0 $y tracks {PREN -1.5 TAIL 0 PREP 1.5} top INP bottom INN tie $edge corners $corners
     foreach side {-1 1} {
