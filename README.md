@@ -60,14 +60,14 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
 | Area | 2264 um2 |
-| Decision time at 2 mV of each sign, extracted slice with its SR latches | 0.68 ns (ff_cold) to 1.40 ns (ss_hot); **not met** at ss_hot |
+| Decision time at 2 mV of each sign, extracted slice with its SR latches | 0.66 ns (ff_cold) to 1.39 ns (ss_hot); **not met** at ss_hot |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
-The schematic gives 0.33 to 0.78 ns in the same bench. The drawn wiring puts about 64 fF on each preamplifier output and 38 fF on each latch node, where the schematics estimated 3 fF and 2 fF, and this nearly doubles the decision time. The wiring of the latch nodes costs the most: in the extracted netlist of an earlier version of this layout, removing the wiring capacitance of XP and XN alone brought ss_hot from 1.47 ns to 1.04 ns. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
+The schematic gives 0.33 to 0.78 ns in the same bench. The drawn wiring puts about 63 fF on each preamplifier output and 38 fF on each latch node, where the schematics estimated 3 fF and 2 fF, and this nearly doubles the decision time. The wiring of the latch nodes costs the most: halving the wiring capacitance of XP and XN in the extracted netlist brings ss_hot from 1.39 ns to 1.19 ns, while removing all the wiring capacitance of PREP and PREN brings it only to 1.34 ns. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
-The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 31 CPU-seconds (user and system) on 2026-12-25, with 5.4 s for DRC, 2.3 s for LVS, 2.4 s for extraction and about 6 s for each corner of the decision bench.
+The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 33 CPU-seconds (user and system) on 2026-12-25, with 5.4 s for DRC, 2.3 s for LVS, 2.4 s for extraction and about 6 s for each corner of the decision bench.
 
 ## Commands
 
