@@ -65,6 +65,8 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 
 The schematic gives 0.33 to 0.78 ns in the same bench. The drawn wiring puts about 63 fF on each preamplifier output and 38 fF on each latch node, where the schematics estimated 3 fF and 2 fF, and this nearly doubles the decision time. The wiring of the latch nodes costs the most: halving the wiring capacitance of XP and XN in the extracted netlist brings ss_hot from 1.39 ns to 1.19 ns, while removing all the wiring capacitance of PREP and PREN brings it only to 1.34 ns. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
 
+A trial of the converter's decision bench with the drawn slice, through a copy of `signoff/saarl.toml` that was not committed, gave decision times of 0.61 to 1.46 ns (over 1.2 ns at ss_hot, at both rates). In 9 of its 10 runs the slice repeated the full-scale sign one cycle later, so the overdrive recovery row had no value; the one value, ff_hot at vcm 1.175 V, was 1.66 ns.
+
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
 The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 33 CPU-seconds (user and system) on 2026-12-25, with 5.4 s for DRC, 2.3 s for LVS, 2.4 s for extraction and about 6 s for each corner of the decision bench.
