@@ -5,6 +5,7 @@ array set size {
     switch   {n  2    0.15}
     enref    {n  1    0.15}
     pair     {nl 5    0.5}
+    neutral  {nl 5    0.5}
     load     {p  0.8  0.18}
     bleed    {p  2    1}
     eqn      {nl 4    0.15}
@@ -13,6 +14,7 @@ array set size {
     stop     {n  2    0.15}
     eqinvp   {p  2    0.15}
     eqinvn   {n  1    0.15}
+    delayp1  {p  0.42 0.15}
     delayp   {p  0.42 0.15}
     delayn   {n  0.42 0.15}
     m9       {p  0.8  0.18}
@@ -42,6 +44,7 @@ set count(pbias)    2  ;# bleeder bias diode
 set count(bleed)    3  ;# bleeders, each side
 set count(m9)       24 ;# latch input, each side
 set count(m13)      2  ;# latch NMOS, each side
+set count(m17)      1  ;# latch tail switch
 
 set model(n)  sky130_fd_pr__nfet_01v8
 set model(nl) sky130_fd_pr__nfet_01v8_lvt
@@ -361,7 +364,7 @@ proc band {y devices levels {pairs {}}} {
 proc repeat {item n} { lrepeat $n $item }
 
 # Input pair, A is the INP side (drain PREN), B the INN side (drain PREP). One row runs ABBA and the
-# other BAAB, and each row ends in the neutralizing fingers of the net at its ends.
+# other BAAB.
 proc pairrow {first} {
     set a {PREN INP TAIL}
     set b {PREP INN TAIL}
@@ -373,10 +376,7 @@ proc pairrow {first} {
     }
     set fingers {}
     foreach s $seq { lappend fingers [expr {$s eq "A" ? $a : $b}] }
-    set end [lindex $fingers 0 0]
-    set neutral [expr {$end eq "PREN" ? {PREN INN PREN} : {PREP INP PREP}}]
-    set n [expr {$::count(neutral) / 2}]
-    concat [repeat $neutral $n] $fingers [repeat $neutral $n]
+    return $fingers
 }
 
 # Diode and cross-coupled loads in one row: drain columns alternate PREP and PREN, and the cross
@@ -444,23 +444,28 @@ lassign [band $y $switches {MIRROR REFERENCE TAIL EN PBIAS}] xr top
 set y [expr {$top + 0.5}]
 
 # input pair rows
-# The shorted dummies at the row ends have their terminals on li, filled to their ring.
+# Each row is the pair between two shorted dummies, whose terminals are on li filled to their ring,
+# with a neutralizing device of each side beyond them, swapped in the second row.
 set w [lindex $size(pair) 1]
 set yr [ringy n $w]
 set l [lindex $size(pair) 2]
 set dummy [devcell pair 1 {viasrc 0 viadrn 0 viagate 0 glc 0 grc 0}]
-foreach first {A B} edge {bottom top} {
+set xd [expr {[pitch $l 1] / 2.0 + 0.57}]
+set n [expr {$count(neutral) / 2}]
+set xn [expr {$n * [pitch [lindex $size(neutral) 2] $n] / 2.0 + 0.57}]
+set pairtracks {PREN -1.5 TAIL 0 PREP 1.5}
+foreach first {A B} edge {bottom top} sides {{{PREP INP PREP} {PREN INN PREN}} {{PREN INN PREN} {PREP INP PREP}}} {
     set y [expr {$y + ($first eq "A" ? $yr + 0.6 : $yr)}]
     set fingers [pairrow $first]
     set nf [llength $fingers]
     set xr [expr {$nf * [pitch $l $nf] / 2.0 + 0.57}]
-    set xd [expr {[pitch $l 1] / 2.0 + 0.57}]
     set corners [list [expr {-$xr - 2 * $xd}] [expr {-$xr}] $xr [expr {$xr + 2 * $xd}]]
-    row pair $fingers 0 $y tracks {PREN -1.5 TAIL 0 PREP 1.5} top INP bottom INN tie $edge corners $corners
-    foreach side {-1 1} {
+    row pair $fingers 0 $y tracks $pairtracks top INP bottom INN tie $edge corners $corners
+    foreach side {-1 1} neutral $sides {
         set x [expr {$side * ($xr + $xd)}]
         place $dummy $x $y
         rect li [expr {$x - $xd + 0.085}] [expr {$y - $yr + 0.085}] [expr {$x + $xd - 0.085}] [expr {$y + $yr - 0.085}]
+        row neutral [repeat $neutral $n] [expr {$side * ($xr + 2 * $xd + $xn)}] $y tracks $pairtracks top INP bottom INN tie $edge
     }
     set y [expr {$y + $yr}]
 }
@@ -477,7 +482,7 @@ set y [expr {$nwellbottom + 0.3}]
 
 # equalizer PMOS and pulse inverters
 lassign [band $y {
-    {eqp PREP EQB PREN} {delayp VDD EQB EQDELAY} {eqinvp VDD EQ EQB}
+    {eqp PREP EQB PREN} {delayp1 VDD EQB EQDELAY} {eqinvp VDD EQ EQB}
     {delayp EQLATE EQDELAY VDD} {eqp PREP EQB PREN}
 } {EQ EQB EQDELAY EQLATE VDD {} PREP {} PREN {} VDD} {{PREP PREN}}] xr top
 set y [expr {$top + 0.5}]
@@ -521,10 +526,9 @@ rect nwell -8.6 $nwellbottom 8.6 $nwelltop
 set y [expr {$nwelltop + 1.5}]
 
 # latch tail switch, keeper switch-off NMOS and output buffers
-lassign [band $y {
-    {b2n OUTP YP VSS} {b1n YP XP VSS} {keepoffn KP XP VSS} {m17 VSS CLK TAILL}
-    {keepoffn VSS XN KN} {b1n VSS XN YN} {b2n VSS YN OUTN}
-} {VSS {XP XN} {KP KN} {YP YN} {OUTP OUTN} CLK TAILL}] xr top
+set tail [concat [repeat {m17 VSS CLK TAILL} [expr {($count(m17) + 1) / 2}]] [repeat {m17 TAILL CLK VSS} [expr {$count(m17) / 2}]]]
+lassign [band $y [concat {{b2n OUTP YP VSS} {b1n YP XP VSS} {keepoffn KP XP VSS}} $tail \
+    {{keepoffn VSS XN KN} {b1n VSS XN YN} {b2n VSS YN OUTN}}] {VSS {XP XN} {KP KN} {YP YN} {OUTP OUTN} CLK TAILL}] xr top
 
 # latch NMOS pair, ABBA
 # Two diffusions, A B and B A, so that XP and XN each own two end columns. In one diffusion XP

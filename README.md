@@ -51,7 +51,7 @@ The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ram
 
 One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners. The converter's configuration still simulates the slice's schematic.
 
-- The input pair is two rows of ABBA fingers, each row ended by the neutralizing fingers of the output at its ends and a shorted dummy on each side. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of 24 fingers.
+- The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of 24 fingers.
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
 - The wire loads of the cells were removed, since the extracted netlist now carries the wiring.
 
