@@ -5,7 +5,7 @@ array set size {
     switch   {n  2    0.15}
     enref    {n  1    0.15}
     pair     {nl 5    0.5}
-    neutral  {nl 5    0.5}
+    neutral  {n  5    0.5}
     load     {p  0.8  0.18}
     bleed    {p  2    1}
     eqn      {nl 4    0.15}
@@ -14,10 +14,10 @@ array set size {
     stop     {n  2    0.15}
     eqinvp   {p  2    0.15}
     eqinvn   {n  1    0.15}
-    delayp1  {p  0.42 0.15}
+    delayp1  {p  0.42 0.3}
     delayp   {p  0.42 0.15}
     delayn   {n  0.42 0.15}
-    m9       {p  0.8  0.18}
+    m9       {p  0.8  0.15}
     m11      {p  1    0.15}
     m13      {nl 4    0.6}
     keep     {p  3.5  0.3}
@@ -33,7 +33,7 @@ array set size {
 
 # FINGER COUNTS
 # Fingers of the sizes above.
-set count(mirror)   8  ;# tail mirror, all units
+set count(mirror)   12 ;# tail mirror, all units
 set count(ref)      2  ;# bleeder reference
 set count(switch)   2  ;# tail switch
 set count(pair)     8  ;# input pair, each side
@@ -41,10 +41,10 @@ set count(neutral)  4  ;# neutralizing dummies, each side
 set count(diode)    5  ;# diode loads, each side
 set count(cross)    3  ;# cross-coupled loads, each side
 set count(pbias)    2  ;# bleeder bias diode
-set count(bleed)    3  ;# bleeders, each side
-set count(m9)       24 ;# latch input, each side
+set count(bleed)    5  ;# bleeders, each side
+set count(m9)       32 ;# latch input, each side
 set count(m13)      2  ;# latch NMOS, each side
-set count(m17)      1  ;# latch tail switch
+set count(m17)      2  ;# latch tail switch
 
 set model(n)  sky130_fd_pr__nfet_01v8
 set model(nl) sky130_fd_pr__nfet_01v8_lvt
