@@ -69,7 +69,7 @@ A trial of the converter's decision bench with the drawn slice, through a copy o
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
-The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 32 CPU-seconds (user and system) on 2026-12-25, with 5.8 s for DRC, 2.1 s for LVS, 2.0 s for extraction and about 6 s for each corner of the decision bench.
+The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 32 to 34 CPU-seconds (user and system) on 2026-12-25, with 5.8 s for DRC, 2.1 s for LVS, 2.0 s for extraction and about 6 s for each corner of the decision bench.
 
 ## Commands
 
