@@ -51,14 +51,39 @@ The runs outside CI are recorded in `doc/crossings.md`, on commit a5e81b7, which
 
 The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The transitions lie a few millivolts above the ideal ones. The ramp moves 3.3 mV a cycle, so part of this is the lag of the preamplifier behind the ramp, which the agreement bench will separate with a held staircase once it is built. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
 
+## Drawn slice
+
+One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. It has the devices of the slice as frozen for layout (commit ec7e02f of the slice work). Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners. The converter's configuration still simulates the slice's schematic.
+
+- The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of 32 fingers.
+- PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
+- The wire loads of the cells were removed, since the extracted netlist now carries the wiring.
+
+| Check (`signoff run signoff/saarl_slice.toml -j 1`, SIGNOFF PASS) | Result |
+|---|---|
+| DRC, KLayout deck and Magic | 0 errors |
+| LVS | match, ports in the order of the cell |
+| Area | 2264 um2 |
+| Decision time at 2 mV of each sign, extracted slice with its SR latches | 0.53 ns (ff_cold) to 1.14 ns (ss_hot), met |
+| Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
+
+The schematic, which no longer carries wire loads, gives 0.24 to 0.59 ns in the same bench. The drawn wiring puts about 72 fF on each preamplifier output and 41 fF on each latch node, where the schematics estimated 13 fF and 2 fF. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
+
+A trial of the converter's decision bench with the drawn slice, through a copy of `signoff/saarl.toml` that was not committed, gave decision times of 0.62 to 1.44 ns from the CLK pin, over 1.2 ns at ss_hot (both common modes) and at ss_cold with vcm 1.175 V (1.20 ns). The schematic with its wire loads gives 0.48 ns at tt and 0.79 ns at ss_hot in that bench. The overdrive recovery case had no value in 3 of its 10 runs (tt at both common modes and ss_hot at vcm 1.175 V), where the slice repeated the full-scale sign one cycle later, and took up to 1.76 ns (ss_hot) in the others.
+
+![Drawn slice](doc/img/saarl_slice_layout.png)
+
+The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 32 to 34 CPU-seconds (user and system) on 2026-12-25, with 5.8 s for DRC, 2.1 s for LVS, 2.0 s for extraction and about 6 s for each corner of the decision bench.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the encoder netlist, runs the converter ramp at tt (250 and 300 MS/s) and writes `build/plots/converter_ramp_tt.png` |
-| `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | runs the shortest bench of each block once at the crossings of `design/crossings.toml`, outside CI (results in `doc/crossings.md`) |
 | `make mismatch` | runs the 30-sample preamp bench at ff_cold and the 30-sample latch-alone bench at ss_hot of `design/mismatch.toml`, outside CI |
+| `make layout` | draws the slice into `build/layout/saarl_slice.gds` |
+| `make test` | draws the slice, runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 The commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys and Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
 
@@ -68,7 +93,8 @@ The commands install the Python packages of `requirements.txt` on first use. The
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `saarl_adc.spice` and `saarl_ladder.spice` are typed out by `gen_adc.py` and `gen_ladder.py` |
 | `rtl/` | the encoder in SystemVerilog, its synthesis script and the writer of its SPICE netlist |
-| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch (outside CI), and two design checks |
+| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch (outside CI), the drawn slice's decision, and two design checks |
+| `layout/` | the Magic script of the slice and its plot |
 | `design/` | `size.py`, the sizing bench, and the device table that it writes; the configurations of the crossings and mismatch runs, which CI does not run |
 | `saarl/` | measurement code that turns waveforms into figures, and the ramp plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
