@@ -35,6 +35,12 @@ req eq_source EQ 50
 xpreamp VDD 0 INP INN NBIAS EN EQ PREP PREN saarl_preamp
 xlatch VDD 0 PREP PREN CLK OUTP OUTN saarl_latch
 
+* WIRE LOADS
+* The preamplifier stays a schematic here, so its outputs carry the wiring that extraction of the
+* drawn slice finds on them.
+cwire_prep PREP 0 30f
+cwire_pren PREN 0 30f
+
 * CURRENT INJECTION
 iinjp 0 PREP dc 0
 iinjn 0 PREN dc 0
