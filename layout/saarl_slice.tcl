@@ -17,7 +17,7 @@ array set size {
     delayp1  {p  0.42 0.3}
     delayp   {p  0.42 0.15}
     delayn   {n  0.42 0.15}
-    m9       {p  0.8  0.15}
+    m9       {p  3.2  0.15}
     m11      {p  1    0.15}
     m13      {nl 4    0.6}
     keep     {p  3.5  0.3}
@@ -42,7 +42,7 @@ set count(diode)    5  ;# diode loads, each side
 set count(cross)    3  ;# cross-coupled loads, each side
 set count(pbias)    2  ;# bleeder bias diode
 set count(bleed)    5  ;# bleeders, each side
-set count(m9)       32 ;# latch input, each side
+set count(m9)       8  ;# latch input, each side
 set count(m13)      2  ;# latch NMOS, each side
 set count(m17)      2  ;# latch tail switch
 
