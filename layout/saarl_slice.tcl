@@ -56,8 +56,8 @@ set model(p)  sky130_fd_pr__pfet_01v8
 # because any difference between their couplings to the two sides is an offset: with CLK 0.8 um
 # off the axis the slice missed 2 mV.
 array set trunk {
-    PREP -6.0   PREN 6.0
-    XP -7.8     XN 7.8
+    PREP -4.4   PREN 4.4
+    XP -2.4     XN 2.4
     INP -8.6    INN 8.6
     VDD {-9.4 9.4}
     VSS {-10.2 10.2}
