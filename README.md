@@ -51,7 +51,7 @@ The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ram
 
 One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. It has the devices of the slice as frozen for layout (commit ec7e02f of the slice work). Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners. The converter's configuration still simulates the slice's schematic.
 
-- The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of 32 fingers.
+- The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 3.2 um.
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
 - The wire loads of the cells were removed, since the extracted netlist now carries the wiring.
 
@@ -59,13 +59,13 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
-| Area | 2264 um2 |
-| Decision time at 2 mV of each sign, extracted slice with its SR latches | 0.53 ns (ff_cold) to 1.14 ns (ss_hot), met |
+| Area | 2364 um2 |
+| Decision time at 2 mV of each sign, extracted slice with its SR latches | 0.51 ns (ff_cold) to 1.05 ns (ss_hot), met |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
-The schematic, which no longer carries wire loads, gives 0.24 to 0.59 ns in the same bench. The drawn wiring puts about 72 fF on each preamplifier output and 41 fF on each latch node, where the schematics estimated 13 fF and 2 fF. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
+The schematic, which no longer carries wire loads, gives 0.24 to 0.59 ns in the same bench. The drawn wiring puts about 56 fF on each preamplifier output and 30 fF on each latch node, where the schematics estimated 10 fF and 2 fF, and the design-failure note on the wiring load gives the figures of the first cut. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
 
-A trial of the converter's decision bench with the drawn slice, through a copy of `signoff/saarl.toml` that was not committed, gave decision times of 0.62 to 1.44 ns from the CLK pin, over 1.2 ns at ss_hot (both common modes) and at ss_cold with vcm 1.175 V (1.20 ns). The schematic with its wire loads gives 0.48 ns at tt and 0.79 ns at ss_hot in that bench. The overdrive recovery case had no value in 3 of its 10 runs (tt at both common modes and ss_hot at vcm 1.175 V), where the slice repeated the full-scale sign one cycle later, and took up to 1.76 ns (ss_hot) in the others.
+A trial of the converter's decision bench with the first cut of the drawn slice, through a copy of `signoff/saarl.toml` that was not committed, gave decision times of 0.62 to 1.44 ns from the CLK pin, over 1.2 ns at ss_hot (both common modes) and at ss_cold with vcm 1.175 V (1.20 ns). The schematic with its wire loads gives 0.48 ns at tt and 0.79 ns at ss_hot in that bench. The overdrive recovery case had no value in 3 of its 10 runs (tt at both common modes and ss_hot at vcm 1.175 V), where the slice repeated the full-scale sign one cycle later, and took up to 1.76 ns (ss_hot) in the others.
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 

@@ -18,4 +18,4 @@ The preamplifier outputs carried about 68 fF and the latch nodes about 42 fF of 
 
 Inverters next to an equalizer switch put their supply column on that side. CLK runs on the axis, TAILL and the nets of the equalizing pulse have a trunk on each side, the TAILL trunks run on past both gate tracks of the latch pair, and the latch PMOS band has VDD shields between XP, XN and CLK. The stubs of the lower net of each pair rise to the level of the upper one, and the rows with short gates have a VDD shield below as well as the rail above. The remaining differences are below 0.3 fF on the preamplifier outputs and 0.1 fF on the latch nodes, and the slice decides both signs of 2 mV at the five corners.
 
-The same wiring nearly doubled the decision time against the schematic with its wire loads (1.39 ns at ss_hot, against 0.78 ns). On the devices frozen for layout, with a 60 uA tail and sixteen latch input units, the drawn slice decides in at most 1.14 ns.
+The same wiring nearly doubled the decision time against the schematic with its wire loads (1.39 ns at ss_hot, against 0.78 ns). On the devices frozen for layout, with a 60 uA tail and sixteen latch input units, the first cut decided in at most 1.14 ns, and 1.05 ns once its latch input rows were redrawn with fewer, wider fingers (design-failure note on the wiring load).
