@@ -34,5 +34,9 @@ Both nets are still well above 30 fF and 12 fF. Further trials on this floorplan
 
 - Four fingers of 6.4 um a side took 1.7 fF off PREP and 0.5 fF off XP, but added 13 fF to VDD and 15 fF to VSS and 130 um2 of area.
 - One row of sixteen M9 and M10 fingers took 1.4 fF off PREP, but left PREN 0.8 fF lighter than PREP and failed DRC. The two rows with swapped gate tracks are what keep the sides equal, since the source bars to the rail pass only the upper tracks of a row.
+- The input pair as four fingers of 10 um a side, with one neutralizing device of 10 um a side in each row, made the rows narrower but taller and added 2.3 fF to PREP.
+- Equalizer switches split into two devices a side (2 um NMOS, 4 um PMOS) made the bands 4 um shorter but added 3.9 fF to PREP through the extra stubs.
+- PREP and PREN on the lowest levels of the equalizer channels took 1.2 fF off PREP, but added 3 to 5 fF to each of EQ, EQB, EQDELAY and EQLATE, whose stubs then cross them.
+- XP and XN trunks at 1.6 um from the axis gave no gain and failed DRC.
 
 The rest of the load is spread over the stacked floorplan. The PREP trunk runs 63 um, from the input pair past the equalizer bands, the bleeders and the loads to the M9 rows, and the XP trunk runs 39 um through three latch bands to the NMOS pair. The device wiring of the equalizer switches alone puts PREP and PREN columns 0.21 um apart over 24 um. A squarer cell, with the equalizer and bleeders beside the load row rather than below it and the latch bands merged into one block around M13 and M14, is needed to reach the targets.
