@@ -6,12 +6,12 @@ The first clean layout put about 72 fF of extracted wiring on each preamplifier 
 
 ## Cause
 
-The floorplan. The sixteen M9 and M10 units of each side were drawn as 32 fingers of 0.8 um in two rows about 16 um wide. Each row carried four met2 gate tracks of PREP and PREN and two drain tracks of XP and XN across its whole width. The trunks of these four nets ran outside the widest rows (PREP and PREN at 6 um from the slice axis, XP and XN at 7.8 um), so every track ran on past the devices to reach them.
+The floorplan caused it. The sixteen M9 and M10 units of each side were drawn as 32 fingers of 0.8 um in two rows about 16 um wide. Each row carried four met2 gate tracks of PREP and PREN and two drain tracks of XP and XN across its whole width. The trunks of these four nets ran outside the widest rows (PREP and PREN at 6 um from the slice axis, XP and XN at 7.8 um), so every track ran on past the devices to reach them.
 
 ## Fix
 
 - M9 and M10 are drawn as eight fingers of 3.2 um a side, four a side in each of the two rows. The rows are 5 um wide, and their drain columns stay interior, two of each latch node per row.
-- The PREP and PREN trunks moved in to 4.4 um from the axis and the XP and XN trunks to 2.4 um, where no trunk of another net shares their height. Positions at 3.2 and 3.6 um are not free: met3 at 0.4 um from the EQLATE trunks in the equalizer bands touches it.
+- The PREP and PREN trunks moved in to 4.4 um from the axis and the XP and XN trunks to 2.4 um, where no trunk of another net shares their height. Positions at 3.2 and 3.6 um are not free, because a met3 trunk there meets the EQLATE trunks of the equalizer bands.
 
 The totals below are the sums of every capacitor on the net in the netlist of `signoff extract signoff/saarl_slice.toml`. The decision time is from `signoff run signoff/saarl_slice.toml -j 1` (SIGNOFF PASS).
 
@@ -30,7 +30,7 @@ The slice still decides both signs of 2 mV at the five corners. The largest rema
 
 ## Open
 
-Both nets are still well above 30 fF and 12 fF. Further trials on this floorplan gave little:
+The four nets are still well above the 30 fF and 12 fF that the decision time needs, and the converter's decision bench and its overdrive recovery case have not been rerun with this layout. Further trials on this floorplan gave little:
 
 - Four fingers of 6.4 um a side took 1.7 fF off PREP and 0.5 fF off XP, but added 13 fF to VDD and 15 fF to VSS and 130 um2 of area.
 - One row of sixteen M9 and M10 fingers took 1.4 fF off PREP, but left PREN 0.8 fF lighter than PREP and failed DRC. The two rows with swapped gate tracks are what keep the sides equal, since the source bars to the rail pass only the upper tracks of a row.
