@@ -30,7 +30,7 @@ The slice still decides both signs of 2 mV at the five corners. The largest rema
 
 ## Open
 
-The four nets are still well above the 30 fF and 12 fF that the decision time needs, and the converter's decision bench and its overdrive recovery case have not been rerun with this layout. Further trials on this floorplan gave little:
+The four nets are still well above their targets of 30 fF and 12 fF, and the converter's decision bench and its overdrive recovery case have not been rerun with this layout. Further trials on this floorplan gave little:
 
 - Four fingers of 6.4 um a side took 1.7 fF off PREP and 0.5 fF off XP, but added 13 fF to VDD and 15 fF to VSS and 130 um2 of area.
 - One row of sixteen M9 and M10 fingers took 1.4 fF off PREP, but left PREN 0.8 fF lighter than PREP and failed DRC. The two rows with swapped gate tracks are what keep the sides equal, since the source bars to the rail pass only the upper tracks of a row.
