@@ -17,7 +17,7 @@ array set size {
     delayp1  {p  0.42 0.3}
     delayp   {p  0.42 0.15}
     delayn   {n  0.42 0.15}
-    m9       {p  0.8  0.15}
+    m9       {p  3.2  0.15}
     m11      {p  1    0.15}
     m13      {nl 4    0.6}
     keep     {p  3.5  0.3}
@@ -42,7 +42,7 @@ set count(diode)    5  ;# diode loads, each side
 set count(cross)    3  ;# cross-coupled loads, each side
 set count(pbias)    2  ;# bleeder bias diode
 set count(bleed)    5  ;# bleeders, each side
-set count(m9)       32 ;# latch input, each side
+set count(m9)       8  ;# latch input, each side
 set count(m13)      2  ;# latch NMOS, each side
 set count(m17)      2  ;# latch tail switch
 
@@ -56,8 +56,8 @@ set model(p)  sky130_fd_pr__pfet_01v8
 # because any difference between their couplings to the two sides is an offset: with CLK 0.8 um
 # off the axis the slice missed 2 mV.
 array set trunk {
-    PREP -6.0   PREN 6.0
-    XP -7.8     XN 7.8
+    PREP -4.4   PREN 4.4
+    XP -2.4     XN 2.4
     INP -8.6    INN 8.6
     VDD {-9.4 9.4}
     VSS {-10.2 10.2}
