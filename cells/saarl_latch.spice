@@ -42,8 +42,8 @@ xm10_16 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.4
 * CROSS-COUPLED INVERTERS M11 TO M14
 xm11 XP XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L2, minimum length for the lowest |Vthp|
 xm12 XN XP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L2
-xm13 XP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L3, lvt keeps the overdrive positive, 4.8 um2 for the offset
-xm14 XN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L3
+xm13 XP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; L3, lvt keeps the overdrive positive, 12 um for gm against the drawn latch nodes' 30 fF
+xm14 XN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; L3
 
 * KEEPERS
 * With |Vthp| near 0.86 V at ss_cold (device table), M11 and M12 are off at any level above mid-supply, so
@@ -64,16 +64,16 @@ xkeepoffnn KN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0
 * M10 into the preamplifier output and would leave the old sign there.
 xm15 XP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5, restores the losing node within the EQ pulse
 xm16 XN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5
-xm17 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; L6, 4 um took 0.18 ns off the decision at ss_hot, Vm stays 0.12 V above mid-supply at ff_cold
+xm17 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; L6, 6 um for a fast common-mode fall of the drawn latch nodes, Vm kept 0.1 V above mid-supply at ff_cold
 
 * OUTPUT BUFFERS
 * The SR latch loads its two inputs unequally according to its state, which shifted the trip
 * point by 17 mV at the latch nodes. Equal inverters isolate it. The first switches near
 * mid-supply, under Vm, so an undecided latch leaves both outputs high.
-xb1p YP XP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L7, threshold near mid-supply, under Vm
-xb1n YP XP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; L7
-xb1pn YN XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L7
-xb1nn YN XN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; L7
+xb1p YP XP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L7, threshold near mid-supply, under Vm, wide for the 7 fF of drawn wiring on YP
+xb1n YP XP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L7
+xb1pn YN XN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L7
+xb1nn YN XN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L7
 xb2p OUTP YP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; L8, drives one SR latch input
 xb2n OUTP YP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L8
 xb2pn OUTN YN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; L8

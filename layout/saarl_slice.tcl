@@ -19,14 +19,14 @@ array set size {
     delayn   {n  0.42 0.15}
     m9       {p  3.2  0.15}
     m11      {p  1    0.15}
-    m13      {nl 4    0.6}
+    m13      {nl 6    0.6}
     keep     {p  3.5  0.3}
     keepoffp {p  0.42 0.15}
     keepoffn {nl 1    0.5}
     m15      {p  3    0.15}
     m17      {n  2    0.15}
-    b1p      {p  1    0.15}
-    b1n      {n  0.5  0.15}
+    b1p      {p  2    0.15}
+    b1n      {n  1    0.15}
     b2p      {p  1.26 0.15}
     b2n      {n  0.84 0.15}
 }
@@ -44,7 +44,7 @@ set count(pbias)    2  ;# bleeder bias diode
 set count(bleed)    5  ;# bleeders, each side
 set count(m9)       8  ;# latch input, each side
 set count(m13)      2  ;# latch NMOS, each side
-set count(m17)      2  ;# latch tail switch
+set count(m17)      3  ;# latch tail switch
 
 set model(n)  sky130_fd_pr__nfet_01v8
 set model(nl) sky130_fd_pr__nfet_01v8_lvt
