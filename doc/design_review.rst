@@ -4,7 +4,7 @@ Design review
 The converter plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases by hand with SKY130 values, and reported only
 faults that they could show. A second reading of the plan added one more case (R1). A review of
-the first converter found DR11 to DR17, and the table holds those of them that are fixed so far.
+the first converter found DR11 to DR17, and the table holds all of them.
 Every finding below is kept with the bench or row that now covers it. Where the covering part is
 not built yet, the row stands in ``signoff/pending`` and the table says so.
 
@@ -116,6 +116,39 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
        opposite sign one cycle later), with CLK and EQ from the clock driver, at every corner, as
        the project's row overdrive_recovery
        (at most 1.2 ns). The error model has no memory and does not cover this case.
+   * - DR11
+     - The decision bench started its clock at CLKS, after the clock driver's kit cells (nand2_2,
+       clkinv_2, clkbuf_16), which took 0.45 ns at ss_hot. Timed from the CLK pin as the
+       specification asks, the decision took 1.34 ns at ss_hot.
+     - Misses the binding decision_time row once it is timed from the pin.
+     - The decision and recovery times are taken from the rising CLK pin at mid-supply, and the
+       bench prints the pin-to-CLKS delay. The clock path is our own NAND and one inverter on
+       pfet_01v8 and nfet_01v8 (0.14 ns pin to CLKS at ss_hot), and the latch tail is 4 um wide.
+     - decision_time and overdrive_recovery at every corner on the extracted slice, and the
+       crossings run.
+   * - DR12
+     - At ff_cold the preamplifier had a gain of only 6.6 at the decision instant, so the latch's
+       own offset (M13 and M14 above all) reached the input several times over: 5.45 mV at the
+       bottom tap against 5 mV, and 4.94 mV at the top tap.
+     - Misses offset_sigma_bottom, and leaves offset_sigma_top inside the sampling error of a
+       30-sample sigma.
+     - The per-group sensitivity at ff_cold was repeated first (design-failure note on the slice
+       offset). M9 and M10 went from 12 to 16 units a side at 0.15 um, the pair to 30 uA a side,
+       and the neutralizing dummies to nfet_01v8. We aim at 4.2 mV on the schematic.
+     - offset_sigma_bottom and offset_sigma_top, 30 samples at five corners, on the extracted
+       slice.
+   * - DR13
+     - At fs, -40 C and 1.62 V a full-scale input left 53 mV on the preamplifier outputs when EQS
+       ended, and the slice gave the old sign one cycle later. The pull-downs stopped after two
+       minimum inverters, which are fast at this corner.
+     - Misses overdrive_recovery at a crossing inside the specification's ranges.
+     - The recovery case now steps its input at the falling CLK edge. The stop delay's first PMOS
+       is 0.3 um long and EQS ends through a long-PMOS stage, so both grow where PMOS is slow.
+       This mended ss_cold, but fs at -40 C and 1.62 V still keeps about 25 mV and the old sign.
+       The variants that mended it broke ss_hot recovery, the ss_cold offset or the ff_cold
+       kickback (design-failure note on the equalizer at fs), so the crossing stays open.
+     - overdrive_recovery at every corner, and the crossings run; the fs case is listed in
+       signoff/pending.
    * - DR14
      - After VIN steps down by about 200 mV at a falling CLK edge, tap T8 is still about 5 mV low
        at the next rising edge at tt, and the code is one too high. All taps are pulled together,
@@ -135,3 +168,19 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - NBIAS stays at its operating point in power-down, and an EN switch in each preamplifier
        cuts its tail and its bleeder reference.
      - The project's row wake_cycles (at most 4 cycles) at every corner, from the converter bench.
+   * - DR16
+     - Routing PREP and PREN across the common-centroid pair, the loads, the equalizer and the
+       latch input takes part of every margin. The first drawn slice carried 72 fF on each of
+       PREP and PREN and 41 fF on each of XP and XN, and the decision took 1.44 ns at ss_hot.
+     - Misses decision_time and overdrive_recovery on the extracted slice.
+     - The schematic was sized with 10 fF on PREP and PREN. The layout was redrawn with the latch
+       core in one block and fewer, wider M9 and M10 fingers, to shorten XP, XN, PREP and PREN.
+     - Every row on the extracted slice.
+   * - DR17
+     - A clean-clone CI run took 136 CPU-minutes, with the offset bench at about 11 CPU-minutes a
+       corner, before the extracted slice, the drawn checks and the faults were added.
+     - Pushes CI past the 150 CPU-minute aim of this step.
+     - The offset search takes nine binary steps over +-16 mV, stops each run at 3.7 ns and uses a
+       20 ps step, 36% less CPU a run with the same trip points within 0.05 mV. The planted faults
+       aim at the short preamp bench and at LVS.
+     - The CPU time of each bench and of the whole CI run, in the README.
