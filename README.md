@@ -19,61 +19,53 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit 4175d51 on 2026-12-25 (`.ci/run` on a clean clone, whose `make test` runs `signoff run signoff/saarl.toml`; SIGNOFF OPEN) and comes from the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from `signoff run signoff/saarl.toml -j 8` at commit d348175 on 2026-12-25, with the slice simulated from its extracted layout in the converter, decision, offset and kickback benches (capacitance-only extraction by Magic). The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. The CI run of the final commit, which also has four 1 pF units a tap on the ladder, is summarized in its closing line and in `signoff/pending`. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Codes in a 128-cycle ramp, tt | at least 16 | 16 | tt | met |
-| Code reversals in the ramp, tt | 0 | 0 | tt | met |
-| Codes in the ramp, every corner | at least 16 | 16 | all five corners | met |
-| Code reversals, every corner | 0 | 0 | all five corners | met |
-| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 4.30 mW | tt | met |
-| Decision time, 2 mV | at most 1.2 ns | 0.89 ns | ss_hot, vcm 0.825 V | met |
-| Offset sigma, bottom tap (30 samples) | at most 5 mV | 5.45 mV | ff_cold | **not met** (3.86 to 5.45 mV over the corners, met at the other four) |
-| Offset sigma, top tap (30 samples) | at most 5 mV | 4.94 mV | ff_cold | met, by less than the sampling error of a 30-sample sigma (about 13%) |
-| Preamplifier DC gain | at least 20 dB | 21.4 dB | ss_cold, vcm 1.175 V | met |
-| Preamplifier hysteresis | at most 1 mV | 0.098 mV | ss_hot, vcm 0.825 V | met |
-| Loop gain of the cross-coupled load | below 1 | 0.46 | ss_cold, vcm 0.825 V | met |
-| Kickback at a ladder tap | at most 10 mV | 8.96 mV | ff_cold, vin 1.1875 V | met |
-| Latch overdrive, ss_cold | above 0 V | 0.135 V | ss_cold | met |
-| Recovery: 2 mV one cycle after full scale of the other sign (project row, second review of the plan, case 1) | at most 1.2 ns | 0.94 ns | ss_hot, vcm 0.825 V | met (0.37 to 0.94 ns over the corners) |
-| Model SNDR | at least 22 dB | | | not built |
-| Model against transistors | at most 0.25 LSB | | | not built |
-| Encoder bench, reset test, flow rows | | | | not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Codes in a 128-cycle ramp, tt and every corner | at least 16 | 16 | all five corners | extracted slice | met |
+| Code reversals in the ramp, tt and every corner | 0 | 0 | all five corners | extracted slice | met |
+| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 7.93 mW | tt | extracted slice | **not met** (5.42 mW on the schematic) |
+| Decision time from the CLK pin, 2 mV | at most 1.2 ns | 1.06 ns | ss_hot, vcm 0.825 V | extracted slice | met |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 4.72 mV | ss_cold | extracted slice | met |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 6.83 mV | ss_cold | extracted slice | **not met** (2.9 to 3.4 mV at the other corners) |
+| Preamplifier DC gain | at least 20 dB | 23.1 dB | ss_cold, vcm 1.175 V | schematic | met |
+| Preamplifier hysteresis | at most 1 mV | 0.13 mV | ss_hot, vcm 0.825 V | schematic | met |
+| Loop gain of the cross-coupled load | below 1 | 0.42 | tt, vcm 1.175 V | schematic | met |
+| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 7.71 mV | ff_cold | extracted slice | met |
+| Latch overdrive, ss_cold | above 0 V | 0.143 V | ss_cold | schematic | met |
+| Recovery after full scale (project row) | at most 1.2 ns | no value | tt, ss_hot | extracted slice | **not met** |
+| Tap settling after a full-scale step (project row) | at most 2 mV | 2.06 mV with 3 pF a tap, 1.95 mV with 4 pF | ss_cold | extracted slice | met with 4 pF (`signoff sim` at ss_cold) |
+| Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
+| Model SNDR, model against transistors, encoder bench, reset test, flow rows | | | | | not built |
 
-The slice benches take their clock and equalizing pulse from the clock driver, so each corner sees its own pulse, 0.34 ns (ff_cold) to 0.77 ns (ss_cold) wide. The stretch rows give 16 codes with no reversal at 300 MS/s at tt, ss_cold and ss_hot, 4.90 mW at tt and 300 MS/s, decision times up to 0.91 ns and a bottom-tap offset of 4.37 to 4.62 mV at 300 MS/s. They miss the 3 mW power budget (4.30 mW), the 0.8 ns decision time (0.89 ns at ss_hot) and the top-tap offset at 300 MS/s (5.16 mV at ss_cold). The converter bench also prints a power-down current of 5.5 to 20 uA (worst at ff_hot) and a wake-up of 7 to 9 cycles after PD falls (the architecture allows 16), over the five corners and both rates. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
+The drawn slice loses most of the schematic's margins to its wiring. About 56 fF sits on each preamplifier output and 30 fF on each latch node, where the schematic was sized with 10 fF and none. The latch was widened for the drawn slice (commit d348175), which brought the decision from 1.37 to 1.06 ns at ss_hot, but the recovery case, the top-tap offset at ss_cold and the supply power stay missed, and the metastable level sits only 0.028 V above mid-supply at ff_cold. The design-failure note on the drawn slice's margins traces each loss to its nets and records the attempts. The next step is a redraw of the slice with a squarer floorplan and short local pulse nets. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-Two changes since that CI run have project rows of their own, and their figures come from `signoff sim` runs on 2026-12-25, not from CI. The ladder is now a 200 ohm string with 3 pF a tap (design review DR14). At commit a84b188 the kickback bench gives a peak of 1.1 to 6.1 mV over the five corners (worst at ff_cold in the run with the full-scale steps) and a tap error of 1.14 to 1.34 mV at the first sampling edge after a step (tap_settling, at most 2 mV, worst at ss_hot), 1.20 to 1.72 mV at 300 MS/s. NBIAS now stays biased in power-down (DR15). The converter bench at tt at the same commit gives wake_cycles of 1 at both rates (wake_cycles, at most 4), 16 codes with no reversal and 4.29 mW. The other corners of wake_cycles wait for the next CI run. With the slice devices of commit ec7e02f merged (commit a5e81b7), the kickback run with the steps gives a peak of 3.7 to 6.3 mV and a tap error of 1.21 to 1.78 mV over the five corners (worst at ss_cold), so tap_settling still holds with less margin, and its 300 MS/s stretch row is missed at ss_cold (2.20 mV) and ss_hot (2.02 mV).
-
-The runs outside CI are recorded in `doc/crossings.md`, on commit a5e81b7, which merges the slice devices of commit ec7e02f. At the eight crossings the ladder holds its kickback (at most 5.2 mV) and tap settling (at most 1.58 mV) rows. Two rows are missed and stand in `signoff/pending`: the preamplifier gain at the top tap at sf, 1.62 V and -40 C (13.1 dB), and the recovery case at fs, 1.62 V and -40 C, which gives no time. The 30-sample mismatch runs meet every row: the preamplifier gain is 21.3 dB or more and its loop gain at most 0.58 at ff_cold, and the latch alone has 7.67 mV of trip-point sigma at its input at ss_hot.
+The runs outside CI are recorded in `doc/crossings.md`, on commit a5e81b7, before the slice was drawn. Two rows are missed there and stand in `signoff/pending`: the preamplifier gain at the top tap at sf, 1.62 V and -40 C (13.1 dB), and the recovery case at fs, 1.62 V and -40 C. The 30-sample mismatch runs meet every row: the preamplifier gain is 21.3 dB or more and its loop gain at most 0.58 at ff_cold, and the latch alone has 7.67 mV of trip-point sigma at its input at ss_hot.
 
 ![Code against sampled input at tt](doc/img/converter_ramp_tt.png)
 
-The plot is the converter run at tt of the same CI run, drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The transitions lie a few millivolts above the ideal ones. The ramp moves 3.3 mV a cycle, so part of this is the lag of the preamplifier behind the ramp, which the agreement bench will separate with a held staircase once it is built. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
+The ramp plot is from the CI run of commit 4175d51, before the slice was drawn, and is drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
 
 ## Drawn slice
 
-One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. It has the devices of the slice as frozen for layout (commit ec7e02f of the slice work). Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners. The converter's configuration still simulates the slice's schematic.
+One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners, and `signoff/saarl.toml` simulates its extracted netlist in every converter bench that holds the slice.
 
 - The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 3.2 um.
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
-- The wire loads of the cells were removed, since the extracted netlist now carries the wiring.
+- The cells carry no wire loads, since the extracted netlist carries the wiring.
 
-| Check (`signoff run signoff/saarl_slice.toml -j 1`, SIGNOFF PASS) | Result |
+| Check (`signoff run signoff/saarl_slice.toml`) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
-| Area | 2364 um2 |
-| Decision time at 2 mV of each sign, extracted slice with its SR latches | 0.51 ns (ff_cold) to 1.05 ns (ss_hot), met |
+| Area | 2420 um2 (at most 4000, a project budget) |
+| Decision time at 2 mV of each sign, extracted slice alone with its SR latches | at most 1.2 ns at every corner |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
-
-The schematic, which no longer carries wire loads, gives 0.24 to 0.59 ns in the same bench. The drawn wiring puts about 56 fF on each preamplifier output and 30 fF on each latch node, where the schematics estimated 10 fF and 2 fF, and the design-failure note on the wiring load gives the figures of the first cut. The failure notes on the drawn slice describe how its offset was traced to unequal junctions and couplings.
-
-A trial of the converter's decision bench with the first cut of the drawn slice, through a copy of `signoff/saarl.toml` that was not committed, gave decision times of 0.62 to 1.44 ns from the CLK pin, over 1.2 ns at ss_hot (both common modes) and at ss_cold with vcm 1.175 V (1.20 ns). The schematic with its wire loads gives 0.48 ns at tt and 0.79 ns at ss_hot in that bench. The overdrive recovery case had no value in 3 of its 10 runs (tt at both common modes and ss_hot at vcm 1.175 V), where the slice repeated the full-scale sign one cycle later, and took up to 1.76 ns (ss_hot) in the others.
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
-The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`). The whole run took 32 to 34 CPU-seconds (user and system) on 2026-12-25, with 5.8 s for DRC, 2.1 s for LVS, 2.0 s for extraction and about 6 s for each corner of the decision bench.
+The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`).
 
 ## Commands
 
