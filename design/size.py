@@ -56,7 +56,7 @@ ENTRIES = [
     ("L4", "saarl_latch", "xkeepp", 1, "keeper, a side"),
     ("L5", "saarl_latch", "xm15", 1, "reset switch M15, M16"),
     ("L6", "saarl_latch", "xm17", 1, "clocked tail M17"),
-    ("L7", "saarl_latch", "xb1p", 1, "first buffer inverter, PMOS (NMOS 0.5 um)"),
+    ("L7", "saarl_latch", "xb1p", 1, "first buffer inverter, PMOS (NMOS 1 um)"),
     ("L8", "saarl_latch", "xb2p", 1, "second buffer inverter, PMOS (NMOS 0.84 um)"),
     ("L9", "saarl_latch", "xkeepoffn", 1, "keeper turn-off inverter, NMOS (PMOS 0.42/0.15 um)"),
 ]

@@ -2,7 +2,7 @@
 
 Saarl converts a single-ended input of 0.8 to 1.2 V into a registered 4-bit code at 250 MS/s. Fifteen preamplifier-latch comparator slices compare the input with the taps of a res_high_po ladder, an SR latch holds each decision through the reset phase, and a bubble-correcting encoder feeds a 4-bit register. One LSB is 25 mV and the latency is one clock cycle.
 
-All figures here are from the schematic with estimated wire loads, from the sign-off run inside the CI run of commit 4175d51 (2026-12-25); the thresholds of the latch table come from its sizing bench, `design/size.py`. The slice is not drawn yet, so no figure comes from an extracted layout, and the error model is not built yet. The results table with the run that made each figure is in the README.
+All figures here are from the schematic with estimated wire loads, from the sign-off run inside the CI run of commit 4175d51 (2026-12-25), before the slice was drawn; the thresholds of the latch table come from its sizing bench, `design/size.py`, at that commit. The slice is now drawn, and the converter benches simulate its extracted netlist. Those figures, which differ from the ones here (the supply power, the top-tap offset at ss_cold and the recovery case are missed on the extracted slice), are in the README's results table with the run that made each, and the latch has since been widened (M13 and M14 at 12 um, tail at 6 um, design/device_table.md). The datasheet is brought up to the extracted slice with the error model. The error model is not built yet.
 
 ## Pins
 
@@ -42,5 +42,5 @@ The overdrive stays positive at every corner (0.135 V at ss_cold and 0.518 V at 
 - Each preamplifier output carries a long PMOS bleeder that supplies three quarters of its current. The diode and cross-coupled loads then run at low gm, and k = 0.6 gives more than 21 dB at every corner, where plain loads gave 14 to 21 dB.
 - The preamplifier outputs are equalized by a pulse (EQS) at the start of CLK low, so that a full-scale input never leaves the cross-coupled load steered into the next sample. The clock driver makes it with a kit nand3 and a last inverter of our own on pfet_01v8, because the kit cells' hvt PMOS left the pulse slow and below the rail at ss_cold. Its width at mid-supply is 0.34 ns (ff_cold) to 0.77 ns (ss_cold).
 - The latch has gated PMOS keepers that hold Vm above mid-supply and switch off on the losing side, and two inverters a side that isolate its nodes from the SR latch.
-- Each ladder segment is eight parallel res_high_po units (a 200 ohm string), and each tap carries three 1 pF MIM units. With 1.6 kohm and 1 pF a tap, a full-scale input step left the taps up to 7.5 mV off at the next sampling edge and gave wrong codes. The string now returns them within 1.78 mV at every corner (tap_settling, at most 2 mV), and the peak kick, steps included, is at most 6.3 mV. These two figures are from `signoff sim signoff/saarl.toml kickback` at commit a5e81b7, not from the CI run above.
+- Each ladder segment is eight parallel res_high_po units (a 200 ohm string), and each tap carries four 1 pF MIM units (three in the runs quoted here). With 1.6 kohm and 1 pF a tap, a full-scale input step left the taps up to 7.5 mV off at the next sampling edge and gave wrong codes. The string now returns them within 1.78 mV at every corner (tap_settling, at most 2 mV), and the peak kick, steps included, is at most 6.3 mV. These two figures are from `signoff sim signoff/saarl.toml kickback` at commit a5e81b7, not from the CI run above.
 - The bench feeds the ladder ends through 10 ohm, so the end taps sit about 16 mV inside the ideal levels (T1 at 0.841 V and T15 at 1.159 V at tt), a gain error of 9% with equal steps. A reference that senses at the ladder ends removes it.
