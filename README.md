@@ -19,7 +19,7 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from `signoff run signoff/saarl.toml -j 8` at commit d348175 on 2026-12-25, with the slice simulated from its extracted layout in the converter, decision, offset and kickback benches (capacitance-only extraction by Magic). The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. The CI run of the final commit, which also has four 1 pF units a tap on the ladder, is summarized in its closing line and in `signoff/pending`. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit 165d1e6 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, exit 0; its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml` and SIGNOFF PASS for `signoff/saarl_slice.toml`). The slice is simulated from its extracted layout in the converter, decision, offset and kickback benches (capacitance-only extraction by Magic). The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. The schematic power of 5.42 mW is from `signoff sim signoff/saarl.toml converter --corner tt` on a copy of commit d348175 without the slice's layout key. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -32,10 +32,10 @@ Every figure below is from `signoff run signoff/saarl.toml -j 8` at commit d3481
 | Preamplifier DC gain | at least 20 dB | 23.1 dB | ss_cold, vcm 1.175 V | schematic | met |
 | Preamplifier hysteresis | at most 1 mV | 0.13 mV | ss_hot, vcm 0.825 V | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.42 | tt, vcm 1.175 V | schematic | met |
-| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 7.71 mV | ff_cold | extracted slice | met |
+| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 6.26 mV | ff_cold, vin 0.8125 V | extracted slice | met |
 | Latch overdrive, ss_cold | above 0 V | 0.143 V | ss_cold | schematic | met |
 | Recovery after full scale (project row) | at most 1.2 ns | no value | tt, ss_hot | extracted slice | **not met** |
-| Tap settling after a full-scale step (project row) | at most 2 mV | 2.06 mV with 3 pF a tap, 1.95 mV with 4 pF | ss_cold | extracted slice | met with 4 pF (`signoff sim` at ss_cold) |
+| Tap settling after a full-scale step (project row) | at most 2 mV | 1.95 mV | ss_cold | extracted slice | met (2.06 mV with three 1 pF units a tap, so each tap now has four) |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
 | Model SNDR, model against transistors, encoder bench, reset test, flow rows | | | | | not built |
 
@@ -106,4 +106,4 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit 4175d51 (`.ci/run` on a clean clone, 2026-12-25, SIGNOFF OPEN), at all five corners with 30 mismatch samples where the rows ask, took 120 CPU-minutes for `make test` (7055 s user and 123 s system), 16 minutes on 8 cores, under the 180 CPU-minute budget of design review DR4. The converter runs take the largest share, about 7 CPU-minutes each at tt. `.ci/run` prints this time as its last timing line. At commit a84b188 the kickback bench took 294 s at tt (about 63 s for a run with the steps and 30 s for a held run) and 1,088 s at the other four corners together, and the converter 966 s at tt (both rates).
+The CI run of commit 165d1e6 (`.ci/run` on a clean clone, 2026-12-25), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every converter bench and both planted faults, took 149 CPU-minutes for `make test` (8807 s user and 129 s system), 22 minutes on 8 cores, just under the 150 CPU-minute aim of design review DR17 and the 180 CPU-minute budget of DR4. `signoff run signoff/saarl.toml` took 8764 s user of that and `signoff/saarl_slice.toml` 28 s. The extracted slice made the benches that hold fifteen slices slower: the kickback bench took about 8 CPU-minutes at ff_cold for its six runs, against 294 s at tt on the schematic. The CPU times in the table above are from the schematic runs named there. `.ci/run` prints the CI time as its last timing line.
