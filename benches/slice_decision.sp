@@ -15,7 +15,8 @@ Saarl decision time of the drawn slice alone
 
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
-ven EN 0 {vdd}
+ven en_source 0 {vdd}
+ren en_source EN 50
 ibias VDD NBIAS 20u
 xdiode1 NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xdiode2 NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

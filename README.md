@@ -55,12 +55,12 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.
 
-| Check (`signoff run signoff/saarl_slice.toml`) | Result |
+| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit 165d1e6, SIGNOFF PASS) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
 | Area | 2420 um2 (at most 4000, a project budget) |
-| Decision time at 2 mV of each sign, extracted slice alone with its SR latches | at most 1.2 ns at every corner |
+| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.40 ns (ff_cold) to 0.77 ns (ss_hot), met |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
