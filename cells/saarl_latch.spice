@@ -64,7 +64,11 @@ xkeepoffnn KN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0
 * M10 into the preamplifier output and would leave the old sign there.
 xm15 XP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5, restores the losing node within the EQ pulse
 xm16 XN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5
-xm17 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; L6, 6 um for a fast common-mode fall of the drawn latch nodes, Vm kept 0.1 V above mid-supply at ff_cold
+* M17 is three single-finger devices: the kit's nfet_01v8 model fails its parameter check (u0 not
+* positive) for w=6 nf=3 at l=0.15, so one three-finger instance did not simulate.
+xm17_1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L6, 6 um in all for a fast common-mode fall of the drawn latch nodes
+xm17_2 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L6
+xm17_3 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L6
 
 * OUTPUT BUFFERS
 * The SR latch loads its two inputs unequally according to its state, which shifted the trip

@@ -81,18 +81,19 @@ xbleedn5 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58
 * stop when EQLATE falls, three gate delays after EQ, so that the common mode is back near its
 * balance when the gate opens: load mismatch amplified by a low common mode tripled the offset of
 * the slice, and a longer pull-down kicked the ladder taps. The first stage of that delay is a
-* long PMOS, so the pull-downs run longest where the PMOS half is weak (slow PMOS, cold). The switches are placed in both orientations to keep the
-* outputs symmetric.
-xeqn1 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6, conducts at the balanced common mode of the cold corners
-xeqn2 OUTN EQ OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6
-xeqp1 OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7, conducts with an output near VDD and at the hot corners
+* long PMOS, so the pull-downs run longest where the PMOS half is weak (slow PMOS, cold).
+xeqn1 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6, three fingers, 12 um in all, conduct at the balanced common mode of the cold corners
+xeqn2 OUTN EQ OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6, drawn as one row PREP PREN PREP PREN, the same seen from either side
+xeqn3 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P6
+xeqp1 OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7, three fingers, 24 um in all, conduct with an output near VDD and at the hot corners
 xeqp2 OUTN EQB OUTP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7
+xeqp3 OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7
 xdownp OUTP EQ DOWNP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8, about 150 uA while EQLATE is high
 xdownn OUTN EQ DOWNN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8
 xstopp DOWNP EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10, ends the pull-down, wide so P8 sets the current
 xstopn DOWNN EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10
-xeqinvp EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P9, drives 16 um of P7 gate
-xeqinvn EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P9
+xeqinvp EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; P9, drives the 24 um of P7 gate, 3 um for the recovery case at ss_hot
+xeqinvn EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; P9
 xdelay1p EQDELAY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; P11, the long PMOS makes the delay track the PMOS half
 xdelay1n EQDELAY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xdelay2p EQLATE EQDELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum

@@ -12,8 +12,8 @@ array set size {
     eqp      {p  8    0.15}
     down     {n  0.84 0.5}
     stop     {n  2    0.15}
-    eqinvp   {p  2    0.15}
-    eqinvn   {n  1    0.15}
+    eqinvp   {p  3    0.15}
+    eqinvn   {n  1.5  0.15}
     delayp1  {p  0.42 0.3}
     delayp   {p  0.42 0.15}
     delayn   {n  0.42 0.15}
@@ -217,7 +217,8 @@ proc row {group fingers cx cy args} {
     foreach side {top bottom} sign {1 -1} {
         set nets [dict get $opt $side]
         if {$nets eq {}} continue
-        set y1 [expr {$cy + $sign * $yp}]
+        # an nfet's pad lies 45 nm nearer its columns than a pfet's, so a split nfet gate's via moves out
+        set y1 [expr {$cy + $sign * ($yp + ($k eq "n" && $split ? 0.03 : 0))}]
         set y2 [expr {$y1 + $sign * 0.8}]
         set first {}
         set second {}
@@ -471,21 +472,34 @@ foreach first {A B} edge {bottom top} sides {{{PREP INP PREP} {PREN INN PREN}} {
 }
 set y [expr {$y + 0.5}]
 
-# equalizer, pull-downs and pulse delay
+# equalizer, NMOS half
+# The two switches are one row of three fingers, PREP PREN PREP PREN, so PREP and PREN leave it on short
+# tracks to their trunks, and the columns are the same seen from either side. In a band with the pulse chain their tracks ran the band's whole width over
+# the chain's stubs, 15 fF of each output's 56 fF.
+set w [lindex $size(eqn) 1]
+set y [expr {$y + [ringy n $w] + 1.0}]
+row eqn [repeat {PREP EQ PREN} 3] 0 $y tracks {PREP 1.0 PREN -1.0} top EQ bottom EQ
+set y [expr {$y + [ringy n $w] + 0.5}]
+
+# pull-downs and pulse delay
 lassign [band $y {
-    {stop VSS EQLATE DOWNP} {down DOWNP EQ PREP} {eqn PREP EQ PREN}
+    {stop VSS EQLATE DOWNP} {down DOWNP EQ PREP}
     {delayn VSS EQB EQDELAY} {eqinvn VSS EQ EQB} {delayn EQLATE EQDELAY VSS}
-    {eqn PREP EQ PREN} {down PREN EQ DOWNN} {stop DOWNN EQLATE VSS}
+    {down PREN EQ DOWNN} {stop DOWNN EQLATE VSS}
 } {VSS {DOWNP DOWNN} EQ EQB EQDELAY EQLATE VSS {} PREP {} PREN {} VSS} {{PREP PREN}}] xr top
 set nwellbottom [expr {$top + 1.5}]
 set y [expr {$nwellbottom + 0.3}]
 
-# equalizer PMOS and pulse inverters
+# pulse inverters, PMOS
 lassign [band $y {
-    {eqp PREP EQB PREN} {delayp1 VDD EQB EQDELAY} {eqinvp VDD EQ EQB}
-    {delayp EQLATE EQDELAY VDD} {eqp PREP EQB PREN}
-} {EQ EQB EQDELAY EQLATE VDD {} PREP {} PREN {} VDD} {{PREP PREN}}] xr top
-set y [expr {$top + 0.5}]
+    {delayp1 VDD EQB EQDELAY} {eqinvp VDD EQ EQB} {delayp EQLATE EQDELAY VDD}
+} {EQ EQB EQDELAY EQLATE VDD}] xr top
+
+# equalizer, PMOS half, drawn as the NMOS half
+set w [lindex $size(eqp) 1]
+set y [expr {$top + 0.8 + [ringy p $w]}]
+row eqp [repeat {PREP EQB PREN} 3] 0 $y tracks {PREP 1.0 PREN -1.0} top EQB bottom EQB
+set y [expr {$y + [ringy p $w] + 0.5}]
 
 # bleeders and their bias
 set w [lindex $size(bleed) 1]
