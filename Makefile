@@ -80,7 +80,7 @@ pending:
 # RUNS OUTSIDE CI
 # Both print their rows and end SIGNOFF PARTIAL when every row holds. The note Crossings and
 # mismatch runs records their figures.
-crossings: setup cells/saarl_ladder.spice
+crossings: setup cells/saarl_ladder.spice layout
 	$(CPU_TIME) signoff run design/crossings.toml --only spec -j $(JOBS) --out $(BUILD)/crossings
 
 mismatch: setup
