@@ -37,7 +37,7 @@ Every figure below is from the CI run of commit 165d1e6 on 2026-12-25 (`.ci/run`
 | Recovery after full scale (project row) | at most 1.2 ns | no value | tt, ss_hot | extracted slice | **not met** |
 | Tap settling after a full-scale step (project row) | at most 2 mV | 1.95 mV | ss_cold | extracted slice | met (2.06 mV with three 1 pF units a tap, so each tap now has four) |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
-| Model SNDR, model against transistors, encoder bench, reset test, flow rows | | | | | not built |
+| Model SNDR, model against transistors | | | | | not built |
 
 The drawn slice loses most of the schematic's margins to its wiring. About 56 fF sits on each preamplifier output and 30 fF on each latch node, where the schematic was sized with 10 fF and none. The latch was widened for the drawn slice (commit d348175), which brought the decision from 1.37 to 1.06 ns at ss_hot, but the recovery case, the top-tap offset at ss_cold and the supply power stay missed, and the metastable level sits only 0.028 V above mid-supply at ff_cold. The design-failure note on the drawn slice's margins traces each loss to its nets and records the attempts. The next step is a redraw of the slice with a squarer floorplan and short local pulse nets. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
@@ -67,6 +67,31 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 
 The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`).
 
+## Encoder
+
+The encoder (`rtl/saarl_encoder.sv`) replaces each tap by the majority of itself and its two neighbours, turns the corrected thermometer code into binary and registers it, with an asynchronous reset on RST_N. `rtl/synth.tcl` maps it to sky130_fd_sc_hd cells, and that netlist is both simulated in the converter bench and placed and routed by the flow bench. Three command benches in `signoff/saarl.toml` check the encoder. No SPICE corner bears on them, so each runs once.
+
+| Bench | What it runs | Figures | CPU |
+|---|---|---|---|
+| logic | `rtl/tb_saarl_encoder.sv` in Icarus, against the testbench's own majority model: the 16 clean codes rising and falling, each of them with every one of its 15 bits inverted, and every 15-bit pattern that the majority vote turns into a clean code (3076 checks) | failures | 3 s |
+| reset | `rtl/reset_test.sh` runs `rtl/tb_saarl_encoder_reset.sv` on the RTL and on the cell netlist (the kit's functional models, zero delay). Clock, reset and taps start unknown, and D is sampled with RST_N low and the clock stopped, with the clock running and the taps unknown, and after release with known taps | unknown_outputs, once for each view | 2 s |
+| flow | `rtl/flow/run.sh` takes the cell netlist through the stock OpenROAD flow at `$FLOW_HOME` on sky130hd, in a fresh WORK_HOME under the run folder, with CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95), a 5% derate, the 4.0 ns clock and 0.8 ns port delays. `saarl/flow_report.py` reads 5_2_route.json and 6_report.json | route_violations (routing DRC errors plus antenna nets); setup_slack_ns and hold_slack_ns, each the worse of the two corners; the slacks by corner | 67 s on three threads |
+
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| Failed checks of the encoder bench | 0 | 0 of 3076 | RTL | met |
+| Unknown output bits after reset | 0 | 0 on the RTL, 0 on the netlist | RTL, cell netlist | met |
+| Routing violations | 0 | 0 (0 DRC errors, 0 antenna nets) | routed flow | met |
+| Worst setup slack, 5% derate | at least 0 ns | 1.573 ns at slow (2.705 ns at fast) | routed flow | met |
+| Worst hold slack, 5% derate | at least 0 ns | 0.919 ns at fast (1.000 ns at slow) | routed flow | met |
+
+The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CPU times are user plus system time of each command.
+
+- The flow takes the netlist of `rtl/synth.tcl` through SYNTH_NETLIST_FILES. With the flow's own synthesis and otherwise the same configuration, one run by hand ended at -0.477 ns of setup slack at ss_n40C_1v60, on a path from T[13] through a maj3 and two or4_1 to D[1].
+- Both slack rows take the worse of the two corners, because neither may be negative. Setup is worst at the slow corner and hold at the fast one in this run.
+- The flow's make exits 0 even with routing violations or negative slack, so only the figures from its reports count.
+- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In its own run under `signoff run signoff/saarl.toml --only faults -j 3` at commit bf61bbe, logic_bench failed with 90 failed checks. That command also reran the preamplifier fault (3 minutes) and then started the whole spec on the clean project on one thread, which was stopped after 35 minutes, so the faults check itself gave no verdict there.
+
 ## Commands
 
 | Command | What it does |
@@ -77,18 +102,18 @@ The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`).
 | `make layout` | draws the slice into `build/layout/saarl_slice.gds` |
 | `make test` | draws the slice, runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-The commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys and Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
+The commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `saarl_adc.spice` and `saarl_ladder.spice` are typed out by `gen_adc.py` and `gen_ladder.py` |
-| `rtl/` | the encoder in SystemVerilog, its synthesis script and the writer of its SPICE netlist |
+| `rtl/` | the encoder in SystemVerilog, its testbenches, its synthesis script, the writer of its SPICE netlist, and its flow configuration in `rtl/flow/` |
 | `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch (outside CI), the drawn slice's decision, and two design checks |
 | `layout/` | the Magic script of the slice and its plot |
 | `design/` | `size.py`, the sizing bench, and the device table that it writes; the configurations of the crossings and mismatch runs, which CI does not run |
-| `saarl/` | measurement code that turns waveforms into figures, and the ramp plot |
+| `saarl/` | measurement code that turns waveforms and flow reports into figures, and the ramp plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, and one note for each design failure met |
 
