@@ -40,3 +40,5 @@ The four nets are still well above their targets of 30 fF and 12 fF, and the con
 - XP and XN trunks at 1.6 um from the axis gave no gain and failed DRC.
 
 The rest of the load is spread over the stacked floorplan. The PREP trunk runs 63 um, from the input pair past the equalizer bands, the bleeders and the loads to the M9 rows, and the XP trunk runs 39 um through three latch bands to the NMOS pair. The device wiring of the equalizer switches alone puts PREP and PREN columns 0.21 um apart over 24 um. A squarer cell, with the equalizer and bleeders beside the load row rather than below it and the latch bands merged into one block around M13 and M14, is needed to reach the targets.
+
+The equalizer halves later moved into rows of their own (design-failure note on the drawn slice's margins, second pass), which took PREP and PREN to 51.4 fF with the wider equalizer. XP and XN are unchanged at 31.7 fF. Extracted with each track labelled apart, before the equalizer moved, PREP's pieces were the two pair rows (14 fF), the load row (9 fF), its trunk (8 fF), the M9 rows (7 fF), the equalizer and pull-downs and the bleeder row.
