@@ -24,11 +24,11 @@ Later runs split the supply by block. The converter deck was cut to 32 ramp cycl
 
 | Block | Schematic slice | Extracted slice |
 |---|---|---|
-| Fifteen slices | 4.72 mW | 6.75 mW |
-| Clock driver | 0.75 mW | 1.27 mW |
-| Whole converter | 5.50 mW | 8.05 mW |
+| Fifteen slices | 4.78 mW | 6.75 mW |
+| Clock driver | 0.82 mW | 1.27 mW |
+| Whole converter | 5.63 mW | 8.05 mW |
 
-One schematic slice alone at tt, 100 mV overdrive, with its own sources, takes 0.298 mW: the preamplifier 0.173 mW (0.126 mW of it the 70 uA of tail and bleeder reference), the reset switches 0.054 mW (the charge of XP and XN), the keepers 0.040 mW, M9 and M10 0.022 mW, the buffers and M11, M12 0.009 mW. So the current that M9 or M10 feeds into the losing node after the decision is small, and the latch's gates and the wiring are not. The clock driver's extra 0.5 mW on the extracted slice is the wiring of CLK and EQ in fifteen slices.
+One schematic slice alone at tt, 100 mV overdrive, with its own sources, takes 0.298 mW: the preamplifier 0.173 mW (0.126 mW of it the 70 uA of tail and bleeder reference), the reset switches 0.054 mW (the charge of XP and XN), the keepers 0.040 mW, M9 and M10 0.022 mW, the buffers and M11, M12 0.009 mW. So the current that M9 or M10 feeds into the losing node after the decision is small, and the latch's gates and the wiring are not. The clock driver's extra 0.45 mW on the extracted slice is the wiring of CLK and EQ in fifteen slices.
 
 ## Attempts on the extracted slice
 
@@ -38,4 +38,4 @@ The CI run of commit 9c1eea0 gives 8.00 mW at tt.
 - A bleeder reference of 5 uA (half-width reference and bias diode) raised the total to 8.17 mW. The narrower devices do not copy the old ratio, and we did not trace where the current went.
 - Keepers half as wide gave 7.64 mW, but the metastable level already sits only 0.025 V above mid-supply at ff_cold, and narrower keepers lower it further. Not taken.
 
-The preamplifiers' static current alone is 1.89 mW, the clock driver 1.27 mW and the slices' switching about 4.9 mW. Without any wiring the same cells take 5.50 mW. The 6 mW row needs the switched capacitance of the latch and its wiring roughly halved, which means a smaller latch with a preamplifier that gives it more signal, a change of the slice rather than of its drawing. supply_power stays in `signoff/pending` with its figure.
+The preamplifiers' static current alone is 1.89 mW, the clock driver 1.27 mW and the slices' switching about 4.9 mW. Without any wiring the same cells take 5.63 mW. The 6 mW row needs the switched capacitance of the latch and its wiring roughly halved, which means a smaller latch with a preamplifier that gives it more signal, a change of the slice rather than of its drawing. supply_power stays in `signoff/pending` with its figure.
