@@ -1,6 +1,6 @@
 # Crossings and mismatch runs
 
-These runs are outside CI. The crossings take the shortest bench of each block once at the corners that the specification's ranges allow beyond the five sign-off corners. The mismatch runs repeat two cases of the design review with 30 fixed-seed samples. Both are simulated on the schematic with estimated wire loads.
+These runs are outside CI. The crossings take the shortest bench of each block once at the corners that the specification's ranges allow beyond the five sign-off corners. The mismatch runs repeat two cases of the design review with 30 fixed-seed samples. Both were first simulated on the schematic with estimated wire loads. The crossings were then rerun with the slice from its layout.
 
 ## Crossings
 
@@ -38,6 +38,30 @@ Run of commit a5e81b7 on 2026-12-25 (the ladder branch with the slice devices of
 - At sf_1v62_cold the preamplifier loses its gain at the top tap (13.1 dB, with a loop gain of -0.12 that shows it out of its operating region). This is the headroom case of design review DR1 with a slow NMOS and a fast PMOS, and it belongs to the slice.
 - At fs_1v62_cold the recovery case gives no time at either tap, because a losing output does not fall through mid-supply within the measuring window. This is the case of design review DR13, and it belongs to the slice.
 - The ladder holds both of its rows at every crossing. The largest tap error is 1.58 mV and the largest kick 5.2 mV, both at ss_1v98_cold.
+
+### On the extracted slice
+
+Run of commit e527b6b on 2026-12-25, with the slice's layout key added to `design/crossings.toml`, so the decision and kickback benches simulate the extracted slice of commit 9c1eea0 (equalizer in rows of its own). The preamplifier and sizing benches stay on the schematic. 1156 CPU-seconds (1132 s user and 24 s system, 582 s elapsed). Verdict SIGNOFF FAIL, with three rows missed, all at the two cold crossings that were missed before.
+
+| Row | Limit | ss_1v98_cold | ff_1v62_hot | sf_1v62_cold | sf_1v62_hot | fs_1v62_cold | fs_1v62_hot | tt_passives_high | tt_passives_low |
+|---|---|---|---|---|---|---|---|---|---|
+| Latch overdrive (V) | above 0 | 0.453 | 0.732 | 0.151 | 0.560 | 0.285 | 0.699 | 0.543 | 0.543 |
+| Preamplifier gain, vcm 0.825 V (dB) | at least 20 | 29.2 | 25.7 | 25.3 | 26.3 | 26.8 | 26.4 | 27.7 | 27.7 |
+| Preamplifier gain, vcm 1.175 V (dB) | at least 20 | 26.4 | 24.4 | **13.1** | 24.6 | 24.5 | 25.1 | 25.7 | 25.7 |
+| Hysteresis, vcm 0.825 V (mV) | at most 1 | 0.123 | 0.105 | 0.074 | 0.112 | 0.097 | 0.124 | 0.113 | 0.113 |
+| Hysteresis, vcm 1.175 V (mV) | at most 1 | 0.084 | 0.087 | 0.027 | 0.091 | 0.070 | 0.102 | 0.085 | 0.085 |
+| Loop gain, vcm 0.825 V | below 1 | 0.381 | 0.389 | 0.417 | 0.408 | 0.409 | 0.391 | 0.401 | 0.401 |
+| Loop gain, vcm 1.175 V | below 1 | 0.428 | 0.398 | -0.124 | 0.398 | 0.420 | 0.411 | 0.420 | 0.420 |
+| Decision time from the CLK pin, vcm 0.825 V (ns) | at most 1.2 | 0.623 | 0.858 | 0.806 | 0.933 | 0.813 | 1.014 | 0.711 | 0.711 |
+| Decision time from the CLK pin, vcm 1.175 V (ns) | at most 1.2 | 0.609 | 0.852 | **none** | 0.934 | 0.790 | 0.998 | 0.701 | 0.701 |
+| Recovery, vcm 0.825 V (ns) | at most 1.2 | 0.699 | 0.868 | 0.819 | 0.986 | **none** | 1.038 | 0.796 | 0.796 |
+| Recovery, vcm 1.175 V (ns) | at most 1.2 | 0.711 | 0.862 | **none** | 0.996 | **none** | 1.042 | 0.790 | 0.790 |
+| Kickback, steps included (mV) | at most 10 | 4.81 | 4.32 | 5.98 | 4.09 | 4.28 | 3.57 | 4.41 | 4.96 |
+| Tap settling (mV) | at most 2 | 1.63 | 1.06 | 1.23 | 1.52 | 1.78 | 1.38 | 1.65 | 1.24 |
+
+- At sf_1v62_cold the top-tap slice takes +2 mV for a negative input, in the plain case and after a full-scale low cycle, so it carries more than 2 mV of systematic offset there. The preamplifier has no gain at this crossing (the DR1 headroom case above), which leaves the latch's own imbalance at the input.
+- At fs_1v62_cold the recovery case still gives no time, as before.
+- Every other row holds, with the extracted slice's decision between 0.61 and 1.01 ns.
 
 ## Mismatch
 
