@@ -1,8 +1,27 @@
 # Saarl datasheet
 
-Saarl converts a single-ended input of 0.8 to 1.2 V into a registered 4-bit code at 250 MS/s. Fifteen preamplifier-latch comparator slices compare the input with the taps of a res_high_po ladder, an SR latch holds each decision through the reset phase, and a bubble-correcting encoder feeds a 4-bit register. One LSB is 25 mV and the latency is one clock cycle.
+Saarl converts a single-ended input of 0.8 to 1.2 V into a registered 4-bit binary code at 250 MS/s in SKY130. Fifteen preamplifier-latch comparator slices compare the input with the taps of a res_high_po ladder. An SR latch holds each decision through the reset phase, and a bubble-correcting encoder of sky130_fd_sc_hd cells feeds a 4-bit register. One LSB is 25 mV and the latency is one clock cycle.
 
-All figures here are from the schematic with estimated wire loads, from the sign-off run inside the CI run of commit 4175d51 (2026-12-25), before the slice was drawn; the thresholds of the latch table come from its sizing bench, `design/size.py`, at that commit. The slice is now drawn, and the converter benches simulate its extracted netlist. Those figures, which differ from the ones here (the supply power, the top-tap offset at ss_cold and the recovery case are missed on the extracted slice), are in the README's results table with the run that made each, and the latch has since been widened (M13 and M14 at 12 um, tail at 6 um, design/device_table.md). The datasheet is brought up to the extracted slice with the error model. The error model is not built yet.
+The comparator follows Zheng and Fan (A novel method of optimizing latch comparators): a preamplifier with a cross-coupled load and half-width kickback-neutralizing devices, followed by a latch whose delay model sets beta and the overdrive. One slice is drawn in Magic, and every bench that holds a slice simulates its extracted netlist.
+
+## Runs
+
+Every figure below names one of these runs.
+
+| Run | Command | Commit | Verdict |
+|---|---|---|---|
+| R1 | `signoff run signoff/saarl.toml -j 8` | 9c1eea0, 2026-12-25 | SIGNOFF FAIL |
+| R2 | `signoff run signoff/saarl_slice.toml -j 2` | fdf85ef, 2026-12-25 (cells and layout as at 9c1eea0) | SIGNOFF PASS |
+| R3 | `signoff sim signoff/saarl.toml logic`, `reset` and `flow` | bf61bbe, 2026-12-25 | sim runs, no verdict |
+
+R1 predates the encoder's sign-off benches, so its logic and flow rows read "no bench". Their figures come from R3. The R1 figures are in its report.json and run folders, and the per-corner offsets of the top tap are the ones that `saarl/plot_datasheet.py` prints from R1's run logs, because signoff gave that row no value.
+
+The source column says what was simulated.
+- An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
+- A schematic figure comes from the cells with estimated wire loads (30 fF on each preamplifier output in the preamp bench).
+- Model, RTL, cell netlist and routed flow figures come from the parts so named.
+
+Note that signoff 1.6c prints every row of the converter configuration as "on the schematic", although it simulates the slice from its layout there.
 
 ## Pins
 
@@ -11,36 +30,187 @@ All figures here are from the schematic with estimated wire loads, from the sign
 | VDD | supply | 1.62 to 1.98 V | analog and logic supply |
 | VSS | ground | 0 V | |
 | VIN | input | 0.8 to 1.2 V | signal, from a 50 ohm source |
-| VREFP, VREFN | input | 1.2 V, 0.8 V | ladder ends, from the bench; the 200 ohm string draws 2 mA |
+| VREFP, VREFN | input | 1.2 V, 0.8 V | ladder ends, from the bench (the 200 ohm string draws 2 mA) |
 | IBIAS | input | 20 uA into the pin | bias current |
-| CLK | input | 250 MHz, 100 ps edges | conversion clock, high is the evaluate phase |
+| CLK | input | 250 MHz (300 MHz stretch), 100 ps edges | conversion clock, high is the evaluate phase |
 | PD | input | logic | high powers the converter down |
 | RST_N | input | logic | low clears the output register asynchronously |
 | D[3:0] | output | logic | registered binary code, D[3] the MSB |
 
-## Transfer curve
+## Operating conditions
 
-![Code against sampled input, 128-cycle ramp at tt](img/converter_ramp_tt.png)
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ss_hot | ss | 1.62 V | 125 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+| ff_hot | ff | 1.98 V | 125 C | low |
 
-The curve is from the converter bench at tt, 250 MS/s, on the schematic, in the CI run named in the README; `make sim` draws the same plot from a fresh run. The code is plotted against VIN at the rising edge that converted it. The dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V.
+The benches feed VIN and CLK through 50 ohm with 100 ps edges and the ladder ends through 10 ohm. VDD and the 20 uA bias current are ideal sources. Mismatch runs use 30 fixed-seed samples.
 
-## Latch sizing against the paper
+## Results
 
-The latch follows the delay model of Zheng and Fan (A novel method of optimizing latch comparators, Sections 2.1 to 2.3). We recompute beta, the ratio of the PMOS to the NMOS transconductance parameter, and the overdrive vov13 = (VDD - Vthn - |Vthp|)/(1 + sqrt(beta)) from SKY130 thresholds at ss_cold and 1.62 V. The thresholds are taken by `design/size.py` from ngspice operating points at a drain voltage of VDD/2 (0.81 V).
+Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or vin 0.8125 / 1.0125 / 1.1875 V for kickback). Times are from the CLK pin at mid-supply. All figures are from R1 unless the row names another run.
 
-| Quantity | Paper (0.18 um, 1.8 V) | Saarl (ss_cold, 1.62 V) | Why it changed |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
+| Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
+| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.00 | | | | | extracted slice | **not met** |
+| Decision time at 2 mV (ns) | at most 1.2 | 0.711 / 0.701 | 0.898 / 0.988 | 1.091 / 1.081 | 0.494 / 0.486 | 0.696 / 0.687 | extracted slice | met |
+| Offset sigma, bottom tap (mV) | at most 5 | 4.46 | 5.95 | 4.92 | 4.39 | 3.99 | extracted slice | **not met** at ss_cold |
+| Offset sigma, top tap (mV) | at most 5 | 5.44 | 8.92 (28 of 30) | 5.80 | 5.20 | 4.60 | extracted slice | **not met** except at ff_hot |
+| Preamplifier DC gain (dB) | at least 20 | 27.7 / 25.7 | 26.6 / 23.2 | 27.0 / 25.4 | 27.7 / 25.3 | 27.0 / 25.6 | schematic | met |
+| Preamplifier hysteresis (mV) | at most 1 | 0.113 / 0.085 | 0.094 / 0.066 | 0.133 / 0.106 | 0.096 / 0.068 | 0.120 / 0.097 | schematic | met |
+| Loop gain of the cross-coupled load | below 1 | 0.40 / 0.42 | 0.42 / 0.37 | 0.41 / 0.41 | 0.38 / 0.41 | 0.37 / 0.40 | schematic | met |
+| Kickback at a ladder tap (mV) | at most 10 | 4.71 / 2.13 / 2.46 | 4.09 / 2.56 / 2.78 | 3.41 / 1.38 / 1.45 | 6.33 / 3.27 / 3.79 | 5.25 / 2.62 / 2.75 | extracted slice | met |
+| Latch overdrive (V) | above 0, ss_cold | | 0.143 | | | | schematic | met |
+| Model SNDR, 10.01 MHz full-scale sine (dB) | at least 22 | | | | | | model | not built |
+| Model against transistors, transition levels (LSB) | at most 0.25, tt | | | | | | model | not built |
+
+- The top-tap searches of samples 10 and 25 at ss_cold found no trip point inside +-16 mV, so signoff gave the top-tap row no value. The ss_cold figure is the sigma of the other 28 samples.
+- The offset rows of R1 are well above those of the CI run of commit 165d1e6 (README), which gave 4.72 mV (bottom) and 6.83 mV (top) at ss_cold and 2.4 to 3.4 mV at the other corners. Between the two runs the equalizer switches were widened and redrawn (commit 9c1eea0). We have not traced the rise.
+
+The project's own rows and targets:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.796 / 0.790 | 0.928 / 0.965 | 1.166 / 1.176 | 0.541 / 0.534 | 0.705 / 0.697 | extracted slice | met |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.50 | 1.95 | 1.78 | 1.17 | 1.19 | extracted slice | met |
+| Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
+| Metastable level above mid-supply (V) | at least 0.1 | 0.095 / 0.102 | 0.109 / 0.149 | 0.183 / 0.194 | 0.025 / 0.031 | 0.146 / 0.154 | extracted slice | **not met** at tt (vcm 0.825 V) and ff_cold |
+| Supply power target at tt (mW) | at most 4.5 | 8.00 | | | | | extracted slice | **not met** |
+
+The encoder rows have no corners (R3):
+
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| Failed checks of the self-checking bench | 0 | 0 of 3076 | RTL | met |
+| Unknown outputs after reset | 0 | 0 on the RTL, 0 on the netlist | RTL, cell netlist | met |
+| Routing violations | 0 | 0 | routed flow | met |
+| Setup slack, 5% derate | at least 0 ns | 1.573 ns (slow) | routed flow | met |
+| Hold slack, 5% derate | at least 0 ns | 0.919 ns (fast) | routed flow | met |
+
+The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot unless noted.
+
+| Stretch row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Supply power against the 3 mW budget | at most 3 mW | 8.00 mW | tt, 250 MS/s | not met |
+| Decision time | at most 0.8 ns | 1.091 ns | ss_hot, 250 MS/s (also over at ss_cold) | not met |
+| Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
+| Supply power | at most 6 mW | 9.40 mW | tt | not met |
+| Decision time, all five corners | at most 1.2 ns | no decision | ss_cold, vcm 1.175 V (the other runs at most 1.124 ns) | not met |
+| Offset sigma, bottom tap | at most 5 mV | 7.63 mV | ss_cold (4.97 at tt, 5.89 at ss_hot) | not met |
+| Offset sigma, top tap | at most 5 mV | no value | 13 of 90 searches found no trip point | not met |
+| Kickback, all five corners | at most 10 mV | 6.13 mV | ff_cold | met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 3.01 mV | ss_cold (2.22 at ss_hot) | not met |
+| Wake-up | at most 4 cycles | 3 | all three | met |
+| Model SNDR and agreement | | | | not built |
+
+## Timing
+
+A conversion starts at the rising CLK edge. The latches regenerate while CLK is high, the SR latches hold the decisions while it is low, and the output register takes the encoded code at the next rising edge, so D[3:0] carries the sample of edge n after edge n + 1.
+
+| Figure (R1 unless named) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| CLK pin to CLKS (ns) | 0.113 | 0.151 | 0.154 | 0.086 | 0.095 |
+| CLKR ahead of CLKS (ns) | 0.032 | 0.045 | 0.042 | 0.024 | 0.026 |
+| Equalizing pulse EQS, width (ns) | 0.53 | 0.93 | 0.76 | 0.40 | 0.42 |
+| Decision at 2 mV, decision bench (ns) | 0.711 | 0.988 | 1.091 | 0.494 | 0.696 |
+| Decision at 2 mV, drawn slice alone from its own CLK pin, R2 (ns) | 0.562 | 0.658 | 0.774 | 0.400 | 0.583 |
+| Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
+| Current in power-down (uA) | 13.2 | 16.2 | 15.1 | 10.9 | 35.0 |
+
+The decision bench row is the worse of the two common modes. The drawn slice in R2 is clocked at its own CLK pin, without the clock driver and the clock load of the other slices, and decides 0.09 to 0.33 ns sooner. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock (R3).
+
+## Power
+
+The converter draws 8.00 mW at tt and 250 MS/s (R1), and 9.40 mW at 300 MS/s. The ladder current comes from the bench and is not counted. The same cells with the slice as a schematic without wiring drew 5.42 mW in `signoff sim signoff/saarl.toml converter --corner tt` on a copy of commit d348175 without the slice's layout key. No bench separates the blocks yet, so the table below holds one calculation and one estimate beside the measured total.
+
+| Block | Budget (mW) | Figure (mW) | Where it comes from |
 |---|---|---|---|
-| Vthn | not stated | 0.589 V (nfet_01v8_lvt, 0.6 um) | nfet_01v8 (about 0.73 V) left no overdrive at 1.62 V |
-| abs(Vthp) | not stated | 0.860 V (pfet_01v8, 0.15 um) | minimum length gives the lowest abs(Vthp) |
-| beta | 0.25 | 0.071 | M13 and M14 are wide for offset, M11 and M12 stay at 1 um |
-| vov13 | 0.25 V | 0.135 V | the supply is 0.18 V lower and both thresholds are higher |
+| Preamplifiers, static | 1.1 | 1.89 | calculated from 15 slices of 70 uA (six 10 uA mirror units in the tail and one for the bleeder reference) at 1.8 V |
+| Switched wiring of the drawn slices | | about 2.3 | estimated from about 190 fF a slice at 1.8 V and 250 MS/s (design-failure note on the drawn slice's margins) |
+| Latches, clock driver, SR latches, encoder, bias | 2.4 | about 3.8 | the rest of the measured total, not separated |
+| Whole converter | 3.5 (target), 6 (limit) | 8.00 | measured, R1 |
 
-The overdrive stays positive at every corner (0.135 V at ss_cold and 0.518 V at tt). At the metastable level, which we hold at least 0.1 V above mid-supply, M11 and M12 carry almost nothing, so the regeneration comes from M13 and M14 alone. Small-beta latches are the fast end of the paper's Fig. 5, and our decision time is 0.60 to 0.61 ns at ss_cold.
+The design-failure note on the supply power names the likely other causes: the pair current raised from 20 to 30 uA a side, the current that M9 or M10 feeds into the losing latch node until the reset, and the crowbar current of the clock driver's last inverters.
 
-## Departures from the plan
+## Offset contributions
 
-- Each preamplifier output carries a long PMOS bleeder that supplies three quarters of its current. The diode and cross-coupled loads then run at low gm, and k = 0.6 gives more than 21 dB at every corner, where plain loads gave 14 to 21 dB.
-- The preamplifier outputs are equalized by a pulse (EQS) at the start of CLK low, so that a full-scale input never leaves the cross-coupled load steered into the next sample. The clock driver makes it with a kit nand3 and a last inverter of our own on pfet_01v8, because the kit cells' hvt PMOS left the pulse slow and below the rail at ss_cold. Its width at mid-supply is 0.34 ns (ff_cold) to 0.77 ns (ss_cold).
-- The latch has gated PMOS keepers that hold Vm above mid-supply and switch off on the losing side, and two inverters a side that isolate its nodes from the SR latch.
-- Each ladder segment is eight parallel res_high_po units (a 200 ohm string), and each tap carries four 1 pF MIM units (three in the runs quoted here). With 1.6 kohm and 1 pF a tap, a full-scale input step left the taps up to 7.5 mV off at the next sampling edge and gave wrong codes. The string now returns them within 1.78 mV at every corner (tap_settling, at most 2 mV), and the peak kick, steps included, is at most 6.3 mV. These two figures are from `signoff sim signoff/saarl.toml kickback` at commit a5e81b7, not from the CI run above.
-- The bench feeds the ladder ends through 10 ohm, so the end taps sit about 16 mV inside the ideal levels (T1 at 0.841 V and T15 at 1.159 V at tt), a gain error of 9% with equal steps. A reference that senses at the ladder ends removes it.
+The offset of a slice is shared among its device groups as below. Each share is the trip-point shift per mV of threshold shift on one side of the group, times the kit's threshold sigma for the group's area, times the square root of 2. The runs shift one group at a time with the kit's mismatch off, on the schematic cells of commit ec7e02f at ff_cold and 250 MS/s (design-failure note on the slice offset, section Status after the second fix).
+
+| Group | Share, bottom tap | Share, top tap |
+|---|---|---|
+| Input pair (P1) | 1.72 mV | 1.72 mV |
+| Diode loads (P3) | 1.66 mV | 1.66 mV |
+| Cross-coupled loads (P4) | 1.25 mV | 1.33 mV |
+| M13, M14 (L3) | 1.01 mV | 0.91 mV |
+| Bleeders (P5) | 0.77 mV | 0.72 mV |
+| M9, M10 (L1) | 0.67 mV | 0.64 mV |
+| Keepers (L4) | 0.43 mV | 0.38 mV |
+| Sum in quadrature | 3.1 mV | 3.1 mV |
+
+The preamplifier's own devices lead on the schematic. The design-failure note on the drawn slice's margins attributes the higher sigma of the extracted slice (4.0 to 8.9 mV in R1) to the wiring and junctions on PREP and PREN, which take preamplifier gain at the decision. The shares have not been repeated on the extracted slice.
+
+## Latch against the paper
+
+Zheng and Fan size the latch with their delay model (Sections 2.1 to 2.3). We recompute beta, the ratio of the PMOS to the NMOS transconductance parameter, and the overdrive vov13 = (VDD - Vthn - abs(Vthp))/(1 + sqrt(beta)) from SKY130 thresholds at ss_cold and 1.62 V. The sizing bench of R1 takes each threshold at a drain voltage of VDD/2 (0.81 V) and beta at 0.3 V of overdrive. The figures agree with the device table of the design folder.
+
+| Quantity | Paper (0.18 um, 1.8 V) | Saarl (ss_cold, 1.62 V) |
+|---|---|---|
+| Vthn of M13 | not given | 0.587 V (nfet_01v8_lvt, 12/0.6 um) |
+| abs(Vthp) of M11 | not given | 0.860 V (pfet_01v8, 1/0.15 um) |
+| beta | 0.25 | 0.045 |
+| vov13 | 0.25 V | 0.143 V |
+| I11/I13 at the metastable level | 0.25 | 0.00036 |
+
+The overdrive is positive at every corner (0.143 V at ss_cold, 0.543 V at tt in the device table). The paper's current ratio cannot hold at ss_cold. With the metastable level 0.1 V above mid-supply, M11 has less than its threshold, so the keepers and M9 carry the current there and the regeneration comes from M13 and M14.
+
+## Changes from the published comparator
+
+| Part | Paper | Saarl | Why |
+|---|---|---|---|
+| Preamplifier | telescopic pair with a cascode and a cross-coupled load (Section 2.4) | plain nfet_01v8_lvt pair at 30 uA a side, diode loads with a cross-coupled pair at k = 0.6, and long PMOS bleeders that carry most of the current | the pair keeps only 0.105 V of margin at the top tap at ss_cold and 1.62 V (sizing bench), too little for a cascode, and the bleeders lower the load gm so that the gain stays above 20 dB with gds |
+| Kickback devices | half the pair width (Section 2.5) | half the pair width on nfet_01v8 beside the nfet_01v8_lvt pair, and four 1 pF MIM units on every ladder tap | the standard-threshold device has no channel at the top tap, and the taps must absorb the common-mode kick of fifteen slices on one edge |
+| Output equalizer | none | a pulse (EQS) at the start of CLK low shorts the preamplifier outputs, with short pull-downs | the cross-coupled load keeps a full-scale decision into the next cycle without it |
+| Latch current ratio | beta 0.25, vov13 0.25 V | beta 0.045, vov13 0.143 V | the thresholds at ss_cold and 1.62 V leave little overdrive, and M13 and M14 are wide for offset |
+| Metastable level | not treated | gated PMOS keepers hold the latch nodes above mid-supply | otherwise both outputs cross mid-supply during the common-mode fall at the slow corners |
+| Folded input M9, M10 | carries (1 - beta) of the latch current | sixteen units of 1.6/0.15 um a side | the short devices take a larger share of the latch current, which lowers the latch's share of the offset |
+| Latch output | drives the next stage | two inverters a side before the SR latch | they isolate the latch nodes from the SR latch's load |
+| Clock and input | 500 MHz, 1 mV | 250 MHz, 2 mV, from the CLK pin through the clock driver | the specification's conditions |
+
+For comparison, the paper reports 26.59 dB of preamplifier gain, 300 ps of post-layout delay and 7 mV of offset from 100 Monte Carlo runs (Section 3). Our figures for the same quantities are in the results above.
+
+## Input noise
+
+The input-referred noise of a slice is an estimate from an ngspice .noise analysis of the preamplifier at each corner. It is not a measurement of the clocked comparator, because ngspice has no periodic noise analysis and its devices are silent in transient. The error model will carry it into the SNDR.
+
+| Corner | Input-referred noise |
+|---|---|
+| every corner | not yet run |
+
+## Plots
+
+The three plots below are drawn from the run folder of R1 by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision`. The same script draws the decision time against input overdrive and the model's output spectrum (`datasheet_overdrive.png` and `datasheet_spectrum.png`) from two CSV files of the model bench, which are not yet run.
+
+![Code against sampled input, tt, 250 MS/s](img/datasheet_transfer_tt.png)
+
+The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In R1 the first transition lies between 0.841 and 0.844 V and the last between 1.159 and 1.163 V, a gain error of about 9%. The 10 ohm feeds of the ladder ends in the bench account for it.
+
+![Offset histograms at both taps, 30 samples a corner](img/datasheet_offset.png)
+
+![Decision and recovery times at the corners](img/datasheet_decision.png)
+
+![Drawn slice](img/saarl_slice_layout.png)
+
+The slice layout is drawn from the GDS of R2 by `layout/plot_layout.py` (`make layout-png`). It is 2571 um2, and R2 reports zero DRC errors and an LVS match.
+
+## Rows not met
+
+- Supply power, 8.00 mW against 6 mW at tt. The drawn slice's wiring costs about 2.5 mW over the schematic, and the slice must be redrawn with short local pulse nets.
+- Offset sigma, 5.95 mV at the bottom tap at ss_cold and 5.20 to 8.92 mV at the top tap at four corners. The wiring and the neutralizing devices' junctions on the preamplifier outputs take gain at the decision (design-failure notes on the slice offset and on the drawn slice's margins).
+- Metastable level, 0.025 V above mid-supply at ff_cold and 0.095 V at tt, against the latch's 0.1 V design rule.
+- Model SNDR, model agreement and the noise estimate are not built.
+- The crossings outside CI (design note Crossings and mismatch runs) miss the preamplifier gain at sf, 1.62 V and -40 C, and the recovery case at fs, 1.62 V and -40 C, on the schematic before the slice was drawn.
