@@ -26,10 +26,10 @@ xflop2 clkr 0 vdd 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 xflop3 clkr 0 vdd 0 0 vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
 
 * SLICE LOADS
-* Gate loads of 15 slices. One slice at tt, driven by 100 ps edges, drew the charge of 5.1 fF
-* from CLK and 13.6 fF from EQ (charge over VDD, both edges within 2%).
-cslices_clk clks 0 77f
-cslices_eq eqs 0 204f
+* Gate and wiring loads of 15 slices. One extracted slice at tt, driven by 100 ps edges, drew the
+* charge of 29.1 fF from CLK and 43.6 fF from EQ (charge over VDD, both edges within 2%).
+cslices_clk clks 0 437f
+cslices_eq eqs 0 654f
 
 * WIRE LOADS
 cwire_clks clks 0 100f

@@ -34,10 +34,10 @@ xbias VDD 0 NBIAS PD EN saarl_bias
 vclk clk_source 0 pulse(0 {vdd} {0.5*period} {tedge} {tedge} {0.5*period-tedge} {period})
 rclk clk_source CLK 50
 xclock VDD 0 CLK PD CLKS CLKR EQS saarl_clkdrv
-* The other ten slices: 5.1 fF a slice on CLKS and 13.6 fF on EQS (charge over VDD of one
-* slice at tt, as in the clock driver check), and the spines of the converter's top level.
-cslices_clk CLKS 0 51f
-cslices_eq EQS 0 136f
+* The other ten slices: 29.1 fF a slice on CLKS and 43.6 fF on EQS (charge over VDD of one
+* extracted slice at tt, as in the clock driver check), and the spines of the converter's top level.
+cslices_clk CLKS 0 291f
+cslices_eq EQS 0 436f
 cwire_clks CLKS 0 80f
 cwire_eqs EQS 0 80f
 * The output register's four clock pins.

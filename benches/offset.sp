@@ -27,10 +27,10 @@ xbias VDD 0 NBIAS PD EN saarl_bias
 vclk clk_source 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+tedge} 0 {0.1n+0.5/fclk} 0 {0.1n+0.5/fclk+tedge} {vdd})
 rclk clk_source CLK 50
 xclock VDD 0 CLK PD CLKS CLKR EQS saarl_clkdrv
-* The other thirteen slices: 5.1 fF a slice on CLKS and 13.6 fF on EQS (charge over VDD of one
-* slice at tt, as in the clock driver check), and the spines of the converter's top level.
-cslices_clk CLKS 0 66f
-cslices_eq EQS 0 177f
+* The other thirteen slices: 29.1 fF a slice on CLKS and 43.6 fF on EQS (charge over VDD of one
+* extracted slice at tt, as in the clock driver check), and the spines of the converter's top level.
+cslices_clk CLKS 0 378f
+cslices_eq EQS 0 567f
 cwire_clks CLKS 0 80f
 cwire_eqs EQS 0 80f
 * The output register's four clock pins (1.8 fF each in the typical Liberty) and their wire.

@@ -5,19 +5,19 @@
 * and took 0.45 ns from the CLK pin to CLKS at ss_hot, out of the decision time. CLK drives the
 * NMOS next to the output, so the series node is already discharged when it rises.
 xpdinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1 ; static
-xgatena CLKN CLK GATEMID VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; C1, series pair pulls CLKN down in about 40 ps at ss_hot
-xgatenb GATEMID PDB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; C1
-xgatepa CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; C2, falling CLK edge, sets the start of EQS
-xgatepb CLKN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; C2
+xgatena CLKN CLK GATEMID VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.915 pd=19.74 ps=29.61 ; C1, series pair pulls CLKN down in about 40 ps at ss_hot
+xgatenb GATEMID PDB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.915 pd=19.74 ps=29.61 ; C1
+xgatepa CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.61 pd=13.74 ps=20.61 ; C2, falling CLK edge, sets the start of EQS
+xgatepb CLKN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.61 pd=13.74 ps=20.61 ; C2
 xgateinv CLKN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__clkinv_2 ; drives the delay cell only
 
 * SLICE AND REGISTER CLOCKS
-xslicesp CLKS CLKN VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; C3, 15 latch tails and reset gates (77 fF) and the spine (100 fF)
-xslicesn CLKS CLKN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; C3
+xslicesp CLKS CLKN VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=14.5 pd=84.64 ps=105.8 ; C3, 15 latch tails, reset gates and their wiring (437 fF) and the spine (100 fF)
+xslicesn CLKS CLKN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.8 pd=36.64 ps=45.8 ; C3
 * CLKR is sized to lead CLKS by a few ps at every corner, since the register's hold needs the
 * new decision to come after its edge.
-xregisterp CLKR CLKN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; C4, 4 flip-flop clock pins and 20 fF of wire
-xregistern CLKR CLKN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; C4
+xregisterp CLKR CLKN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=5.22 pd=25.74 ps=38.61 ; C4, 4 flip-flop clock pins and 20 fF of wire, 1.5 times C3's input stage to keep its lead
+xregistern CLKR CLKN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.305 as=2.61 pd=9.87 ps=19.74 ; C4
 
 * EQUALIZING PULSE
 * EQS is high from the falling edge of CLKG until the delay follows it. The width tracks
@@ -35,7 +35,7 @@ xpulse CLKN DELAYED2 PDB VSS VSS VDD VDD EQSB sky130_fd_sc_hd__nand3_4 ; drives 
 * The last stage is our own inverter on pfet_01v8. The kit cells' PMOS are hvt: a clkinv_16 took
 * 0.45 ns to lift EQS at ss_cold and topped out at 1.54 V, where the equalizer's NMOS half no longer
 * conducted at the preamplifier's common mode and a full-scale input outlived the pulse.
-xeqsp EQS EQSB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 15 equalizers (204 fF) and the spine (80 fF) to the rail in about 0.2 ns at ss_cold
+xeqsp EQS EQSB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 15 equalizers with their wiring (654 fF) and the spine (80 fF). A stronger stage ended the pulse sooner and lost the recovery case at ss_hot, because the slow edge is part of the pulse
 xeqsn EQS EQSB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; ends the pulse as fast as it starts
 
 * WIRE LOADS
