@@ -123,7 +123,8 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - Misses the binding decision_time row once it is timed from the pin.
      - The decision and recovery times are taken from the rising CLK pin at mid-supply, and the
        bench prints the pin-to-CLKS delay. The clock path is our own NAND and one inverter on
-       pfet_01v8 and nfet_01v8 (0.14 ns pin to CLKS at ss_hot), and the latch tail is 6 um wide.
+       pfet_01v8 and nfet_01v8 (0.16 ns pin to CLKS at ss_hot with fifteen extracted slices' load),
+       and the latch tail is 6 um wide.
      - decision_time and overdrive_recovery at every corner on the extracted slice, and the
        crossings run.
    * - DR12
@@ -176,8 +177,9 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - The schematic was sized with 10 fF on PREP and PREN. The layout was redrawn with the latch
        core in one block and fewer, wider M9 and M10 fingers, to shorten XP, XN, PREP and PREN.
        The equalizer halves then moved into rows of their own beside the pair (51 fF on PREP and
-       PREN, 32 fF on XP and XN). Recovery and decision are met, but the offset and the supply power
-       are not (design-failure note on the drawn slice's margins).
+       PREN, 32 fF on XP and XN). The decision is met, but the recovery case (by 25 ps at ss_hot),
+       the offset and the supply power are not (design-failure notes on the drawn slice's margins
+       and on the bench slice loads).
      - Every row on the extracted slice.
    * - DR17
      - A clean-clone CI run took 136 CPU-minutes, with the offset bench at about 11 CPU-minutes a

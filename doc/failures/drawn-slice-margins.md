@@ -57,7 +57,7 @@ Hand runs of the ss_hot decision deck (vcm 0.825 V, extracted netlist edited per
 | Equalizer twice as wide | 1.097 ns | 1.167 ns |
 | Equalizer 1.5 times wider, EQB inverter 1.5 times wider | 1.091 ns | 1.165 ns |
 
-We took the last one. `signoff run signoff/saarl.toml -j 8` on commit 9c1eea0 (2026-12-25) then meets overdrive_recovery at every corner, worst 1.176 ns at ss_hot with vcm 1.175 V, and decision_time, worst 1.091 ns at ss_hot. A weaker pull-down leaves the common mode nearer its balance but slows the decision, since M9 and M10 then carry less current.
+We took the last one. `signoff run signoff/saarl.toml -j 8` on commit 9c1eea0 (2026-12-25) then met overdrive_recovery at every corner, worst 1.176 ns at ss_hot with vcm 1.175 V, and decision_time, worst 1.091 ns at ss_hot. Those benches still drove CLKS and EQS with the other slices' schematic pin loads. With the extracted slice's loads and a stronger CLKS stage the recovery case takes 1.225 ns at ss_hot and misses again (design-failure note on the bench slice loads). A weaker pull-down leaves the common mode nearer its balance but slows the decision, since M9 and M10 then carry less current.
 
 ### Offset
 
