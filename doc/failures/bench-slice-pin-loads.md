@@ -12,4 +12,6 @@ With the real load, `signoff sim signoff/saarl.toml decision -j 4` on commit 07a
 - The clock driver's CLKS stage is twice as wide (80 and 32 um), its NAND and the CLKR stage 1.5 times, so CLKR still leads CLKS (by 27 to 51 ps). The same sweep then gives 0.162 ns to CLKS and a decision time of 1.098 ns at ss_hot.
 - A stronger EQS stage was tried too. It sharpened the pulse's end, cut its width at ss_hot from 0.74 to 0.49 ns and lost the recovery case, so EQS keeps its stage. A longer PMOS in the pulse-widening stage (0.45 um) with a 1.5 times wider EQS stage gave 1.212 ns of recovery at ss_hot in a hand run.
 
+- Hand runs of the ss_hot deck (vcm 1.175 V, 1.225 ns as it stands) with the extracted slice edited: reset switches M15 and M16 1.5 times wider gave 1.215 ns, and the equalizer and EQB inverter a further third wider 1.238 ns, because its heavier EQ pin slows EQS.
+
 Recovery stays at 1.203 and 1.225 ns at ss_hot (vcm 0.825 and 1.175 V), just over its 1.2 ns, and is listed in `signoff/pending`.
