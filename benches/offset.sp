@@ -3,7 +3,8 @@ Saarl offset, two slices at the end taps, trip points by binary search
 * CLK high, so that the next decision starts as at a falling clock edge in the converter: the clock
 * driver resets the latches and makes the corner's equalizing pulse, CLK rises half a period after
 * it fell, and the outputs are read 1.3 ns after CLKS rises. No earlier decision can bias the next.
-* Nine steps over +-16 mV (about four sigma of the slice) leave 0.0625 mV of resolution.
+* Nine steps over +-32 mV leave 0.125 mV of resolution. The window was +-16 mV until the
+* extracted slice's top tap at ss_cold put trip points outside it.
 
 .include ../cells/saarl_bias.spice
 .include ../cells/saarl_preamp.spice
@@ -61,10 +62,10 @@ cqqt QT 0 24f
 .control
 set num_threads=1
 save v(VDD) v(CLKS) v(OUTPB) v(OUTPT)
-let lowb = -0.016
-let highb = 0.016
-let lowt = -0.016
-let hight = 0.016
+let lowb = -0.032
+let highb = 0.032
+let lowt = -0.032
+let hight = 0.032
 * The run stops 1.3 ns after the latest CLKS edge that 250 MS/s and faster can give; a slower
 * clock is caught below and prints nothing.
 let tstop = 3.7n
@@ -103,11 +104,11 @@ end
 
 * RESULTS
 * A search that ends against a bound found no flip inside the range and prints nothing.
-if (inside > 0) & (lowb > -0.0159) & (highb < 0.0159)
+if (inside > 0) & (lowb > -0.0319) & (highb < 0.0319)
   let offset_bottom_mv = 500*(lowb+highb)
   print offset_bottom_mv
 end
-if (inside > 0) & (lowt > -0.0159) & (hight < 0.0159)
+if (inside > 0) & (lowt > -0.0319) & (hight < 0.0319)
   let offset_top_mv = 500*(lowt+hight)
   print offset_top_mv
 end

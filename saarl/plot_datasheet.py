@@ -17,7 +17,7 @@ from saarl import converter, plot_ramp  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLES = 30                # mismatch samples of the offset rows
 SEARCH_STEPS = 9            # trip-point search of the offset bench
-SEARCH_RANGE_MV = 16
+SEARCH_RANGE_MV = 32
 DECISION_LIMIT_NS = 1.2
 DECISION_STRETCH_NS = 0.8
 SIZE = (6.0, 4.0)           # inches at 100 dpi
@@ -221,7 +221,7 @@ def draw_transfer(data, png):
 
 def draw_offset(data, png):
     figure, panels = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
-    bins = np.arange(-SEARCH_RANGE_MV, SEARCH_RANGE_MV + 1, 2)
+    bins = np.arange(-SEARCH_RANGE_MV, SEARCH_RANGE_MV + 1, 4)
     for axes, tap, level in zip(panels, ("bottom", "top"), ("0.825 V", "1.175 V")):
         tallest = 0
         for corner, offsets in data.items():

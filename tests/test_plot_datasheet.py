@@ -81,7 +81,7 @@ def test_missing_log_fails(tmp_path):
     ("offset_bottom_mv = 1.0000000000e+00", "offset_bottom_mv =", "not a line"),
     ("offset_bottom_mv = 1.0000000000e+00", "offset_bottom_mv 1.0", "not a line"),
     ("offset_top_mv = -4.0000000000e+00", "offset_top_mv = -4.0\noffset_top_mv = 5.0", "printed 2 times"),
-    ("offset_top_mv = -4.0000000000e+00", "offset_top_mv = -16.0", "outside the search range"),
+    ("offset_top_mv = -4.0000000000e+00", "offset_top_mv = -32.0", "outside the search range"),
 ])
 def test_broken_offset_line_fails(tmp_path, line, replacement, message):
     run = copy_run(tmp_path)

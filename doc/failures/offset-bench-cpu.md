@@ -19,3 +19,5 @@ On the cells of commit ec7e02f at ff_cold, without mismatch, one run took 12.5 C
 ## Status
 
 Half the CPU time is not reached. A further cut needs analog information from each step, because nine binary decisions are the least that cover +-16 mV at 0.0625 mV.
+
+On the extracted slice of commit 9c1eea0 two top-tap samples at ss_cold had their trip point outside +-16 mV, so the row read no value. The window is now +-32 mV with the same nine steps, 0.125 mV of resolution, at the same CPU time.
