@@ -37,7 +37,9 @@ Every figure below is from the CI run of commit 165d1e6 on 2026-12-25 (`.ci/run`
 | Recovery after full scale (project row) | at most 1.2 ns | no value | tt, ss_hot | extracted slice | **not met** |
 | Tap settling after a full-scale step (project row) | at most 2 mV | 1.95 mV | ss_cold | extracted slice | met (2.06 mV with three 1 pF units a tap, so each tap now has four) |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
-| Model SNDR, model against transistors, encoder bench, reset test, flow rows | | | | | not built |
+| Model SNDR, full-scale sine, two mismatch samples at each corner | at least 22 dB | 21.04 dB | ff_cold, sample 1 | model, commit 904eaba | **not met** (see Model) |
+| Model transition levels against the transistors | at most 0.25 LSB | 0 LSB | tt | model and extracted slice, commit 904eaba | met |
+| Encoder bench, reset test, flow rows | | | | | not built |
 
 The drawn slice loses most of the schematic's margins to its wiring. About 56 fF sits on each preamplifier output and 30 fF on each latch node, where the schematic was sized with 10 fF and none. The latch was widened for the drawn slice (commit d348175), which brought the decision from 1.37 to 1.06 ns at ss_hot, but the recovery case, the top-tap offset at ss_cold and the supply power stay missed, and the metastable level sits only 0.028 V above mid-supply at ff_cold. The design-failure note on the drawn slice's margins traces each loss to its nets and records the attempts. The next step is a redraw of the slice with a squarer floorplan and short local pulse nets. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
@@ -67,6 +69,46 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 
 The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`).
 
+## Model
+
+`saarl/model.py` is the converter's error model in numpy. Each slice's threshold is its ladder tap plus its input-referred offset, every slice adds its own Gaussian input noise to every sample, and a slice whose overdrive lies inside its metastable window leaves a random bit from a generator seeded by the run's seed. The thermometer then goes through the encoder's logic as `rtl/saarl_encoder.sv` has it: the majority of each tap and its two neighbours, with a 1 below tap 1 and a 0 above tap 15, then a flat OR of two-input terms for each bit. A pytest runs all 32768 thermometer patterns through the RTL in Icarus and compares the codes.
+
+The model bench (`python3 -m saarl.model_bench`) and the agreement bench (`python3 -m saarl.agreement`) are command benches. Each simulates its blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the corner and sample that signoff sets, in its own run folder, and keeps nothing between runs. The slice is the extracted one.
+
+| Parameter | Block run |
+|---|---|
+| Taps | operating point of saarl_ladder fed through 10 ohm from each reference, as in the converter bench |
+| Offsets | trip points of all fifteen slices on the ladder's taps, each with its own 50 ohm input, found in one deck by an eight-step binary search over +-32 mV; each step is one decision after a falling CLK edge and its equalizing pulse, read 1.3 ns after CLKS rises as in the offset bench |
+| Decision time | the same steps: CLKS rising to the losing output at mid-supply against the overdrive (step input less trip point), fitted for each slice as t0 + tau ln(1 mV / overdrive) between 0.4 and 8 mV |
+| Metastable window | the overdrive whose fitted decision time equals the CLKS high time, taken from the CLK and CLKS edges of the same steps |
+| Noise | `.noise` of two extracted slices held in reset, at the bottom and top taps: differential preamplifier output noise from fclk/1024 to 100 GHz over the low-frequency gain, interpolated across the slices |
+
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves out the latch's own noise. It is 55 to 84 uV rms, under 0.004 LSB.
+
+The model bench quantizes a full-scale sine from 0.8 to 1.2 V, 41 cycles in 1024 samples, and prints `sndr_db` and `enob` from its spectrum without a window. `dnl_lsb` and `inl_lsb` are the largest magnitudes over the codes, transition-level based, from a ramp of 0.001 LSB steps through the model with noise and metastability off. They are terminal-based (the LSB and the line through the first and the last transition), so the gain error of the taps is not in them. The bench also prints `noise_uv`, `offset_rms_mv` (over the fifteen slices of the sample), `tau_ps` (the slowest slice) and `evaluate_ns`, and a table of every slice's tap, offset, noise, decision-time fit and window.
+
+The agreement bench runs at tt without mismatch. It builds the model from its own block runs, then drives saarl_adc on transistors with a staircase held through each conversion: four levels at -0.15, -0.05, +0.05 and +0.15 LSB about each transition that the model expects, and one level half an LSB outside each ladder end, 62 conversions in all. Each level is applied at the falling CLK edge before its conversion. The model is fed the same sequence through its own one-cycle register. Transition k lies between the highest level that gave a code below k and the lowest that gave k or more, so with steps of 0.1 LSB its midpoint is within 0.05 LSB of the transition. A transition that falls outside its four levels counts by the largest difference that its bounds allow, so the bench fails once a transition lies more than 0.15 LSB from the model's, which is stricter than the row's 0.25 LSB.
+
+### Results
+
+From `signoff sim signoff/saarl.toml model --corner CORNER -j 3` at each of the five corners and `signoff sim signoff/saarl.toml agreement --corner tt -j 3`, all at commit 904eaba. The model bench prints the same figures at 300 MS/s at every corner, but the rows ask for them at tt, ss_cold and ss_hot only.
+
+| Corner | SNDR (dB), samples 1 and 2 | Worst DNL (LSB) | Worst INL (LSB) | Noise, larger sample (uV) | Offset rms over the slices (mV) | SNDR at 300 MS/s (dB) |
+|---|---|---|---|---|---|---|
+| tt | 21.48, 21.95 | 0.76 | 0.49 | 68 | 5.5, 3.3 | 21.33, 21.93 |
+| ss_cold | 21.22, 22.16 | 0.96 | 0.58 | 62 | 7.7, 4.1 | 21.00, 22.05 |
+| ss_hot | 21.64, 22.42 | 0.84 | 0.56 | 80 | 6.1, 3.0 | 21.27, 22.22 |
+| ff_cold | 21.04, 21.49 | 0.76 | 0.50 | 61 | 5.4, 3.2 | 20.93, 21.41 |
+| ff_hot | 21.24, 21.80 | 0.66 | 0.45 | 84 | 4.9, 2.7 | 21.04, 21.74 |
+
+The model's SNDR misses 22 dB in eight of the ten samples. Most of the loss is the reference feed, not the slices. The 10 ohm that the benches put in series with each reference is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt instead of 0.825 to 1.175 V, and the full-scale sine clips at both ends. With the tt taps of sample 1 and no offsets the model gives 22.26 dB, with ideal taps and that sample's offsets 24.25 dB, and with ideal taps and no offsets 25.59 dB (all from `saarl.model` on the printed table, noise off). The metastable windows are below 1 uV at tt, ss_cold and the fast corners. The widest is 55 uV, on slice 13 at ss_hot and 300 MS/s, where its fit gives t0 = 1.13 ns and tau = 222 ps against 1.78 ns of evaluate phase, so metastable bits are rare at every corner.
+
+The fifteen transition levels of the converter on transistors lie in the same 0.1 LSB interval as the model's at tt, at 250 and at 300 MS/s, so `transition_error_lsb` is 0 at both rates (at most 0.05 LSB, the placement).
+
+CPU time per run (user plus system over all the runs of the command, divided by their number): model 42 s at tt, 45 s at ss_cold, 37 s at ss_hot, 91 s at ff_cold and 47 s at ff_hot; agreement 278 s. In `signoff run` the model rows take 16 runs (about 13 CPU-minutes), the two agreement rows 2 runs and the planted fault one more (about 14 CPU-minutes).
+
+A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. `signoff run signoff/saarl.toml --only faults -j 3` on the tree of commit 904eaba gave `transition_error_lsb` = 2.20 LSB under it (transitions 2 to 15 each 0.89 to 0.92 LSB low, transition 1 bounded by the level below VREFN), so model_agreement fails. That run's clean comparison, which repeats every row of the configuration, was stopped, so its verdict line is not a result.
+
 ## Commands
 
 | Command | What it does |
@@ -88,7 +130,7 @@ The commands install the Python packages of `requirements.txt` on first use. The
 | `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch (outside CI), the drawn slice's decision, and two design checks |
 | `layout/` | the Magic script of the slice and its plot |
 | `design/` | `size.py`, the sizing bench, and the device table that it writes; the configurations of the crossings and mismatch runs, which CI does not run |
-| `saarl/` | measurement code that turns waveforms into figures, and the ramp plot |
+| `saarl/` | measurement code that turns waveforms into figures, the ramp plot, and the converter's error model with its model and agreement benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, and one note for each design failure met |
 
