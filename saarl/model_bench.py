@@ -42,14 +42,38 @@ def figures(slices, details, setting):
         t0, tau = details["fits"][k]
         table.append(f"{k + 1:5d}  {1e3 * slices.taps[k]:8.3f}  {1e3 * slices.offsets[k]:11.4f}  "
                      f"{1e6 * slices.noise[k]:10.1f}  {1e9 * t0:7.3f}  {1e12 * tau:8.1f}  {slices.metastable[k]:10.3g}")
-    return values, table
+    return values, table, codes
+
+
+def write_curves(setting, details, codes):
+    """overdrive.csv and spectrum.csv in the run folder, for the datasheet's plots."""
+    # DECISION TIME
+    # The slowest slice's fit, from CLKS rising to the losing output at mid-supply.
+    slowest = max(details["fits"], key=lambda fit: fit[0] + fit[1] * np.log(model.V_REFERENCE / 0.5e-3))
+    t0, tau = slowest
+    overdrive = np.geomspace(0.1e-3, 100e-3, 31)
+    time = t0 + tau * np.log(model.V_REFERENCE / overdrive)
+    rows = [f"{1e3 * v:.6g},{1e9 * t:.6g}" for v, t in zip(overdrive, time)]
+    (setting.folder / "overdrive.csv").write_text("overdrive_mv,decision_time_ns\n" + "\n".join(rows) + "\n")
+
+    # SPECTRUM
+    # A sine of 2^N codes peak to peak is 0 dBFS. Empty bins are floored at -200 dBFS.
+    codes = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(codes.size + 1) // 2] *= 2
+    full_scale = 2 * (codes.size * model.CODES / 4) ** 2
+    dbfs = 10 * np.log10(np.maximum(power / full_scale, 1e-20))
+    frequency = np.arange(power.size) * setting.fclk / codes.size
+    rows = [f"{f / 1e6:.6g},{p:.6g}" for f, p in zip(frequency, dbfs)]
+    (setting.folder / "spectrum.csv").write_text("frequency_mhz,power_dbfs\n" + "\n".join(rows) + "\n")
 
 
 def main():
     try:
         setting = blocks.Setting.from_environment()
         slices, details = parameters(setting)
-        values, table = figures(slices, details, setting)
+        values, table, codes = figures(slices, details, setting)
+        write_curves(setting, details, codes)
     except (blocks.SimulationError, model.ModelError, wave.WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -30,7 +30,7 @@ FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 # line below and then one row of two plain numbers per point, with no blank or comment lines.
 #   overdrive.csv  overdrive_mv,decision_time_ns
 #       Input overdrive of the slice (mV, above 0, magnitude of either sign) and the decision time that
-#       the model uses for it (ns, from the CLK pin to the latch output at mid-supply). Rows in any
+#       the model uses for it (ns, from CLKS to the latch output at mid-supply). Rows in any
 #       order, at least two. A point that does not decide within the evaluate phase keeps its modelled
 #       time, which is then longer than half a period.
 #   spectrum.csv   frequency_mhz,power_dbfs
@@ -282,7 +282,7 @@ def draw_overdrive(data, png):
     axes.axhline(DECISION_LIMIT_NS, color="tab:red", linewidth=0.8)
     axes.axvline(2.0, color="0.5", linewidth=0.8, linestyle="--")
     axes.set_xlabel("input overdrive (mV)")
-    axes.set_ylabel("decision time from the CLK pin (ns)")
+    axes.set_ylabel("decision time from CLKS (ns)")
     axes.grid(True, which="both", linewidth=0.3)
     save(figure, png)
 

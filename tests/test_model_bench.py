@@ -200,7 +200,7 @@ def test_noise_deck_keeps_the_sources_quiet():
 def test_figures_of_an_ideal_converter():
     slices = model.ideal(0.8, 1.2)
     details = dict(fits=[(0.6e-9, 75e-12)] * 15, evaluate=1.95e-9, noise=(60e-6, 70e-6))
-    values, table = model_bench.figures(slices, details, setting("."))
+    values, table, codes = model_bench.figures(slices, details, setting("."))
     values = dict(values)
     assert values["sndr_db"] == pytest.approx(25.59, abs=0.05)
     assert values["enob"] == pytest.approx(3.96, abs=0.01)
@@ -208,6 +208,25 @@ def test_figures_of_an_ideal_converter():
     assert values["noise_uv"] == pytest.approx(70)
     assert values["tau_ps"] == pytest.approx(75)
     assert len(table) == 16
+    assert len(codes) == model.SAMPLES
+
+
+def test_curves_for_the_datasheet(tmp_path):
+    slices = model.ideal(0.8, 1.2)
+    details = dict(fits=[(0.6e-9, 75e-12)] * 14 + [(0.7e-9, 90e-12)], evaluate=1.95e-9, noise=(60e-6, 70e-6))
+    _, _, codes = model_bench.figures(slices, details, setting(tmp_path))
+    model_bench.write_curves(setting(tmp_path), details, codes)
+
+    overdrive = np.loadtxt(tmp_path / "overdrive.csv", delimiter=",", skiprows=1)
+    assert overdrive[0, 1] == pytest.approx(0.7 + 0.09 * np.log(10), abs=1e-4)
+    assert np.all(np.diff(overdrive[:, 1]) < 0)
+
+    spectrum = np.loadtxt(tmp_path / "spectrum.csv", delimiter=",", skiprows=1)
+    assert spectrum.shape == (model.SAMPLES // 2 + 1, 2)
+    peak = int(np.argmax(spectrum[:, 1]))
+    assert peak == model.CYCLES
+    assert spectrum[peak, 0] == pytest.approx(model.CYCLES * cases.FCLK / model.SAMPLES / 1e6, rel=1e-5)
+    assert -1.0 < spectrum[peak, 1] < 0.5
 
 
 # AGREEMENT
