@@ -5,7 +5,7 @@ from pathlib import Path
 
 SEGMENTS = 16
 RESISTORS = 8           # parallel units a segment
-CAPACITORS = 4          # parallel units a tap
+CAPACITORS = 5          # parallel units a tap
 TAP_WIRE_FF = 2
 OUTPUT = Path(__file__).with_name("saarl_ladder.spice")
 
@@ -14,8 +14,9 @@ UNIT_REASON = ("5.73 um by 0.5 um is about 101 ohm, most of it the heads (DR5); 
                "12.6 ohm segment and a 200 ohm string, so that every tap is back within 2 mV at the edge "
                "after a full-scale step (DR14)")
 DECOUPLING = "sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
-DECOUPLING_REASON = ("22.2 um square is 1 pF, inside the 30 um that the kit's MIM generator draws; four a tap hold "
-                     "the tap error after a full-scale step under 2 mV at ss_cold with the drawn slice, where 3 pF gave 2.06 mV")
+DECOUPLING_REASON = ("22.2 um square is 1 pF, inside the 30 um that the kit's MIM generator draws; five a tap hold "
+                     "the tap error after a full-scale step under 2 mV at ss_cold with the drawn slice and its faster "
+                     "clock, where 4 pF gave 2.01 mV")
 
 
 def reason(position, unit, first, repeated):

@@ -157,7 +157,8 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
        bench held its input constant, so it never saw this kick.
      - Wrong codes on the application's signal.
      - Each segment is eight parallel res_high_po units (a 200 ohm string fed by the bench), and
-       each tap carries three 1 pF MIM units. The kickback bench steps VIN by full scale at a
+       each tap carries five 1 pF MIM units (three at first, then four and five as
+       the drawn slice and its faster clock kicked harder). The kickback bench steps VIN by full scale at a
        falling and at a rising edge, both ways, after its held section.
      - The kickback row, whose peak now includes the steps, and the project's row tap_settling
        (at most 2 mV at the first rising edge after each step) at every corner.

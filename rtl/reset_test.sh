@@ -14,7 +14,10 @@ vvp -n "$work/reset_rtl.vvp"
 # The kit's functional cell models run with zero delay, so that a sample half a nanosecond after
 # a clock edge sees the settled register.
 echo "reset test: netlist of rtl/synth.tcl"
-TMPDIR="$work" OUT="$work/netlist" yosys -q -l "$work/netlist/synth.log" -c rtl/synth.tcl
+# Yosys's ABC hangs with a long TMPDIR when TERM is unset, as under CI, so it gets a short one.
+scratch="$(mktemp -d /tmp/saarl.XXXXXX)"
+trap 'rm -rf "$scratch"' EXIT
+TMPDIR="$scratch" OUT="$work/netlist" yosys -q -l "$work/netlist/synth.log" -c rtl/synth.tcl
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o "$work/reset_netlist.vvp" rtl/tb_saarl_encoder_reset.sv \
   "$work/netlist/saarl_encoder.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
 vvp -n "$work/reset_netlist.vvp"

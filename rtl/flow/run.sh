@@ -12,11 +12,13 @@ for tool in yosys openroad klayout; do
 done
 
 rm -rf "$work"
-mkdir -p "$work/netlist" "$work/tmp" "$work/home"
+mkdir -p "$work/netlist" "$work/home"
 
-# KLayout, Yosys and Qt write settings and caches under HOME and TMPDIR, so both point into the
-# run folder to keep every run apart.
-export HOME="$work/home" TMPDIR="$work/tmp"
+# KLayout, Yosys and Qt write settings and caches under HOME and TMPDIR, so each run gets its own.
+# TMPDIR stays short, because Yosys's ABC hangs with a long one when TERM is unset, as under CI.
+scratch="$(mktemp -d /tmp/saarl.XXXXXX)"
+trap 'rm -rf "$scratch"' EXIT
+export HOME="$work/home" TMPDIR="$scratch"
 
 # NETLIST
 OUT="$work/netlist" yosys -q -l "$work/netlist/synth.log" -c rtl/synth.tcl

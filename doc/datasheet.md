@@ -126,33 +126,33 @@ The decision bench row is the worse of the two common modes. The drawn slice in 
 
 ## Power
 
-The converter draws 8.00 mW at tt and 250 MS/s (R1), and 9.40 mW at 300 MS/s. The ladder current comes from the bench and is not counted. The same cells with the slice as a schematic without wiring drew 5.42 mW in `signoff sim signoff/saarl.toml converter --corner tt` on a copy of commit d348175 without the slice's layout key. No bench separates the blocks yet, so the table below holds one calculation and one estimate beside the measured total.
+The converter draws POWER_TT mW at tt and 250 MS/s (R1), and POWER_300 mW at 300 MS/s. The ladder current comes from the bench and is not counted. Split by block in hand runs of a 32-cycle converter deck at tt with a 0 V source in each block's supply (design-failure note on the supply power, cells of commit 9c1eea0, clock driver before its CLKS stage was widened):
 
-| Block | Budget (mW) | Figure (mW) | Where it comes from |
-|---|---|---|---|
-| Preamplifiers, static | 1.1 | 1.89 | calculated from 15 slices of 70 uA (six 10 uA mirror units in the tail and one for the bleeder reference) at 1.8 V |
-| Switched wiring of the drawn slices | | about 2.3 | estimated from about 190 fF a slice at 1.8 V and 250 MS/s (design-failure note on the drawn slice's margins) |
-| Latches, clock driver, SR latches, encoder, bias | 2.4 | about 3.8 | the rest of the measured total, not separated |
-| Whole converter | 3.5 (target), 6 (limit) | 8.00 | measured, R1 |
+| Block | Schematic slice (mW) | Extracted slice (mW) |
+|---|---|---|
+| Fifteen slices | 4.78 | 6.75 |
+| Clock driver | 0.82 | 1.27 |
+| Encoder and SR latches | 0.04 | 0.04 |
+| Whole converter | 5.63 | 8.05 |
 
-The design-failure note on the supply power names the likely other causes: the pair current raised from 20 to 30 uA a side, the current that M9 or M10 feeds into the losing latch node until the reset, and the crowbar current of the clock driver's last inverters.
+Within one schematic slice (0.298 mW at tt, 100 mV overdrive) the preamplifier takes 0.173 mW (0.126 mW of it static), the latch reset switches 0.054 mW, the keepers 0.040 mW and M9, M10 0.022 mW. The drawn wiring of the slices and of their CLK and EQ pins adds about 2.4 mW, so the 6 mW limit is missed on the extracted slice.
 
 ## Offset contributions
 
-The offset of a slice is shared among its device groups as below. Each share is the trip-point shift per mV of threshold shift on one side of the group, times the kit's threshold sigma for the group's area, times the square root of 2. The runs shift one group at a time with the kit's mismatch off, on the schematic cells of commit ec7e02f at ff_cold and 250 MS/s (design-failure note on the slice offset, section Status after the second fix).
+The offset of a slice is shared among its device groups as below. Each share is the trip-point shift per mV of threshold shift on one side of the group, times the kit's threshold sigma for the group's area, times the square root of 2. The runs shift one group at a time with the kit's mismatch off, on the extracted slice of commit 9c1eea0 at tt (design-failure note on the drawn slice's margins), beside the schematic figures of commit ec7e02f at ff_cold (design-failure note on the slice offset).
 
-| Group | Share, bottom tap | Share, top tap |
+| Group | Extracted slice, tt | Schematic, ff_cold |
 |---|---|---|
-| Input pair (P1) | 1.72 mV | 1.72 mV |
-| Diode loads (P3) | 1.66 mV | 1.66 mV |
-| Cross-coupled loads (P4) | 1.25 mV | 1.33 mV |
-| M13, M14 (L3) | 1.01 mV | 0.91 mV |
-| Bleeders (P5) | 0.77 mV | 0.72 mV |
-| M9, M10 (L1) | 0.67 mV | 0.64 mV |
-| Keepers (L4) | 0.43 mV | 0.38 mV |
-| Sum in quadrature | 3.1 mV | 3.1 mV |
+| Diode loads (P3) | 2.7 mV | 1.66 mV |
+| Cross-coupled loads (P4) | 2.1 mV | 1.25 mV |
+| M13, M14 (L3) | 2.0 mV | 1.01 mV |
+| Input pair (P1) | 1.7 mV | 1.72 mV |
+| M9, M10 (L1) | 1.3 mV | 0.67 mV |
+| Bleeders (P5) | 0.8 mV | 0.77 mV |
+| Keepers (L4) | 0.8 mV | 0.43 mV |
+| Sum in quadrature | 4.7 mV | 3.1 mV |
 
-The preamplifier's own devices lead on the schematic. The design-failure note on the drawn slice's margins attributes the higher sigma of the extracted slice (4.0 to 8.9 mV in R1) to the wiring and junctions on PREP and PREN, which take preamplifier gain at the decision. The shares have not been repeated on the extracted slice.
+On the extracted slice the loads and the latch count nearly twice as much, because the wired preamplifier outputs reach their balance later and the preamplifier has less gain at the decision. Thirty samples leave a large sampling error, and one seed gives the same pattern at every corner, so the five corners of one run move together.
 
 ## Latch against the paper
 
@@ -173,7 +173,7 @@ The overdrive is positive at every corner (0.143 V at ss_cold, 0.543 V at tt in 
 | Part | Paper | Saarl | Why |
 |---|---|---|---|
 | Preamplifier | telescopic pair with a cascode and a cross-coupled load (Section 2.4) | plain nfet_01v8_lvt pair at 30 uA a side, diode loads with a cross-coupled pair at k = 0.6, and long PMOS bleeders that carry most of the current | the pair keeps only 0.105 V of margin at the top tap at ss_cold and 1.62 V (sizing bench), too little for a cascode, and the bleeders lower the load gm so that the gain stays above 20 dB with gds |
-| Kickback devices | half the pair width (Section 2.5) | half the pair width on nfet_01v8 beside the nfet_01v8_lvt pair, and four 1 pF MIM units on every ladder tap | the standard-threshold device has no channel at the top tap, and the taps must absorb the common-mode kick of fifteen slices on one edge |
+| Kickback devices | half the pair width (Section 2.5) | half the pair width on nfet_01v8 beside the nfet_01v8_lvt pair, and five 1 pF MIM units on every ladder tap | the standard-threshold device has no channel at the top tap, and the taps must absorb the common-mode kick of fifteen slices on one edge |
 | Output equalizer | none | a pulse (EQS) at the start of CLK low shorts the preamplifier outputs, with short pull-downs | the cross-coupled load keeps a full-scale decision into the next cycle without it |
 | Latch current ratio | beta 0.25, vov13 0.25 V | beta 0.045, vov13 0.143 V | the thresholds at ss_cold and 1.62 V leave little overdrive, and M13 and M14 are wide for offset |
 | Metastable level | not treated | gated PMOS keepers hold the latch nodes above mid-supply | otherwise both outputs cross mid-supply during the common-mode fall at the slow corners |

@@ -44,3 +44,5 @@ More capacitance alone lowers the peak but slows the return, so the error at the
 - The bench feeds the ladder ends through 10 ohm each, so the string now draws about 1.8 mA and the ends sit 18 mV inside VREFP and VREFN. The taps keep equal steps, but the full scale shrinks by 9% (T1 at 0.841 V and T15 at 1.159 V at tt instead of 0.825 and 1.175 V). A reference that senses at the ladder ends removes this.
 - The MIM area is about 22,000 um2, three times the old ladder's.
 - With the slice devices of commit ec7e02f merged (commit a5e81b7), the worst tap error in the bench's run with the steps rose from 1.34 to 1.78 mV (ss_cold), and at 300 MS/s from 1.72 to 2.20 mV, over the stretch row's 2 mV. We have not yet separated which device change moved it.
+
+With the drawn slice the tap error at ss_cold reached 2.06 mV with three units a tap and 1.95 mV with four. After the clock driver's CLKS stage was widened (design-failure note on the bench slice loads) the CI run of commit e4c33a2 gave 2.01 mV with four, so each tap now has five 1 pF units: `signoff sim signoff/saarl.toml kickback --corner ss_cold -j 3` then gives 1.81 mV (2.59 mV at 300 MS/s, a stretch row).
