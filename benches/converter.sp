@@ -13,7 +13,7 @@ saarl converter: 128-cycle ramp, power-down and wake-up
 .param vdd=1.8 vrefp=1.2 vrefn=0.8 fclk=250e6 tedge=100e-12
 .param period={1/fclk}
 * Cycle counts: reset, ramp, reference, power-down, wake-up. saarl/converter.py reads the same sections.
-.param reset_cycles=2 ramp_cycles=128 hold_cycles=8 pd_cycles=8 wake_cycles=24
+.param reset_cycles=2 ramp_cycles=128 hold_cycles=8 pd_cycles=8 wake_cycles=12
 .param ramp_start={reset_cycles*period}
 .param ramp_end={(reset_cycles+ramp_cycles)*period}
 .param pd_start={(reset_cycles+ramp_cycles+hold_cycles)*period}

@@ -3,7 +3,7 @@ Saarl offset, two slices at the end taps, trip points by binary search
 * CLK high, so that the next decision starts as at a falling clock edge in the converter: the clock
 * driver resets the latches and makes the corner's equalizing pulse, CLK rises half a period after
 * it fell, and the outputs are read 1.3 ns after CLKS rises. No earlier decision can bias the next.
-* Nine steps over +-32 mV leave 0.125 mV of resolution. The window was +-16 mV until the
+* Eight steps over +-32 mV leave 0.25 mV of resolution. The window was +-16 mV until the
 * extracted slice's top tap at ss_cold put trip points outside it.
 
 .include ../cells/saarl_bias.spice
@@ -73,7 +73,7 @@ let inside = 1
 
 * BINARY SEARCH
 * OUTP low after the edge means the input was above the trip point.
-repeat 9
+repeat 8
   let midb = (lowb+highb)/2
   let midt = (lowt+hight)/2
   alterparam stepbottom = $&midb

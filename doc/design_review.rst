@@ -186,7 +186,7 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - A clean-clone CI run took 136 CPU-minutes, with the offset bench at about 11 CPU-minutes a
        corner, before the extracted slice, the drawn checks and the faults were added.
      - Pushes CI past the 150 CPU-minute aim of this step.
-     - The offset search takes nine binary steps (over +-32 mV since the slice was drawn), stops
+     - The offset search takes nine binary steps (eight over +-32 mV since the slice was drawn), stops
        each run at 3.7 ns and uses a 20 ps step, 36% less CPU a run with the same trip points
        within 0.05 mV. The planted faults
        aim at the short preamp bench and at LVS.

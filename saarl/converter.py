@@ -11,7 +11,7 @@ from saarl import wave
 RAMP_CYCLES = 128           # starts at the first rising CLK edge after RST_N rises
 REFERENCE_CYCLES = 8        # VIN held at mid-code 8, PD low
 POWER_DOWN_CYCLES = 8       # PD high
-WAKE_CYCLES = 24            # PD low again, VIN still held
+WAKE_CYCLES = 12            # PD low again, VIN still held
 
 # SAMPLING
 LATENCY = 1                 # the code of the conversion at edge n is read after edge n + 1

@@ -16,7 +16,7 @@ from saarl import converter, plot_ramp  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLES = 30                # mismatch samples of the offset rows
-SEARCH_STEPS = 9            # trip-point search of the offset bench
+SEARCH_STEPS = 8            # trip-point search of the offset bench
 SEARCH_RANGE_MV = 32
 DECISION_LIMIT_NS = 1.2
 DECISION_STRETCH_NS = 0.8

@@ -125,22 +125,22 @@ def test_pd_current_takes_only_the_last_cycles():
 # WAKE-UP
 
 @pytest.mark.parametrize("wake_codes, expected", [
-    ([3, 8, 8, 5] + [8] * 20, 5),
-    ([8, 8, 5, 3] + [8] * 20, 5),
-    ([8, 8, 8, 8] + [8] * 20, 1),
-    ([0] * 16 + [8] * 8, 17),
+    ([3, 8, 8, 5] + [8] * 8, 5),
+    ([8, 8, 5, 3] + [8] * 8, 5),
+    ([8, 8, 8, 8] + [8] * 8, 1),
+    ([0] * 9 + [8] * 3, 10),
 ])
 def test_wake_cycles(wake_codes, expected):
     assert measure(wake_codes=wake_codes)["wake_cycles"] == expected
 
 
 def test_reference_is_the_last_reference_code():
-    assert measure(reference_codes=[8] * 7 + [9], wake_codes=[9] * 24)["wake_cycles"] == 1
-    assert measure(reference_codes=[9] * 7 + [8], wake_codes=[9] * 24)["wake_cycles"] is None
+    assert measure(reference_codes=[8] * 7 + [9], wake_codes=[9] * 12)["wake_cycles"] == 1
+    assert measure(reference_codes=[9] * 7 + [8], wake_codes=[9] * 12)["wake_cycles"] is None
 
 
 def test_wake_never_settling_fails_after_the_other_figures(tmp_path):
-    cases.write(tmp_path, cases.record(wake_codes=[8] * 23 + [7]))
+    cases.write(tmp_path, cases.record(wake_codes=[8] * 11 + [7]))
     result = run(tmp_path)
     assert result.returncode != 0
     assert "wake_cycles" not in result.stdout

@@ -77,7 +77,7 @@ def test_missing_log_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line, replacement, message", [
-    ("offset_top_mv = 0.0000000000e+00", "offset_top_mv = 0.0.1", "line 43: .*offset_top_mv = 0.0.1"),
+    ("offset_top_mv = 0.0000000000e+00", "offset_top_mv = 0.0.1", "line 39: .*offset_top_mv = 0.0.1"),
     ("offset_bottom_mv = 1.0000000000e+00", "offset_bottom_mv =", "not a line"),
     ("offset_bottom_mv = 1.0000000000e+00", "offset_bottom_mv 1.0", "not a line"),
     ("offset_top_mv = -4.0000000000e+00", "offset_top_mv = -4.0\noffset_top_mv = 5.0", "printed 2 times"),

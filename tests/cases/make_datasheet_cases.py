@@ -35,7 +35,7 @@ def printed(name, value):
     return f"{name} = {value:.10e}"
 
 
-def offset_log(bottom, top, steps=9):
+def offset_log(bottom, top, steps=8):
     lines = ["Circuit: * run at tt, 1.8 v, 27 c", "", "Node                                   Voltage",
              "outpb                                      1.8", "outpt                                      1.8"]
     for _ in range(steps):

@@ -20,4 +20,4 @@ On the cells of commit ec7e02f at ff_cold, without mismatch, one run took 12.5 C
 
 Half the CPU time is not reached. A further cut needs analog information from each step, because nine binary decisions are the least that cover +-16 mV at 0.0625 mV.
 
-On the extracted slice of commit 9c1eea0 two top-tap samples at ss_cold had their trip point outside +-16 mV, so the row read no value. The window is now +-32 mV with the same nine steps, 0.125 mV of resolution, at the same CPU time.
+On the extracted slice of commit 9c1eea0 two top-tap samples at ss_cold had their trip point outside +-16 mV, so the row read no value. The window is now +-32 mV. With the model and agreement benches added, the whole of CI took 190 CPU-minutes (CI run of commit e4c33a2), so the search takes eight steps there, 0.25 mV of resolution, and the converter bench's wake-up section is 12 cycles instead of 24 (the wake-up takes 3).
