@@ -290,7 +290,10 @@ def draw_overdrive(data, png):
 def draw_spectrum(data, png):
     frequency, power = data
     figure, axes = new_figure("Output spectrum, model")
-    axes.vlines(frequency, min(power.min(), -100.0), power, color="tab:blue", linewidth=0.8)
+    # Bins that a coherent record leaves empty sit on the model's floor, far below the view.
+    floor = -100.0
+    axes.vlines(frequency, floor, np.maximum(power, floor), color="tab:blue", linewidth=0.8)
+    axes.set_ylim(floor, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBFS)")
     axes.grid(True, linewidth=0.3)

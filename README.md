@@ -19,34 +19,39 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit 165d1e6 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, exit 0; its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml` and SIGNOFF PASS for `signoff/saarl_slice.toml`). The slice is simulated from its extracted layout in the converter, decision, offset and kickback benches (capacitance-only extraction by Magic). The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. The schematic power of 5.42 mW is from `signoff sim signoff/saarl.toml converter --corner tt` on a copy of commit d348175 without the slice's layout key. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit 806f81e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 172 CPU-minutes (10127 s user and 180 s system), 29 minutes on 8 cores. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model and agreement benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Codes in a 128-cycle ramp, tt and every corner | at least 16 | 16 | all five corners | extracted slice | met |
 | Code reversals in the ramp, tt and every corner | 0 | 0 | all five corners | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 7.93 mW | tt | extracted slice | **not met** (5.42 mW on the schematic) |
-| Decision time from the CLK pin, 2 mV | at most 1.2 ns | 1.06 ns | ss_hot, vcm 0.825 V | extracted slice | met |
-| Offset sigma, bottom tap (30 samples) | at most 5 mV | 4.72 mV | ss_cold | extracted slice | met |
-| Offset sigma, top tap (30 samples) | at most 5 mV | 6.83 mV | ss_cold | extracted slice | **not met** (2.9 to 3.4 mV at the other corners) |
-| Preamplifier DC gain | at least 20 dB | 23.1 dB | ss_cold, vcm 1.175 V | schematic | met |
+| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.18 mW | tt | extracted slice | **not met** (5.63 mW on the schematic) |
+| Decision time from the CLK pin, 2 mV | at most 1.2 ns | 1.098 ns | ss_hot, vcm 0.825 V | extracted slice | met |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 5.94 mV | ss_cold | extracted slice | **not met** (3.92 to 4.92 mV at the other corners) |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 9.77 mV | ss_cold | extracted slice | **not met** (4.49 mV at ff_hot, 5.09 to 5.54 mV at the others) |
+| Preamplifier DC gain | at least 20 dB | 23.2 dB | ss_cold, vcm 1.175 V | schematic | met |
 | Preamplifier hysteresis | at most 1 mV | 0.13 mV | ss_hot, vcm 0.825 V | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.42 | tt, vcm 1.175 V | schematic | met |
-| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 6.26 mV | ff_cold, vin 0.8125 V | extracted slice | met |
+| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 5.24 mV | ff_cold, vin 0.8125 V | extracted slice | met |
 | Latch overdrive, ss_cold | above 0 V | 0.143 V | ss_cold | schematic | met |
-| Recovery after full scale (project row) | at most 1.2 ns | no value | tt, ss_hot | extracted slice | **not met** |
-| Tap settling after a full-scale step (project row) | at most 2 mV | 1.95 mV | ss_cold | extracted slice | met (2.06 mV with three 1 pF units a tap, so each tap now has four) |
+| Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 21.38 dB | ff_cold, sample 1 | model | **not met** (6 of 10 samples under, see Model) |
+| Model transition levels against the transistors | at most 0.25 LSB | 0 LSB | tt | model and extracted slice | met |
+| Encoder bench, failed checks | 0 | 0 of 3076 | | RTL | met |
+| Unknown outputs after reset | 0 | 0 | | RTL and cell netlist | met |
+| Routing violations of the encoder | 0 | 0 | | routed flow | met |
+| Setup slack, 5% derate | at least 0 ns | 1.573 ns | slow corner | routed flow | met |
+| Hold slack, 5% derate | at least 0 ns | 0.919 ns | fast corner | routed flow | met |
+| Recovery after full scale (project row) | at most 1.2 ns | 1.225 ns | ss_hot, vcm 1.175 V | extracted slice | **not met** (1.203 ns with vcm 0.825 V) |
+| Tap settling after a full-scale step (project row) | at most 2 mV | 1.81 mV | ss_cold | extracted slice | met |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
-| Model SNDR, full-scale sine, two mismatch samples at each corner | at least 22 dB | 21.04 dB | ff_cold, sample 1 | model, commit 904eaba | **not met** (see Model) |
-| Model transition levels against the transistors | at most 0.25 LSB | 0 LSB | tt | model and extracted slice, commit 904eaba | met |
 
-The drawn slice loses most of the schematic's margins to its wiring. About 56 fF sits on each preamplifier output and 30 fF on each latch node, where the schematic was sized with 10 fF and none. The latch was widened for the drawn slice (commit d348175), which brought the decision from 1.37 to 1.06 ns at ss_hot, but the recovery case, the top-tap offset at ss_cold and the supply power stay missed, and the metastable level sits only 0.028 V above mid-supply at ff_cold. The design-failure note on the drawn slice's margins traces each loss to its nets and records the attempts. The next step is a redraw of the slice with a squarer floorplan and short local pulse nets. Every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
+All four planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain, the bubble correction dropped on tap 1 by logic_bench (90 failed checks), every slice wired one tap low by model_agreement (2.20 LSB), and the latch PMOS drawn with swapped connections by LVS.
 
-The runs outside CI are recorded in `doc/crossings.md`, on commit a5e81b7, before the slice was drawn. Two rows are missed there and stand in `signoff/pending`: the preamplifier gain at the top tap at sf, 1.62 V and -40 C (13.1 dB), and the recovery case at fs, 1.62 V and -40 C. The 30-sample mismatch runs meet every row: the preamplifier gain is 21.3 dB or more and its loop gain at most 0.58 at ff_cold, and the latch alone has 7.67 mV of trip-point sigma at its input at ss_hot.
+The drawn slice loses much of the schematic's margin to its wiring: 51 fF on each preamplifier output and 32 fF on each latch node, where the schematic was sized with 10 fF and none. The equalizer was redrawn in rows of its own and widened, and the clock driver's CLKS stage widened for the fifteen extracted slices' real clock load. The decision time holds, but the recovery case misses by 25 ps at ss_hot, the offset sigmas miss at ss_cold (and the top tap at four corners), and the supply power misses its 6 mW. The model's SNDR misses mostly because the 10 ohm reference feeds of the benches compress the taps of the 200 ohm string by 9%, so the full-scale sine clips. The design-failure notes on the drawn slice's margins, on the bench slice loads and on the supply power trace each loss and record the attempts. Every row that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-![Code against sampled input at tt](doc/img/converter_ramp_tt.png)
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were rerun with the extracted slice on commit e527b6b, before the benches carried the other slices' real clock loads. Three rows are missed there, all at the cold crossings with a fast and a slow device type, and stand in `signoff/pending`. The 30-sample mismatch runs (schematic) meet every row.
 
-The ramp plot is from the CI run of commit 4175d51, before the slice was drawn, and is drawn by `saarl/plot_ramp.py`, which `make sim` runs too. The datasheet is `doc/datasheet.md`, and the design review table is `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`, with its plots drawn from this CI run, and the design review table is `doc/design_review.rst`.
 
 ## Drawn slice
 
@@ -86,12 +91,12 @@ The encoder (`rtl/saarl_encoder.sv`) replaces each tap by the majority of itself
 | Worst setup slack, 5% derate | at least 0 ns | 1.573 ns at slow (2.705 ns at fast) | routed flow | met |
 | Worst hold slack, 5% derate | at least 0 ns | 0.919 ns at fast (1.000 ns at slow) | routed flow | met |
 
-The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CPU times are user plus system time of each command.
+The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CI run of commit 806f81e gives the same. The CPU times are user plus system time of each command.
 
 - The flow takes the netlist of `rtl/synth.tcl` through SYNTH_NETLIST_FILES. With the flow's own synthesis and otherwise the same configuration, one run by hand ended at -0.477 ns of setup slack at ss_n40C_1v60, on a path from T[13] through a maj3 and two or4_1 to D[1].
 - Both slack rows take the worse of the two corners, because neither may be negative. Setup is worst at the slow corner and hold at the fast one in this run.
 - The flow's make exits 0 even with routing violations or negative slack, so only the figures from its reports count.
-- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In its own run under `signoff run signoff/saarl.toml --only faults -j 3` at commit bf61bbe, logic_bench failed with 90 failed checks. That command also reran the preamplifier fault (3 minutes) and then started the whole spec on the clean project on one thread, which was stopped after 35 minutes, so the faults check itself gave no verdict there.
+- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In the CI run of commit 806f81e logic_bench failed under it with 90 failed checks, and the faults check passed.
 
 ## Model
 
@@ -115,23 +120,23 @@ The agreement bench runs at tt without mismatch. It builds the model from its ow
 
 ### Results
 
-From `signoff sim signoff/saarl.toml model --corner CORNER -j 3` at each of the five corners and `signoff sim signoff/saarl.toml agreement --corner tt -j 3`, all at commit 904eaba. The model bench prints the same figures at 300 MS/s at every corner, but the rows ask for them at tt, ss_cold and ss_hot only.
+From the CI run of commit 806f81e. The model bench prints the same figures at 300 MS/s at every corner, but the rows ask for them at tt, ss_cold and ss_hot only.
 
 | Corner | SNDR (dB), samples 1 and 2 | Worst DNL (LSB) | Worst INL (LSB) | Noise, larger sample (uV) | Offset rms over the slices (mV) | SNDR at 300 MS/s (dB) |
 |---|---|---|---|---|---|---|
-| tt | 21.48, 21.95 | 0.76 | 0.49 | 68 | 5.5, 3.3 | 21.33, 21.93 |
-| ss_cold | 21.22, 22.16 | 0.96 | 0.58 | 62 | 7.7, 4.1 | 21.00, 22.05 |
-| ss_hot | 21.64, 22.42 | 0.84 | 0.56 | 80 | 6.1, 3.0 | 21.27, 22.22 |
-| ff_cold | 21.04, 21.49 | 0.76 | 0.50 | 61 | 5.4, 3.2 | 20.93, 21.41 |
-| ff_hot | 21.24, 21.80 | 0.66 | 0.45 | 84 | 4.9, 2.7 | 21.04, 21.74 |
+| tt | 21.92, 22.26 | 0.47 | 0.47 | 68 | 3.3, 4.5 | 21.78, 22.15 |
+| ss_cold | 21.63, 22.18 | 0.70 | 0.73 | 62 | 5.4, 5.9 | 21.12, 21.80 |
+| ss_hot | 22.19, 22.63 | 0.53 | 0.53 | 80 | 3.9, 4.5 | 21.94, 22.40 |
+| ff_cold | 21.38, 21.79 | 0.49 | 0.48 | 61 | 3.4, 4.8 | |
+| ff_hot | 21.47, 21.99 | 0.43 | 0.43 | 84 | 3.2, 4.0 | |
 
-The model's SNDR misses 22 dB in eight of the ten samples. Most of the loss is the reference feed, not the slices. The 10 ohm that the benches put in series with each reference is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt instead of 0.825 to 1.175 V, and the full-scale sine clips at both ends. With the tt taps of sample 1 and no offsets the model gives 22.26 dB, with ideal taps and that sample's offsets 24.25 dB, and with ideal taps and no offsets 25.59 dB (all from `saarl.model` on the printed table, noise off). The metastable windows are below 1 uV at tt, ss_cold and the fast corners. The widest is 55 uV, on slice 13 at ss_hot and 300 MS/s, where its fit gives t0 = 1.13 ns and tau = 222 ps against 1.78 ns of evaluate phase, so metastable bits are rare at every corner.
+The model's SNDR misses 22 dB in six of the ten samples. Most of the loss is the reference feed, not the slices. The 10 ohm that the benches put in series with each reference is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt instead of 0.825 to 1.175 V, and the full-scale sine clips at both ends. With the tt taps of sample 1 and no offsets the model gives 22.26 dB, with ideal taps and that sample's offsets 24.25 dB, and with ideal taps and no offsets 25.59 dB (all from `saarl.model` on the table that the bench printed at commit 904eaba, noise off). At that commit the metastable windows were below 1 uV at tt, ss_cold and the fast corners. The widest was 55 uV, on slice 13 at ss_hot and 300 MS/s, where its fit gave t0 = 1.13 ns and tau = 222 ps against 1.78 ns of evaluate phase, so metastable bits are rare at every corner.
 
 The fifteen transition levels of the converter on transistors lie in the same 0.1 LSB interval as the model's at tt, at 250 and at 300 MS/s, so `transition_error_lsb` is 0 at both rates (at most 0.05 LSB, the placement).
 
 CPU time per run (user plus system over all the runs of the command, divided by their number): model 42 s at tt, 45 s at ss_cold, 37 s at ss_hot, 91 s at ff_cold and 47 s at ff_hot; agreement 278 s. In `signoff run` the model rows take 16 runs (about 13 CPU-minutes), the two agreement rows 2 runs and the planted fault one more (about 14 CPU-minutes).
 
-A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. `signoff run signoff/saarl.toml --only faults -j 3` on the tree of commit 904eaba gave `transition_error_lsb` = 2.20 LSB under it (transitions 2 to 15 each 0.89 to 0.92 LSB low, transition 1 bounded by the level below VREFN), so model_agreement fails. That run's clean comparison, which repeats every row of the configuration, was stopped, so its verdict line is not a result.
+A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. In the CI run of commit 806f81e it gave `transition_error_lsb` = 2.20 LSB (at commit 904eaba, transitions 2 to 15 were each 0.89 to 0.92 LSB low and transition 1 was bounded by the level below VREFN), so model_agreement fails and the faults check passed.
 
 ## Commands
 
@@ -166,12 +171,12 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 
 | Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
 |---|---|---|---|---|
-| converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at VREFP, 8 in power-down, 24 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles | 2 (250 and 300 MS/s) | 849 s |
+| converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at mid-code, 8 in power-down, 12 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles | 2 (250 and 300 MS/s) | 849 s |
 | decision | five slices with SR latches on one bias, clocked by the clock driver with capacitors for the other ten slices, each SR latch loaded as by the encoder: 2 mV of each sign, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign from the falling CLK edge on; times from the CLK pin at mid-supply | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_width_ns, clk_to_clks_ns, clkr_lag_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 86 s |
-| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver; trip point by a nine-step binary search over +-16 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine-step search) |
+| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver; trip point by an eight-step binary search over +-32 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine steps over +-16 mV; not measured since) |
 | preamp | preamplifier loaded by a latch held in reset; DC sweep, two current injections, and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s |
 | kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels; the run held at 0.8125 V then steps VIN from VREFN to VREFP and back at two falling and at two rising CLK edges | kickback_mv at the worst tap over every edge, steps included; tap_settling_mv, the worst tap error at the rising edge after each step | 6 (three inputs, two rates) | 294 s |
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit 165d1e6 (`.ci/run` on a clean clone, 2026-12-25), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every converter bench and both planted faults, took 149 CPU-minutes for `make test` (8807 s user and 129 s system), 22 minutes on 8 cores, just under the 150 CPU-minute aim of design review DR17 and the 180 CPU-minute budget of DR4. `signoff run signoff/saarl.toml` took 8764 s user of that and `signoff/saarl_slice.toml` 28 s. The extracted slice made the benches that hold fifteen slices slower: the kickback bench took about 8 CPU-minutes at ff_cold for its six runs, against 294 s at tt on the schematic. The CPU times in the table above are from the schematic runs named there. `.ci/run` prints the CI time as its last timing line.
+The CI run of commit 806f81e (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, logic, reset and flow benches and all four planted faults, took 172 CPU-minutes for `make test` (10127 s user and 180 s system), 29 minutes on 8 cores, inside the 180 CPU-minute budget of DR4. The run before it, of commit e4c33a2, took 190 CPU-minutes with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. `signoff run signoff/saarl.toml` took 10077 s user of that and `signoff/saarl_slice.toml` 29 s. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.

@@ -6,15 +6,7 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below names one of these runs.
-
-| Run | Command | Commit | Verdict |
-|---|---|---|---|
-| R1 | `signoff run signoff/saarl.toml -j 8` | 9c1eea0, 2026-12-25 | SIGNOFF FAIL |
-| R2 | `signoff run signoff/saarl_slice.toml -j 2` | fdf85ef, 2026-12-25 (cells and layout as at 9c1eea0) | SIGNOFF PASS |
-| R3 | `signoff sim signoff/saarl.toml logic`, `reset` and `flow` | bf61bbe, 2026-12-25 | sim runs, no verdict |
-
-R1 predates the encoder's sign-off benches, so its logic and flow rows read "no bench". Their figures come from R3. The R1 figures are in its report.json and run folders, and the per-corner offsets of the top tap are the ones that `saarl/plot_datasheet.py` prints from R1's run logs, because signoff gave that row no value.
+Every figure below is from the CI run of commit 806f81e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
@@ -47,42 +39,42 @@ Note that signoff 1.6c prints every row of the converter configuration as "on th
 | ff_cold | ff | 1.98 V | -40 C | low |
 | ff_hot | ff | 1.98 V | 125 C | low |
 
-The benches feed VIN and CLK through 50 ohm with 100 ps edges and the ladder ends through 10 ohm. VDD and the 20 uA bias current are ideal sources. Mismatch runs use 30 fixed-seed samples.
+The benches feed VIN and CLK through 50 ohm with 100 ps edges and the ladder ends through 10 ohm, which is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt. A lower-impedance reference drive removes most of this gain error. VDD and the 20 uA bias current are ideal sources. Mismatch runs use 30 fixed-seed samples.
 
 ## Results
 
-Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or vin 0.8125 / 1.0125 / 1.1875 V for kickback). Times are from the CLK pin at mid-supply. All figures are from R1 unless the row names another run.
+Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or vin 0.8125 / 1.0125 / 1.1875 V for kickback). Times are from the CLK pin at mid-supply.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.00 | | | | | extracted slice | **not met** |
-| Decision time at 2 mV (ns) | at most 1.2 | 0.711 / 0.701 | 0.898 / 0.988 | 1.091 / 1.081 | 0.494 / 0.486 | 0.696 / 0.687 | extracted slice | met |
-| Offset sigma, bottom tap (mV) | at most 5 | 4.46 | 5.95 | 4.92 | 4.39 | 3.99 | extracted slice | **not met** at ss_cold |
-| Offset sigma, top tap (mV) | at most 5 | 5.44 | 8.92 (28 of 30) | 5.80 | 5.20 | 4.60 | extracted slice | **not met** except at ff_hot |
+| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.18 | | | | | extracted slice | **not met** |
+| Decision time at 2 mV (ns) | at most 1.2 | 0.708 / 0.702 | 0.906 / 0.990 | 1.098 / 1.084 | 0.495 / 0.487 | 0.703 / 0.694 | extracted slice | met |
+| Offset sigma, bottom tap (mV) | at most 5 | 4.22 | 5.94 | 4.92 | 4.34 | 3.92 | extracted slice | **not met** at ss_cold |
+| Offset sigma, top tap (mV) | at most 5 | 5.17 | 9.77 | 5.54 | 5.09 | 4.49 | extracted slice | **not met** except at ff_hot |
 | Preamplifier DC gain (dB) | at least 20 | 27.7 / 25.7 | 26.6 / 23.2 | 27.0 / 25.4 | 27.7 / 25.3 | 27.0 / 25.6 | schematic | met |
 | Preamplifier hysteresis (mV) | at most 1 | 0.113 / 0.085 | 0.094 / 0.066 | 0.133 / 0.106 | 0.096 / 0.068 | 0.120 / 0.097 | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.40 / 0.42 | 0.42 / 0.37 | 0.41 / 0.41 | 0.38 / 0.41 | 0.37 / 0.40 | schematic | met |
-| Kickback at a ladder tap (mV) | at most 10 | 4.71 / 2.13 / 2.46 | 4.09 / 2.56 / 2.78 | 3.41 / 1.38 / 1.45 | 6.33 / 3.27 / 3.79 | 5.25 / 2.62 / 2.75 | extracted slice | met |
+| Kickback at a ladder tap (mV) | at most 10 | 3.92 / 1.71 / 1.91 | 3.43 / 2.11 / 2.23 | 2.91 / 1.10 / 1.12 | 5.24 / 2.64 / 3.00 | 4.43 / 2.10 / 2.21 | extracted slice | met |
 | Latch overdrive (V) | above 0, ss_cold | | 0.143 | | | | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine (dB) | at least 22 | | | | | | model | not built |
-| Model against transistors, transition levels (LSB) | at most 0.25, tt | | | | | | model | not built |
+| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 21.92 / 22.26 | 21.63 / 22.18 | 22.19 / 22.63 | 21.38 / 21.79 | 21.47 / 21.99 | model | **not met** in 6 of 10 samples |
+| Model against transistors, transition levels (LSB) | at most 0.25, tt | 0 | | | | | model and extracted slice | met |
 
-- The top-tap searches of samples 10 and 25 at ss_cold found no trip point inside +-16 mV, so signoff gave the top-tap row no value. The ss_cold figure is the sigma of the other 28 samples.
-- The offset rows of R1 are well above those of the CI run of commit 165d1e6 (README), which gave 4.72 mV (bottom) and 6.83 mV (top) at ss_cold and 2.4 to 3.4 mV at the other corners. Between the two runs the equalizer switches were widened and redrawn (commit 9c1eea0). We have not traced the rise.
+- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together. The per-group sensitivity at tt (below) adds up to 4.7 mV.
+- The model's SNDR loss is mostly the 9% gain error of the 10 ohm reference feeds, under which a 0.8 to 1.2 V sine clips. With ideal taps and the offsets of the tt sample it gives 24.25 dB (README, Model).
 
 The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.796 / 0.790 | 0.928 / 0.965 | 1.166 / 1.176 | 0.541 / 0.534 | 0.705 / 0.697 | extracted slice | met |
-| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.50 | 1.95 | 1.78 | 1.17 | 1.19 | extracted slice | met |
+| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.903 / 0.823 | 0.959 / 1.002 | 1.203 / 1.225 | 0.555 / 0.538 | 0.711 / 0.703 | extracted slice | **not met** at ss_hot |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.50 | 1.81 | 1.65 | 1.16 | 1.16 | extracted slice | met |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
-| Metastable level above mid-supply (V) | at least 0.1 | 0.095 / 0.102 | 0.109 / 0.149 | 0.183 / 0.194 | 0.025 / 0.031 | 0.146 / 0.154 | extracted slice | **not met** at tt (vcm 0.825 V) and ff_cold |
-| Supply power target at tt (mW) | at most 4.5 | 8.00 | | | | | extracted slice | **not met** |
+| Metastable level above mid-supply (V) | at least 0.1 | 0.096 / 0.103 | 0.110 / 0.145 | 0.179 / 0.191 | 0.026 / 0.032 | 0.144 / 0.152 | extracted slice | **not met** at tt (vcm 0.825 V) and ff_cold |
+| Supply power target at tt (mW) | at most 4.5 | 8.18 | | | | | extracted slice | **not met** |
 
-The encoder rows have no corners (R3):
+The encoder rows have no corners:
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
@@ -96,37 +88,38 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 
 | Stretch row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Supply power against the 3 mW budget | at most 3 mW | 8.00 mW | tt, 250 MS/s | not met |
-| Decision time | at most 0.8 ns | 1.091 ns | ss_hot, 250 MS/s (also over at ss_cold) | not met |
+| Supply power against the 3 mW budget | at most 3 mW | 8.18 mW | tt, 250 MS/s | not met |
+| Decision time | at most 0.8 ns | 1.098 ns | ss_hot, 250 MS/s (also over at ss_cold) | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
-| Supply power | at most 6 mW | 9.40 mW | tt | not met |
-| Decision time, all five corners | at most 1.2 ns | no decision | ss_cold, vcm 1.175 V (the other runs at most 1.124 ns) | not met |
-| Offset sigma, bottom tap | at most 5 mV | 7.63 mV | ss_cold (4.97 at tt, 5.89 at ss_hot) | not met |
-| Offset sigma, top tap | at most 5 mV | no value | 13 of 90 searches found no trip point | not met |
-| Kickback, all five corners | at most 10 mV | 6.13 mV | ff_cold | met |
-| Tap error after a full-scale step, all five corners | at most 2 mV | 3.01 mV | ss_cold (2.22 at ss_hot) | not met |
+| Supply power | at most 6 mW | 9.65 mW | tt | not met |
+| Decision time, all five corners | at most 1.2 ns | no decision | ss_cold, vcm 1.175 V (the other runs at most 1.13 ns) | not met |
+| Offset sigma, bottom tap | at most 5 mV | 7.64 mV | ss_cold (4.62 at tt, 6.30 at ss_hot) | not met |
+| Offset sigma, top tap | at most 5 mV | no value | one of 90 searches found no trip point inside +-32 mV | not met |
+| Kickback, all five corners | at most 10 mV | 5.08 mV | ff_cold | met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 2.59 mV | ss_cold (1.96 at ss_hot) | not met |
 | Wake-up | at most 4 cycles | 3 | all three | met |
-| Model SNDR and agreement | | | | not built |
+| Model SNDR | at least 22 dB | 21.12 dB | ss_cold, sample 1 | not met |
+| Model against transistors | at most 0.25 LSB | 0 LSB | tt | met |
 
 ## Timing
 
 A conversion starts at the rising CLK edge. The latches regenerate while CLK is high, the SR latches hold the decisions while it is low, and the output register takes the encoded code at the next rising edge, so D[3:0] carries the sample of edge n after edge n + 1.
 
-| Figure (R1 unless named) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CLK pin to CLKS (ns) | 0.113 | 0.151 | 0.154 | 0.086 | 0.095 |
-| CLKR ahead of CLKS (ns) | 0.032 | 0.045 | 0.042 | 0.024 | 0.026 |
-| Equalizing pulse EQS, width (ns) | 0.53 | 0.93 | 0.76 | 0.40 | 0.42 |
-| Decision at 2 mV, decision bench (ns) | 0.711 | 0.988 | 1.091 | 0.494 | 0.696 |
-| Decision at 2 mV, drawn slice alone from its own CLK pin, R2 (ns) | 0.562 | 0.658 | 0.774 | 0.400 | 0.583 |
+| CLK pin to CLKS (ns) | 0.119 | 0.158 | 0.162 | 0.090 | 0.099 |
+| CLKR ahead of CLKS (ns) | 0.036 | 0.051 | 0.049 | 0.027 | 0.029 |
+| Equalizing pulse EQS, width (ns) | 0.51 | 0.89 | 0.74 | 0.39 | 0.41 |
+| Decision at 2 mV, decision bench (ns) | 0.708 | 0.990 | 1.098 | 0.495 | 0.703 |
+| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.562 | 0.658 | 0.774 | 0.400 | 0.583 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
-| Current in power-down (uA) | 13.2 | 16.2 | 15.1 | 10.9 | 35.0 |
+| Current in power-down (uA) | 13.2 | 16.3 | 15.0 | 10.8 | 41.4 |
 
-The decision bench row is the worse of the two common modes. The drawn slice in R2 is clocked at its own CLK pin, without the clock driver and the clock load of the other slices, and decides 0.09 to 0.33 ns sooner. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock (R3).
+The decision bench row is the worse of the two common modes, with the fifteen slices' clock load on the clock driver. The drawn slice alone (`signoff/saarl_slice.toml`) is clocked at its own CLK pin, without the clock driver and the other slices, and decides 0.15 to 0.33 ns sooner. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
 ## Power
 
-The converter draws POWER_TT mW at tt and 250 MS/s (R1), and POWER_300 mW at 300 MS/s. The ladder current comes from the bench and is not counted. Split by block in hand runs of a 32-cycle converter deck at tt with a 0 V source in each block's supply (design-failure note on the supply power, cells of commit 9c1eea0, clock driver before its CLKS stage was widened):
+The converter draws 8.18 mW at tt and 250 MS/s, and 9.65 mW at 300 MS/s. The ladder current comes from the bench and is not counted. Split by block in hand runs of a 32-cycle converter deck at tt with a 0 V source in each block's supply (design-failure note on the supply power, cells of commit 9c1eea0, clock driver before its CLKS stage was widened):
 
 | Block | Schematic slice (mW) | Extracted slice (mW) |
 |---|---|---|
@@ -156,7 +149,7 @@ On the extracted slice the loads and the latch count nearly twice as much, becau
 
 ## Latch against the paper
 
-Zheng and Fan size the latch with their delay model (Sections 2.1 to 2.3). We recompute beta, the ratio of the PMOS to the NMOS transconductance parameter, and the overdrive vov13 = (VDD - Vthn - abs(Vthp))/(1 + sqrt(beta)) from SKY130 thresholds at ss_cold and 1.62 V. The sizing bench of R1 takes each threshold at a drain voltage of VDD/2 (0.81 V) and beta at 0.3 V of overdrive. The figures agree with the device table of the design folder.
+Zheng and Fan size the latch with their delay model (Sections 2.1 to 2.3). We recompute beta, the ratio of the PMOS to the NMOS transconductance parameter, and the overdrive vov13 = (VDD - Vthn - abs(Vthp))/(1 + sqrt(beta)) from SKY130 thresholds at ss_cold and 1.62 V. The sizing bench of the CI run takes each threshold at a drain voltage of VDD/2 (0.81 V) and beta at 0.3 V of overdrive. The figures agree with the device table of the design folder.
 
 | Quantity | Paper (0.18 um, 1.8 V) | Saarl (ss_cold, 1.62 V) |
 |---|---|---|
@@ -185,32 +178,45 @@ For comparison, the paper reports 26.59 dB of preamplifier gain, 300 ps of post-
 
 ## Input noise
 
-The input-referred noise of a slice is an estimate from an ngspice .noise analysis of the preamplifier at each corner. It is not a measurement of the clocked comparator, because ngspice has no periodic noise analysis and its devices are silent in transient. The error model will carry it into the SNDR.
+The input-referred noise of a slice is an estimate from an ngspice .noise analysis of the preamplifier at each corner. It is not a measurement of the clocked comparator, because ngspice has no periodic noise analysis and its devices are silent in transient. The error model adds it to every sample.
 
-| Corner | Input-referred noise |
-|---|---|
-| every corner | not yet run |
+The model bench runs .noise on two extracted slices held in reset, at the bottom and the top tap, and refers the differential output noise from fclk/1024 to 100 GHz to the input through the low-frequency gain. The larger of the two, sample 1 of the CI run:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Input-referred noise, estimate (uV rms) | 68 | 62 | 80 | 61 | 84 |
+
+It leaves out the latch's own noise and is under 0.004 LSB, so the offsets and the reference feed set the SNDR.
 
 ## Plots
 
-The three plots below are drawn from the run folder of R1 by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision`. The same script draws the decision time against input overdrive and the model's output spectrum (`datasheet_overdrive.png` and `datasheet_spectrum.png`) from two CSV files of the model bench, which are not yet run.
+The plots are drawn from the run folder of the CI run of commit 806f81e by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
 
 ![Code against sampled input, tt, 250 MS/s](img/datasheet_transfer_tt.png)
 
-The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In R1 the first transition lies between 0.841 and 0.844 V and the last between 1.159 and 1.163 V, a gain error of about 9%. The 10 ohm feeds of the ladder ends in the bench account for it.
+The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.841 and 0.844 V and the last between 1.159 and 1.163 V, a gain error of about 9%. The 10 ohm feeds of the ladder ends in the bench account for it.
 
 ![Offset histograms at both taps, 30 samples a corner](img/datasheet_offset.png)
 
 ![Decision and recovery times at the corners](img/datasheet_decision.png)
 
+![Decision time against input overdrive, model fit of the slowest slice, tt](img/datasheet_overdrive.png)
+
+The curve is the model's fit t0 + tau ln(1 mV / overdrive) of the slowest slice, from CLKS rising to the losing output at mid-supply, taken from the decisions of its trip-point search.
+
+![Output spectrum of the model, 41 cycles in 1024 samples, tt](img/datasheet_spectrum.png)
+
+The odd harmonics come from the clipping of the full-scale sine against the compressed taps.
+
 ![Drawn slice](img/saarl_slice_layout.png)
 
-The slice layout is drawn from the GDS of R2 by `layout/plot_layout.py` (`make layout-png`). It is 2571 um2, and R2 reports zero DRC errors and an LVS match.
+The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2571 um2, and the CI run reports zero DRC errors and an LVS match.
 
 ## Rows not met
 
-- Supply power, 8.00 mW against 6 mW at tt. The drawn slice's wiring costs about 2.5 mW over the schematic, and the slice must be redrawn with short local pulse nets.
-- Offset sigma, 5.95 mV at the bottom tap at ss_cold and 5.20 to 8.92 mV at the top tap at four corners. The wiring and the neutralizing devices' junctions on the preamplifier outputs take gain at the decision (design-failure notes on the slice offset and on the drawn slice's margins).
-- Metastable level, 0.025 V above mid-supply at ff_cold and 0.095 V at tt, against the latch's 0.1 V design rule.
-- Model SNDR, model agreement and the noise estimate are not built.
-- The crossings outside CI (design note Crossings and mismatch runs) miss the preamplifier gain at sf, 1.62 V and -40 C, and the recovery case at fs, 1.62 V and -40 C, on the schematic before the slice was drawn.
+- Supply power, 8.18 mW against 6 mW at tt. The slices take 6.75 mW and the clock driver 1.27 mW in the hand-run split, and the drawn wiring costs about 2.4 mW over the schematic. Three attempts are recorded in the design-failure note on the supply power.
+- Offset sigma, 5.94 mV at the bottom tap at ss_cold and 5.09 to 9.77 mV at the top tap at four corners. The wired preamplifier outputs take gain at the decision, so the loads and the latch count twice their schematic share (design-failure note on the drawn slice's margins).
+- Recovery after full scale, 1.225 ns at ss_hot against 1.2 ns (design-failure note on the bench slice loads).
+- Model SNDR, 21.38 to 22.63 dB against 22 dB, mostly from the 9% tap compression of the 10 ohm reference feeds.
+- Metastable level, 0.026 V above mid-supply at ff_cold and 0.096 V at tt, against the latch's 0.1 V design rule.
+- The crossings outside CI (design note Crossings and mismatch runs) miss the preamplifier gain and the 2 mV decision at the top tap at sf, 1.62 V and -40 C, and the recovery case at fs, 1.62 V and -40 C.
