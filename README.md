@@ -130,7 +130,7 @@ From the CI run of commit 806f81e. The model bench prints the same figures at 30
 | ff_cold | 21.38, 21.79 | 0.49 | 0.48 | 61 | 3.4, 4.8 | |
 | ff_hot | 21.47, 21.99 | 0.43 | 0.43 | 84 | 3.2, 4.0 | |
 
-The model's SNDR misses 22 dB in six of the ten samples. Most of the loss is the reference feed, not the slices. The 10 ohm that the benches put in series with each reference is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt instead of 0.825 to 1.175 V, and the full-scale sine clips at both ends. With the tt taps of sample 1 and no offsets the model gives 22.26 dB, with ideal taps and that sample's offsets 24.25 dB, and with ideal taps and no offsets 25.59 dB (all from `saarl.model` on the table that the bench printed at commit 904eaba, noise off). At that commit the metastable windows were below 1 uV at tt, ss_cold and the fast corners. The widest was 55 uV, on slice 13 at ss_hot and 300 MS/s, where its fit gave t0 = 1.13 ns and tau = 222 ps against 1.78 ns of evaluate phase, so metastable bits are rare at every corner.
+The model's SNDR misses 22 dB in six of the ten samples. Most of the loss is the reference feed, not the slices. The 10 ohm that the benches put in series with each reference is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt instead of 0.825 to 1.175 V, and the full-scale sine clips at both ends. With the tt taps of sample 1 and no offsets the model gives 22.26 dB, with ideal taps and that sample's offsets 24.25 dB, and with ideal taps and no offsets 25.59 dB (all from `saarl.model` on the table that the bench printed at commit 904eaba, noise off). A copy of the model bench with 1 ohm instead of 10 ohm in each reference feed gives 24.47 and 24.61 dB at ff_cold (`signoff sim signoff/saarl.toml model --corner ff_cold` on a copy of commit ebf1519, outside CI), so the reference drive, not the slices, decides this row. At that commit the metastable windows were below 1 uV at tt, ss_cold and the fast corners. The widest was 55 uV, on slice 13 at ss_hot and 300 MS/s, where its fit gave t0 = 1.13 ns and tau = 222 ps against 1.78 ns of evaluate phase, so metastable bits are rare at every corner.
 
 The fifteen transition levels of the converter on transistors lie in the same 0.1 LSB interval as the model's at tt, at 250 and at 300 MS/s, so `transition_error_lsb` is 0 at both rates (at most 0.05 LSB, the placement).
 
