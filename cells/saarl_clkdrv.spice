@@ -5,9 +5,9 @@
 * and took 0.45 ns from the CLK pin to CLKS at ss_hot, out of the decision time. CLK drives the
 * NMOS next to the output, so the series node is already discharged when it rises.
 xpdinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1 ; static
-xgatena CLKN CLK GATEMID VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.915 pd=19.74 ps=29.61 ; C1, series pair pulls CLKN down in about 40 ps at ss_hot
+xgatena CLKN CLK GATEMID VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.915 pd=19.74 ps=29.61 ; C1, series pair, 1.5 times wider when C3 doubled for the extracted slices' clock load
 xgatenb GATEMID PDB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.915 pd=19.74 ps=29.61 ; C1
-xgatepa CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.61 pd=13.74 ps=20.61 ; C2, falling CLK edge, sets the start of EQS
+xgatepa CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.61 pd=13.74 ps=20.61 ; C2, falling CLK edge, sets the start of EQS, 1.5 times wider with C1
 xgatepb CLKN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.61 pd=13.74 ps=20.61 ; C2
 xgateinv CLKN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__clkinv_2 ; drives the delay cell only
 

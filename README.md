@@ -59,19 +59,20 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 
 - The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 3.2 um.
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
+- The equalizer's NMOS and PMOS halves are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.
 
-| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit 165d1e6, SIGNOFF PASS) | Result |
+| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit 806f81e, SIGNOFF PASS) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
-| Area | 2420 um2 (at most 4000, a project budget) |
+| Area | 2571 um2 (at most 4000, a project budget) |
 | Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.40 ns (ff_cold) to 0.77 ns (ss_hot), met |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
-The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-png`).
+The plot is drawn from the GDS of commit fdf85ef, whose layout is that of the CI run, by `layout/plot_layout.py` (`make layout-png`).
 
 ## Encoder
 
