@@ -22,8 +22,19 @@ saarl converter: 128-cycle ramp, power-down and wake-up
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vrefp refp_source 0 {vrefp}
-vrefn refn_source 0 {vrefn}
+* The reference source forces each ladder end through 10 ohm and senses it at the pin, so the
+* string's 2 mA drops nothing at DC while the taps still see 10 ohm at the clock's frequencies.
+* Each sense loop is an integrator with a unity-gain frequency near 150 kHz.
+vrefp_target refp_target 0 {vrefp}
+vrefn_target refn_target 0 {vrefn}
+grefp_sense 0 refp_loop refp_target vrefp 1m
+grefn_sense 0 refn_loop refn_target vrefn 1m
+crefp_loop refp_loop 0 1n
+crefn_loop refn_loop 0 1n
+rrefp_loop refp_loop 0 1g
+rrefn_loop refn_loop 0 1g
+erefp refp_source 0 refp_loop 0 1
+erefn refn_source 0 refn_loop 0 1
 rrefp refp_source vrefp 10
 rrefn refn_source vrefn 10
 vbias_supply bias_supply 0 {vdd}

@@ -83,11 +83,7 @@ def converter_deck(setting, levels, cells):
 
 * SUPPLIES
 vdd vdd 0 {setting.vdd}
-vrefp refp_source 0 {setting.vrefp}
-vrefn refn_source 0 {setting.vrefn}
-rrefp refp_source vrefp 10
-rrefn refn_source vrefn 10
-vbias_supply bias_supply 0 {setting.vdd}
+{blocks.references(setting, "vrefp", "vrefn")}vbias_supply bias_supply 0 {setting.vdd}
 ibias bias_supply ibias 20u
 
 * STIMULUS

@@ -100,16 +100,25 @@ def run(setting, name, title, body):
     return log
 
 
+def references(setting, plus="VREFP", minus="VREFN"):
+    """The converter bench's reference source: each ladder end forced through 10 ohm and sensed at
+    the pin by an integrating loop, so the string's current drops nothing at DC."""
+    lines = []
+    for end, node, level in (("p", plus, setting.vrefp), ("n", minus, setting.vrefn)):
+        lines += [f"vref{end}_target ref{end}_target 0 {level}",
+                  f"gref{end}_sense 0 ref{end}_loop ref{end}_target {node} 1m",
+                  f"cref{end}_loop ref{end}_loop 0 1n",
+                  f"rref{end}_loop ref{end}_loop 0 1g",
+                  f"eref{end} ref{end}_source 0 ref{end}_loop 0 1",
+                  f"rref{end} ref{end}_source {node} 10"]
+    return "\n".join(lines) + "\n"
+
+
 def supplies(setting):
     return f"""
 * SUPPLY, REFERENCES AND BIAS
-* The ladder is fed as in the converter bench, through 10 ohm from each reference.
 vdd VDD 0 {setting.vdd}
-vrefp refp_source 0 {setting.vrefp}
-vrefn refn_source 0 {setting.vrefn}
-rrefp refp_source VREFP 10
-rrefn refn_source VREFN 10
-ibias VDD NBIAS 20u
+{references(setting)}ibias VDD NBIAS 20u
 vpd PD 0 0
 xbias VDD 0 NBIAS PD EN saarl_bias
 cwire_nbias NBIAS 0 80f

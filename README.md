@@ -107,7 +107,7 @@ The model bench (`python3 -m saarl.model_bench`) and the agreement bench (`pytho
 
 | Parameter | Block run |
 |---|---|
-| Taps | operating point of saarl_ladder fed through 10 ohm from each reference, as in the converter bench |
+| Taps | operating point of saarl_ladder with the converter bench's reference source (forced through 10 ohm, sensed at the pins) |
 | Offsets | trip points of all fifteen slices on the ladder's taps, each with its own 50 ohm input, found in one deck by an eight-step binary search over +-32 mV; each step is one decision after a falling CLK edge and its equalizing pulse, read 1.3 ns after CLKS rises as in the offset bench |
 | Decision time | the same steps: CLKS rising to the losing output at mid-supply against the overdrive (step input less trip point), fitted for each slice as t0 + tau ln(1 mV / overdrive) between 0.4 and 8 mV |
 | Metastable window | the overdrive whose fitted decision time equals the CLKS high time, taken from the CLK and CLKS edges of the same steps |
@@ -168,7 +168,7 @@ The commands install the Python packages of `requirements.txt` on first use. The
 
 ## Verification
 
-The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every signal source has 50 ohm and every edge the corner's `{tedge}` of 100 ps; the ladder ends are fed through 10 ohm, and VDD and the 20 uA bias current are ideal sources. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25, at commit a84b188 for kickback, at commit 4175d51 for the other three benches that it changed and at commit 5784f68 for preamp and sizing, which it left alone (user plus system time of the whole command, over all the runs that the rows ask for at tt).
+The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every signal source has 50 ohm and every edge the corner's `{tedge}` of 100 ps; the ladder ends are forced through 10 ohm by a reference that senses them at the pins, and VDD and the 20 uA bias current are ideal sources. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25, at commit a84b188 for kickback, at commit 4175d51 for the other three benches that it changed and at commit 5784f68 for preamp and sizing, which it left alone (user plus system time of the whole command, over all the runs that the rows ask for at tt).
 
 | Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
 |---|---|---|---|---|

@@ -22,7 +22,7 @@ Note that signoff 1.6c prints every row of the converter configuration as "on th
 | VDD | supply | 1.62 to 1.98 V | analog and logic supply |
 | VSS | ground | 0 V | |
 | VIN | input | 0.8 to 1.2 V | signal, from a 50 ohm source |
-| VREFP, VREFN | input | 1.2 V, 0.8 V | ladder ends, from the bench (the 200 ohm string draws 2 mA) |
+| VREFP, VREFN | input | 1.2 V, 0.8 V at the pins | ladder ends (the 200 ohm string draws 2 mA) |
 | IBIAS | input | 20 uA into the pin | bias current |
 | CLK | input | 250 MHz (300 MHz stretch), 100 ps edges | conversion clock, high is the evaluate phase |
 | PD | input | logic | high powers the converter down |
@@ -39,7 +39,7 @@ Note that signoff 1.6c prints every row of the converter configuration as "on th
 | ff_cold | ff | 1.98 V | -40 C | low |
 | ff_hot | ff | 1.98 V | 125 C | low |
 
-The benches feed VIN and CLK through 50 ohm with 100 ps edges and the ladder ends through 10 ohm, which is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt. A lower-impedance reference drive removes most of this gain error. VDD and the 20 uA bias current are ideal sources. Mismatch runs use 30 fixed-seed samples.
+The reference must hold VREFP and VREFN at the pins at 2 mA, for example by sensing them. The benches model it as a source that forces each end through 10 ohm and senses the pin with an integrating loop of about 160 kHz, so the taps see 10 ohm at the clock's frequencies and none of the string's current drop at DC. A source of 10 ohm without sensing would pull the ends 18 mV inward and compress the full scale by 9%. The benches feed VIN and CLK through 50 ohm with 100 ps edges. VDD and the 20 uA bias current are ideal sources. Mismatch runs use 30 fixed-seed samples.
 
 ## Results
 

@@ -41,7 +41,7 @@ More capacitance alone lowers the peak but slows the return, so the error at the
 
 ## Side effects
 
-- The bench feeds the ladder ends through 10 ohm each, so the string now draws about 1.8 mA and the ends sit 18 mV inside VREFP and VREFN. The taps keep equal steps, but the full scale shrinks by 9% (T1 at 0.841 V and T15 at 1.159 V at tt instead of 0.825 and 1.175 V). A reference that senses at the ladder ends removes this.
+- The bench feeds the ladder ends through 10 ohm each, so the string now draws about 1.8 mA and the ends sit 18 mV inside VREFP and VREFN. The taps keep equal steps, but the full scale shrinks by 9% (T1 at 0.841 V and T15 at 1.159 V at tt instead of 0.825 and 1.175 V). A reference that senses at the ladder ends removes this. The benches now have such a reference (design-failure note on the model SNDR and the reference feeds).
 - The MIM area is about 22,000 um2, three times the old ladder's.
 - With the slice devices of commit ec7e02f merged (commit a5e81b7), the worst tap error in the bench's run with the steps rose from 1.34 to 1.78 mV (ss_cold), and at 300 MS/s from 1.72 to 2.20 mV, over the stretch row's 2 mV. We have not yet separated which device change moved it.
 
