@@ -92,7 +92,7 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - Can block the kickback row.
      - The kick is budgeted as common mode. Each tap carried 1 pF of MIM decoupling, twice the
        plan's figure, because the equalizing kick at the falling edge reached 7.4 mV at tt with
-       0.5 pF. Since DR14 it carries 3 pF on a 200 ohm string.
+       0.5 pF. Since DR14 it carries five 1 pF units on a 200 ohm string.
      - The kickback row, whose bench holds the ladder, its decoupling and all 15 slices.
    * - DR10
      - A 128-cycle ramp moves 0.13 LSB a conversion, so the agreement bench spent most of its own
@@ -159,9 +159,12 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - Each segment is eight parallel res_high_po units (a 200 ohm string fed by the bench), and
        each tap carries five 1 pF MIM units (three at first, then four and five as
        the drawn slice and its faster clock kicked harder). The kickback bench steps VIN by full scale at a
-       falling and at a rising edge, both ways, after its held section.
-     - The kickback row, whose peak now includes the steps, and the project's row tap_settling
-       (at most 2 mV at the first rising edge after each step) at every corner.
+       falling and at a rising edge, both ways, after its held section. The 200 ohm string draws
+       2 mA, so a reference of 10 ohm would compress the taps by 9%. The benches' reference
+       forces each end through 10 ohm and senses it at the pin.
+     - The kickback row, whose peak now includes the steps, the project's row tap_settling
+       (at most 2 mV at the first rising edge after each step) at every corner, and model_sndr,
+       whose taps come from the same reference.
    * - DR15
      - NBIAS fell to 0 V in power-down, and the 20 uA of IBIAS took tens of nanoseconds to
        recharge the tail gates of 15 slices, so the converter bench counted 7 to 9 cycles from PD

@@ -19,7 +19,7 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit 806f81e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 172 CPU-minutes (10127 s user and 180 s system), 29 minutes on 8 cores. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model and agreement benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit 476407f on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 159 CPU-minutes (9376 s user and 183 s system), 26 minutes on 8 cores. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model and agreement benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -32,9 +32,9 @@ Every figure below is from the CI run of commit 806f81e on 2026-12-26 (`.ci/run`
 | Preamplifier DC gain | at least 20 dB | 23.2 dB | ss_cold, vcm 1.175 V | schematic | met |
 | Preamplifier hysteresis | at most 1 mV | 0.13 mV | ss_hot, vcm 0.825 V | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.42 | tt, vcm 1.175 V | schematic | met |
-| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 5.24 mV | ff_cold, vin 0.8125 V | extracted slice | met |
+| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 5.22 mV | ff_cold, vin 0.8125 V | extracted slice | met |
 | Latch overdrive, ss_cold | above 0 V | 0.143 V | ss_cold | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 21.38 dB | ff_cold, sample 1 | model | **not met** (6 of 10 samples under, see Model) |
+| Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 23.88 dB | ss_cold, sample 1 | model | met |
 | Model transition levels against the transistors | at most 0.25 LSB | 0 LSB | tt | model and extracted slice | met |
 | Encoder bench, failed checks | 0 | 0 of 3076 | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL and cell netlist | met |
@@ -42,12 +42,12 @@ Every figure below is from the CI run of commit 806f81e on 2026-12-26 (`.ci/run`
 | Setup slack, 5% derate | at least 0 ns | 1.573 ns | slow corner | routed flow | met |
 | Hold slack, 5% derate | at least 0 ns | 0.919 ns | fast corner | routed flow | met |
 | Recovery after full scale (project row) | at most 1.2 ns | 1.225 ns | ss_hot, vcm 1.175 V | extracted slice | **not met** (1.203 ns with vcm 0.825 V) |
-| Tap settling after a full-scale step (project row) | at most 2 mV | 1.81 mV | ss_cold | extracted slice | met |
+| Tap settling after a full-scale step (project row) | at most 2 mV | 1.82 mV | ss_cold | extracted slice | met |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
 
-All four planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain, the bubble correction dropped on tap 1 by logic_bench (90 failed checks), every slice wired one tap low by model_agreement (2.20 LSB), and the latch PMOS drawn with swapped connections by LVS.
+All four planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain, the bubble correction dropped on tap 1 by logic_bench (90 failed checks), every slice wired one tap low by model_agreement (1.56 LSB), and the latch PMOS drawn with swapped connections by LVS.
 
-The drawn slice loses much of the schematic's margin to its wiring: 51 fF on each preamplifier output and 32 fF on each latch node, where the schematic was sized with 10 fF and none. The equalizer was redrawn in rows of its own and widened, and the clock driver's CLKS stage widened for the fifteen extracted slices' real clock load. The decision time holds, but the recovery case misses by 25 ps at ss_hot, the offset sigmas miss at ss_cold (and the top tap at four corners), and the supply power misses its 6 mW. The model's SNDR misses mostly because the 10 ohm reference feeds of the benches compress the taps of the 200 ohm string by 9%, so the full-scale sine clips. The design-failure notes on the drawn slice's margins, on the bench slice loads and on the supply power trace each loss and record the attempts. Every row that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
+The drawn slice loses much of the schematic's margin to its wiring: 51 fF on each preamplifier output and 32 fF on each latch node, where the schematic was sized with 10 fF and none. The equalizer was redrawn in rows of its own and widened, and the clock driver's CLKS stage widened for the fifteen extracted slices' real clock load. The decision time holds, but the recovery case misses by 25 ps at ss_hot, the offset sigmas miss at ss_cold (and the top tap at four corners), and the supply power misses its 6 mW. The design-failure notes on the drawn slice's margins, on the bench slice loads and on the supply power trace each loss and record the attempts. Every row that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
 The runs outside CI are recorded in `doc/crossings.md`. The crossings were rerun with the extracted slice on commit e527b6b, before the benches carried the other slices' real clock loads. Three rows are missed there, all at the cold crossings with a fast and a slow device type, and stand in `signoff/pending`. The 30-sample mismatch runs (schematic) meet every row.
 
@@ -62,7 +62,7 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 - The equalizer's NMOS and PMOS halves are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.
 
-| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit 806f81e, SIGNOFF PASS) | Result |
+| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit 476407f, SIGNOFF PASS) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
@@ -92,12 +92,12 @@ The encoder (`rtl/saarl_encoder.sv`) replaces each tap by the majority of itself
 | Worst setup slack, 5% derate | at least 0 ns | 1.573 ns at slow (2.705 ns at fast) | routed flow | met |
 | Worst hold slack, 5% derate | at least 0 ns | 0.919 ns at fast (1.000 ns at slow) | routed flow | met |
 
-The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CI run of commit 806f81e gives the same. The CPU times are user plus system time of each command.
+The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CI run of commit 476407f gives the same. The CPU times are user plus system time of each command.
 
 - The flow takes the netlist of `rtl/synth.tcl` through SYNTH_NETLIST_FILES. With the flow's own synthesis and otherwise the same configuration, one run by hand ended at -0.477 ns of setup slack at ss_n40C_1v60, on a path from T[13] through a maj3 and two or4_1 to D[1].
 - Both slack rows take the worse of the two corners, because neither may be negative. Setup is worst at the slow corner and hold at the fast one in this run.
 - The flow's make exits 0 even with routing violations or negative slack, so only the figures from its reports count.
-- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In the CI run of commit 806f81e logic_bench failed under it with 90 failed checks, and the faults check passed.
+- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In the CI run of commit 476407f logic_bench failed under it with 90 failed checks, and the faults check passed.
 
 ## Model
 
@@ -113,7 +113,7 @@ The model bench (`python3 -m saarl.model_bench`) and the agreement bench (`pytho
 | Metastable window | the overdrive whose fitted decision time equals the CLKS high time, taken from the CLK and CLKS edges of the same steps |
 | Noise | `.noise` of two extracted slices held in reset, at the bottom and top taps: differential preamplifier output noise from fclk/1024 to 100 GHz over the low-frequency gain, interpolated across the slices |
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves out the latch's own noise. It is 55 to 84 uV rms in the CI run of commit 806f81e, under 0.004 LSB.
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves out the latch's own noise. It is 55 to 84 uV rms in the CI run of commit 476407f, under 0.004 LSB.
 
 The model bench quantizes a full-scale sine from 0.8 to 1.2 V, 41 cycles in 1024 samples, and prints `sndr_db` and `enob` from its spectrum without a window. `dnl_lsb` and `inl_lsb` are the largest magnitudes over the codes, transition-level based, from a ramp of 0.001 LSB steps through the model with noise and metastability off. They are terminal-based (the LSB and the line through the first and the last transition), so the gain error of the taps is not in them. The bench also prints `noise_uv`, `offset_rms_mv` (over the fifteen slices of the sample), `tau_ps` (the slowest slice) and `evaluate_ns`, and a table of every slice's tap, offset, noise, decision-time fit and window.
 
@@ -121,23 +121,23 @@ The agreement bench runs at tt without mismatch. It builds the model from its ow
 
 ### Results
 
-From the CI run of commit 806f81e. The model bench prints the same figures at 300 MS/s at every corner, but the rows ask for them at tt, ss_cold and ss_hot only.
+From the CI run of commit 476407f. The rows ask for the figures at 300 MS/s at tt, ss_cold and ss_hot only.
 
 | Corner | SNDR (dB), samples 1 and 2 | Worst DNL (LSB) | Worst INL (LSB) | Noise, larger sample (uV) | Offset rms over the slices (mV) | SNDR at 300 MS/s (dB) |
 |---|---|---|---|---|---|---|
-| tt | 21.92, 22.26 | 0.47 | 0.47 | 68 | 3.3, 4.5 | 21.78, 22.15 |
-| ss_cold | 21.63, 22.18 | 0.70 | 0.73 | 62 | 5.4, 5.9 | 21.12, 21.80 |
-| ss_hot | 22.19, 22.63 | 0.53 | 0.53 | 80 | 3.9, 4.5 | 21.94, 22.40 |
-| ff_cold | 21.38, 21.79 | 0.49 | 0.48 | 61 | 3.4, 4.8 | |
-| ff_hot | 21.47, 21.99 | 0.43 | 0.43 | 84 | 3.2, 4.0 | |
+| tt | 24.83, 24.91 | 0.43 | 0.43 | 69 | 3.3, 4.5 | 24.62, 24.77 |
+| ss_cold | 23.88, 24.14 | 0.64 | 0.66 | 63 | 5.4, 5.9 | 23.07, 23.40 |
+| ss_hot | 24.63, 24.83 | 0.51 | 0.51 | 80 | 3.9, 4.5 | 24.17, 24.53 |
+| ff_cold | 24.77, 24.78 | 0.46 | 0.46 | 62 | 3.4, 4.9 | |
+| ff_hot | 24.87, 25.08 | 0.38 | 0.38 | 84 | 3.2, 4.0 | |
 
-The model's SNDR misses 22 dB in six of the ten samples. Most of the loss is the reference feed, not the slices. The 10 ohm that the benches put in series with each reference is 9% of the 200 ohm string, so the taps span 0.841 to 1.159 V at tt instead of 0.825 to 1.175 V, and the full-scale sine clips at both ends. With the tt taps of sample 1 and no offsets the model gives 22.26 dB, with ideal taps and that sample's offsets 24.25 dB, and with ideal taps and no offsets 25.59 dB (all from `saarl.model` on the table that the bench printed at commit 904eaba, noise off). A copy of the model bench with 1 ohm instead of 10 ohm in each reference feed gives 24.47 and 24.61 dB at ff_cold (`signoff sim signoff/saarl.toml model --corner ff_cold` on a copy of commit ebf1519, outside CI), so the reference drive, not the slices, decides this row. At that commit the metastable windows were below 1 uV at tt, ss_cold and the fast corners. The widest was 55 uV, on slice 13 at ss_hot and 300 MS/s, where its fit gave t0 = 1.13 ns and tau = 222 ps against 1.78 ns of evaluate phase, so metastable bits are rare at every corner.
+Every sample meets 22 dB, the worst by 1.9 dB (ss_cold, sample 1). With ideal taps and no offsets the model gives 25.59 dB (`saarl.model` on the table that the bench printed at commit 904eaba, noise off), so the slices' offsets take 0.5 to 1.7 dB. Until commit 476407f the benches fed each ladder end through a plain 10 ohm, 9% of the 200 ohm string, so the taps spanned 0.841 to 1.159 V at tt, the full-scale sine clipped at both ends, and the model gave 21.38 to 22.63 dB (CI run of commit 806f81e). The benches' reference now senses the ladder ends at the pins (design-failure note on the model SNDR and the reference feeds), and the taps of the ff_cold sample 1 lie at 825.3 to 1175.1 mV. The widest metastable window is 11.5 uV, on slice 7 at ss_hot and 300 MS/s, where its fit gives t0 = 1.07 ns and tau = 159 ps against 1.78 ns of evaluate phase. At 250 MS/s every window is below 1.5 uV, so metastable bits are rare at every corner.
 
 The fifteen transition levels of the converter on transistors lie in the same 0.1 LSB interval as the model's at tt, at 250 and at 300 MS/s, so `transition_error_lsb` is 0 at both rates (at most 0.05 LSB, the placement).
 
 CPU time per run at commit 904eaba (`signoff sim` of each bench, user plus system over all the runs of the command, divided by their number): model 42 s at tt, 45 s at ss_cold, 37 s at ss_hot, 91 s at ff_cold and 47 s at ff_hot; agreement 278 s. In `signoff run` the model rows take 16 runs (about 13 CPU-minutes), the two agreement rows 2 runs and the planted fault one more (about 14 CPU-minutes).
 
-A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. In the CI run of commit 806f81e it gave `transition_error_lsb` = 2.20 LSB (at commit 904eaba, transitions 2 to 15 were each 0.89 to 0.92 LSB low and transition 1 was bounded by the level below VREFN), so model_agreement fails and the faults check passed.
+A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. In the CI run of commit 476407f it gave `transition_error_lsb` = 1.56 LSB (at commit 904eaba, transitions 2 to 15 were each 0.89 to 0.92 LSB low and transition 1 was bounded by the level below VREFN), so model_agreement fails and the faults check passed.
 
 ## Commands
 
@@ -180,4 +180,4 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit 806f81e (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, logic, reset and flow benches and all four planted faults, took 172 CPU-minutes for `make test` (10127 s user and 180 s system), 29 minutes on 8 cores, inside the 180 CPU-minute budget of DR4. The run before it, of commit e4c33a2, took 190 CPU-minutes with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. `signoff run signoff/saarl.toml` took 10077 s user of that and `signoff/saarl_slice.toml` 29 s. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.
+The CI run of commit 476407f (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, logic, reset and flow benches and all four planted faults, took 159 CPU-minutes for `make test` (9376 s user and 183 s system), 26 minutes on 8 cores, inside the 180 CPU-minute budget of DR4. `signoff run signoff/saarl.toml` took 9331 s user of that. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.

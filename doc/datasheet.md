@@ -6,7 +6,7 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit 806f81e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run.
+Every figure below is from the CI run of commit 476407f on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
@@ -56,20 +56,20 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 | Preamplifier DC gain (dB) | at least 20 | 27.7 / 25.7 | 26.6 / 23.2 | 27.0 / 25.4 | 27.7 / 25.3 | 27.0 / 25.6 | schematic | met |
 | Preamplifier hysteresis (mV) | at most 1 | 0.113 / 0.085 | 0.094 / 0.066 | 0.133 / 0.106 | 0.096 / 0.068 | 0.120 / 0.097 | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.40 / 0.42 | 0.42 / 0.37 | 0.41 / 0.41 | 0.38 / 0.41 | 0.37 / 0.40 | schematic | met |
-| Kickback at a ladder tap (mV) | at most 10 | 3.92 / 1.71 / 1.91 | 3.43 / 2.11 / 2.23 | 2.91 / 1.10 / 1.12 | 5.24 / 2.64 / 3.00 | 4.43 / 2.10 / 2.21 | extracted slice | met |
+| Kickback at a ladder tap (mV) | at most 10 | 3.92 / 1.72 / 1.91 | 3.45 / 2.17 / 2.30 | 2.91 / 1.11 / 1.13 | 5.22 / 2.67 / 2.99 | 4.42 / 2.11 / 2.20 | extracted slice | met |
 | Latch overdrive (V) | above 0, ss_cold | | 0.143 | | | | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 21.92 / 22.26 | 21.63 / 22.18 | 22.19 / 22.63 | 21.38 / 21.79 | 21.47 / 21.99 | model | **not met** in 6 of 10 samples |
+| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.83 / 24.91 | 23.88 / 24.14 | 24.63 / 24.83 | 24.77 / 24.78 | 24.87 / 25.08 | model | met |
 | Model against transistors, transition levels (LSB) | at most 0.25, tt | 0 | | | | | model and extracted slice | met |
 
 - The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together. The per-group sensitivity at tt (below) adds up to 4.7 mV.
-- The model's SNDR loss is mostly the 9% gain error of the 10 ohm reference feeds, under which a 0.8 to 1.2 V sine clips. With ideal taps and the offsets of the tt sample it gives 24.25 dB (README, Model).
+- The model's SNDR is 25.59 dB with ideal taps and no offsets, so the slices' offsets take 0.5 to 1.7 dB (README, Model).
 
 The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.903 / 0.823 | 0.959 / 1.002 | 1.203 / 1.225 | 0.555 / 0.538 | 0.711 / 0.703 | extracted slice | **not met** at ss_hot |
-| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.50 | 1.81 | 1.65 | 1.16 | 1.16 | extracted slice | met |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.49 | 1.82 | 1.64 | 1.14 | 1.16 | extracted slice | met |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
 | Metastable level above mid-supply (V) | at least 0.1 | 0.096 / 0.103 | 0.110 / 0.145 | 0.179 / 0.191 | 0.026 / 0.032 | 0.144 / 0.152 | extracted slice | **not met** at tt (vcm 0.825 V) and ff_cold |
 | Supply power target at tt (mW) | at most 4.5 | 8.18 | | | | | extracted slice | **not met** |
@@ -91,14 +91,14 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 | Supply power against the 3 mW budget | at most 3 mW | 8.18 mW | tt, 250 MS/s | not met |
 | Decision time | at most 0.8 ns | 1.098 ns | ss_hot, 250 MS/s (also over at ss_cold) | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
-| Supply power | at most 6 mW | 9.65 mW | tt | not met |
+| Supply power | at most 6 mW | 9.63 mW | tt | not met |
 | Decision time, all five corners | at most 1.2 ns | no decision | ss_cold, vcm 1.175 V (the other runs at most 1.13 ns) | not met |
 | Offset sigma, bottom tap | at most 5 mV | 7.64 mV | ss_cold (4.62 at tt, 6.30 at ss_hot) | not met |
 | Offset sigma, top tap | at most 5 mV | no value | one of 90 searches found no trip point inside +-32 mV | not met |
 | Kickback, all five corners | at most 10 mV | 5.08 mV | ff_cold | met |
-| Tap error after a full-scale step, all five corners | at most 2 mV | 2.59 mV | ss_cold (1.96 at ss_hot) | not met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 2.62 mV | ss_cold (1.96 at ss_hot) | not met |
 | Wake-up | at most 4 cycles | 3 | all three | met |
-| Model SNDR | at least 22 dB | 21.12 dB | ss_cold, sample 1 | not met |
+| Model SNDR | at least 22 dB | 23.07 dB | ss_cold, sample 1 | met |
 | Model against transistors | at most 0.25 LSB | 0 LSB | tt | met |
 
 ## Timing
@@ -119,7 +119,7 @@ The decision bench row is the worse of the two common modes, with the fifteen sl
 
 ## Power
 
-The converter draws 8.18 mW at tt and 250 MS/s, and 9.65 mW at 300 MS/s. The ladder current comes from the bench and is not counted. Split by block in hand runs of a 32-cycle converter deck at tt with a 0 V source in each block's supply (design-failure note on the supply power, cells of commit 9c1eea0, clock driver before its CLKS stage was widened):
+The converter draws 8.18 mW at tt and 250 MS/s, and 9.63 mW at 300 MS/s. The ladder current comes from the bench and is not counted. Split by block in hand runs of a 32-cycle converter deck at tt with a 0 V source in each block's supply (design-failure note on the supply power, cells of commit 9c1eea0, clock driver before its CLKS stage was widened):
 
 | Block | Schematic slice (mW) | Extracted slice (mW) |
 |---|---|---|
@@ -184,17 +184,17 @@ The model bench runs .noise on two extracted slices held in reset, at the bottom
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Input-referred noise, estimate (uV rms) | 68 | 62 | 80 | 61 | 84 |
+| Input-referred noise, estimate (uV rms) | 69 | 63 | 80 | 62 | 84 |
 
-It leaves out the latch's own noise and is under 0.004 LSB, so the offsets and the reference feed set the SNDR.
+It leaves out the latch's own noise and is under 0.004 LSB, so the offsets set the SNDR.
 
 ## Plots
 
-The plots are drawn from the run folder of the CI run of commit 806f81e by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
+The plots are drawn from the run folder of the CI run of commit 476407f by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
 
 ![Code against sampled input, tt, 250 MS/s](img/datasheet_transfer_tt.png)
 
-The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.841 and 0.844 V and the last between 1.159 and 1.163 V, a gain error of about 9%. The 10 ohm feeds of the ladder ends in the bench account for it.
+The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.8246 and 0.8279 V and the last between 1.1759 and 1.1791 V. The ramp rises 3.3 mV a conversion, so each transition is placed within that step.
 
 ![Offset histograms at both taps, 30 samples a corner](img/datasheet_offset.png)
 
@@ -206,7 +206,7 @@ The curve is the model's fit t0 + tau ln(1 mV / overdrive) of the slowest slice,
 
 ![Output spectrum of the model, 41 cycles in 1024 samples, tt](img/datasheet_spectrum.png)
 
-The odd harmonics come from the clipping of the full-scale sine against the compressed taps.
+The spurs at odd multiples of the input frequency are quantization error. In a coherent record of 41 cycles the error repeats with the sine, so it falls into harmonics instead of a flat floor.
 
 ![Drawn slice](img/saarl_slice_layout.png)
 
@@ -217,6 +217,5 @@ The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-
 - Supply power, 8.18 mW against 6 mW at tt. The slices take 6.75 mW and the clock driver 1.27 mW in the hand-run split, and the drawn wiring costs about 2.4 mW over the schematic. Three attempts are recorded in the design-failure note on the supply power.
 - Offset sigma, 5.94 mV at the bottom tap at ss_cold and 5.09 to 9.77 mV at the top tap at four corners. The wired preamplifier outputs take gain at the decision, so the loads and the latch count twice their schematic share (design-failure note on the drawn slice's margins).
 - Recovery after full scale, 1.225 ns at ss_hot against 1.2 ns (design-failure note on the bench slice loads).
-- Model SNDR, 21.38 to 22.63 dB against 22 dB, mostly from the 9% tap compression of the 10 ohm reference feeds.
 - Metastable level, 0.026 V above mid-supply at ff_cold and 0.096 V at tt, against the latch's 0.1 V design rule.
 - The crossings outside CI (design note Crossings and mismatch runs) miss the preamplifier gain and the 2 mV decision at the top tap at sf, 1.62 V and -40 C, and the recovery case at fs, 1.62 V and -40 C.

@@ -13,3 +13,5 @@ The benches feed each ladder end through 10 ohm. Since the ladder became a 200 o
 The benches now model the reference source as one that senses each ladder end at its pin. Each end is still forced through 10 ohm, but an integrating loop with a unity-gain frequency near 160 kHz sets the source so that the pin sits at VREFP or VREFN, so the string's 2 mA drops nothing at DC while the taps see the same 10 ohm at the clock's frequencies as before. The converter, kickback, model and agreement benches share this source (`saarl/blocks.py` writes it for the last two). The datasheet states it as an operating condition: the reference must hold the ladder ends at 0.8 and 1.2 V at 2 mA, for example by sensing them.
 
 With it, `signoff sim signoff/saarl.toml model` gives 24.77 and 24.78 dB at ff_cold and 23.88 and 24.14 dB at ss_cold (23.07 and 23.40 dB at 300 MS/s), and the taps of the ff_cold sample lie at 825.3 to 1175.1 mV. The kickback bench at ff_cold reads 5.22 mV against the 5.24 mV of the CI run of commit 806f81e, as expected from an unchanged drive at high frequency, and its tap settling 1.14 mV. These were hand runs of `signoff sim` at one corner each on the working tree; the CI run named in the README has the figures at every corner.
+
+In the CI run of commit 476407f the model gives 23.88 to 25.08 dB over the ten samples (worst ss_cold, sample 1) and 23.07 dB at worst at 300 MS/s, and the converter's ramp at tt places its first transition between 0.8246 and 0.8279 V and its last between 1.1759 and 1.1791 V.
