@@ -49,7 +49,7 @@ All four planted faults are caught: the cross-coupled load of 8 units against 5 
 
 The drawn slice loses much of the schematic's margin to its wiring: 51 fF on each preamplifier output and 32 fF on each latch node, where the schematic was sized with 10 fF and none. The equalizer was redrawn in rows of its own and widened, and the clock driver's CLKS stage widened for the fifteen extracted slices' real clock load. The decision time holds, but the recovery case misses by 25 ps at ss_hot, the offset sigmas miss at ss_cold (and the top tap at four corners), and the supply power misses its 6 mW. The design-failure notes on the drawn slice's margins, on the bench slice loads and on the supply power trace each loss and record the attempts. Every row that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were rerun with the extracted slice on commit e527b6b, before the benches carried the other slices' real clock loads. Three rows are missed there, all at the cold crossings with a fast and a slow device type, and stand in `signoff/pending`. The 30-sample mismatch runs (schematic) meet every row.
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit 23e3296, with the extracted slice and the benches as in CI. Three rows are missed there, all at cold crossings: the preamplifier gain and the 2 mV decision at the top tap at sf, 1.62 V, and the recovery case at fs, 1.62 V and at ss, 1.98 V, where the preamplifier keeps too much of the old sign after the equalizing pulse. They stand in `signoff/pending`. The 30-sample mismatch runs (schematic, commit 23e3296) meet every row.
 
 The datasheet is `doc/datasheet.md`, with its plots drawn from this CI run, and the design review table is `doc/design_review.rst`.
 

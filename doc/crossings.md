@@ -63,6 +63,39 @@ Run of commit e527b6b on 2026-12-25, with the slice's layout key added to `desig
 - At fs_1v62_cold the recovery case still gives no time, as before.
 - Every other row holds, with the extracted slice's decision between 0.61 and 1.01 ns.
 
+### After the bench-load fix
+
+Run of commit 23e3296 on 2026-12-26, after the benches took the other slices' real clock loads, the clock driver's CLKS stage was widened and the benches' reference came to sense the ladder ends. The slice is the extracted one of the present layout. 1026 CPU-seconds (1004 s user and 22 s system, 517 s elapsed). Verdict SIGNOFF FAIL, with three rows missed. The latch overdrive, preamplifier gain, hysteresis and loop gain are those of the table above, since their cells have not changed.
+
+| Row | Limit | ss_1v98_cold | ff_1v62_hot | sf_1v62_cold | sf_1v62_hot | fs_1v62_cold | fs_1v62_hot | tt_passives_high | tt_passives_low |
+|---|---|---|---|---|---|---|---|---|---|
+| Decision time from the CLK pin, vcm 0.825 V (ns) | at most 1.2 | 0.625 | 0.868 | 0.814 | 0.938 | 0.817 | 1.034 | 0.708 | 0.708 |
+| Decision time from the CLK pin, vcm 1.175 V (ns) | at most 1.2 | 0.612 | 0.862 | **none** | 0.938 | 0.796 | 1.015 | 0.702 | 0.702 |
+| Recovery, vcm 0.825 V (ns) | at most 1.2 | **none** | 0.878 | 0.831 | 1.011 | **none** | 1.064 | 0.903 | 0.903 |
+| Recovery, vcm 1.175 V (ns) | at most 1.2 | **none** | 0.872 | **none** | 1.013 | **none** | 1.075 | 0.823 | 0.823 |
+| Kickback, steps included (mV) | at most 10 | 3.97 | 3.72 | 5.12 | 3.48 | 3.61 | 3.06 | 3.66 | 4.18 |
+| Tap settling (mV) | at most 2 | 1.54 | 1.17 | 1.37 | 1.51 | 1.71 | 1.36 | 1.55 | 1.33 |
+
+- The recovery case now fails at ss_1v98_cold as well, at both taps. After a full-scale low cycle the slice decides low again on +2 mV, while the full-scale high case recovers.
+- At sf_1v62_cold and fs_1v62_cold the misses are those of the run above.
+
+We reran the decks of three of these runs by hand with the preamplifier outputs saved (ngspice on a copy of each run folder's deck, with added measures). The preamplifier's differential output (PREP - PREN) of the recovering slices reads as follows.
+
+| Crossing, vcm | Old input | At the end of the EQS pulse | At the rising CLKS edge | Slice held at +2 mV, at that edge |
+|---|---|---|---|---|
+| ss_1v98_cold, 0.825 V | 0.8 V | -10.5 mV | -0.6 mV | +7.2 mV |
+| ss_1v98_cold, 0.825 V | 1.2 V | +15.4 mV | +5.6 mV | |
+| ss_1v98_cold, 1.175 V | 0.8 V | -15.9 mV | -4.2 mV | +7.6 mV |
+| ss_1v98_cold, 1.175 V | 1.2 V | +6.6 mV | -3.0 mV | |
+| fs_1v62_cold, 0.825 V | 0.8 V | -102 mV | -75 mV | +6.0 mV |
+| fs_1v62_cold, 0.825 V | 1.2 V | +67 mV | +53 mV | |
+| tt_passives_high, 0.825 V | 0.8 V | -4.5 mV | +3.3 mV | +7.3 mV |
+| tt_passives_high, 0.825 V | 1.2 V | +1.4 mV | -5.4 mV | |
+
+- On 2 mV the preamplifier moves its output by only 6 to 8 mV in the 1.1 ns between the end of the pulse and the rising edge, so a residual of more than a few millivolts of the old sign at the end of the pulse is still there at the edge. At tt it is 1.4 to 4.5 mV. At ss_1v98_cold it is 6.6 to 15.9 mV, and at fs_1v62_cold, where the equalizer's PMOS half is slow, 67 to 102 mV.
+- At ss_1v98_cold, vcm 0.825 V, the high case decides right from +5.6 mV of the old sign and the low case decides wrong from -0.6 mV, so the slice's own imbalance at this crossing also favours the low decision by a few millivolts at the preamplifier output.
+- The remedy is a stronger equalization at the cold crossings, the same as for the recovery row at ss_hot and for fs_1v62_cold (design-failure note on the equalizer at fs), whose pull-down charge raised the ff_cold kickback before. The ff_cold kickback is now 5.22 mV against 10 mV (CI run of commit 476407f), which may leave room for it. No such change was tried after this run.
+
 ## Mismatch
 
 We run `make mismatch`, which is `signoff run design/mismatch.toml --only spec -j 2 --out build/mismatch`. The preamp bench runs 30 samples at ff_cold at both end taps (design review DR2), and the latch bench 30 samples at ss_hot (design review DR3). The latch bench drives the latch alone from a 50 ohm differential source at the common mode of a balanced preamplifier (vcm 0.825 V) and finds its trip point by a nine-step binary search over +-128 mV. The latch's share of the offset budget in DR3 is 2.5 mV at the slice input through a preamplifier gain of 10, so we hold its sigma at the latch input to 25 mV.
@@ -81,3 +114,18 @@ Run of commit a5e81b7 on 2026-12-25, 563 CPU-seconds (550 s user and 13 s system
 - The lowest gain is 21.3 dB, at the top tap.
 - The latch's 7.67 mV is about 0.8 mV at the slice input through a gain of 10, inside its 2.5 mV share. The common mode of the balanced preamplifier lies between 1.009 and 1.091 V over the samples.
 - The same runs on commit b006b8a, before the slice devices of commit ec7e02f, gave a lowest gain of 20.3 dB, a loop gain of at most 0.59 and 15.96 mV of latch sigma.
+
+### On the present cells
+
+Run of commit 23e3296 on 2026-12-26, with the preamplifier and latch of the drawn slice (latch M13 and M14 at 12 um, the tail as three 2 um instances, the equalizer 1.5 times wider), as schematics. 2014 CPU-seconds (1993 s user and 21 s system, 1007 s elapsed). Verdict SIGNOFF PARTIAL, every row met.
+
+| Row | Corner | Limit | Result |
+|---|---|---|---|
+| Preamplifier gain, each sample, vcm 0.825 V | ff_cold | at least 20 dB | 22.5 to 35.2 dB (mean 28.9 dB) |
+| Preamplifier gain, each sample, vcm 1.175 V | ff_cold | at least 20 dB | 21.3 to 30.4 dB (mean 26.0 dB) |
+| Hysteresis, each sample | ff_cold | at most 1 mV | 0.045 to 0.219 mV |
+| Loop gain, each sample | ff_cold | below 1 | -0.004 to 0.58 |
+| Latch trip point at its input, sigma | ss_hot | at most 25 mV | 7.67 mV (mean -1.40 mV, samples -18.75 to 17.25 mV) |
+
+- The preamplifier figures are those of the run of commit a5e81b7 except the hysteresis, whose largest sample rose from 0.162 to 0.219 mV. The hysteresis of the crossings tables rose in the same way between commits a5e81b7 and e527b6b, and we have not traced which device change moved it.
+- The latch's sigma is the same to three digits as before, from other sample values. The common mode of the balanced preamplifier lies between 0.991 and 1.144 V over the samples.

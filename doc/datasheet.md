@@ -218,4 +218,4 @@ The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-
 - Offset sigma, 5.94 mV at the bottom tap at ss_cold and 5.09 to 9.77 mV at the top tap at four corners. The wired preamplifier outputs take gain at the decision, so the loads and the latch count twice their schematic share (design-failure note on the drawn slice's margins).
 - Recovery after full scale, 1.225 ns at ss_hot against 1.2 ns (design-failure note on the bench slice loads).
 - Metastable level, 0.026 V above mid-supply at ff_cold and 0.096 V at tt, against the latch's 0.1 V design rule.
-- The crossings outside CI (design note Crossings and mismatch runs) miss the preamplifier gain and the 2 mV decision at the top tap at sf, 1.62 V and -40 C, and the recovery case at fs, 1.62 V and -40 C.
+- The crossings outside CI (design note Crossings and mismatch runs, commit 23e3296) miss the preamplifier gain and the 2 mV decision at the top tap at sf, 1.62 V and -40 C, and the recovery case at fs, 1.62 V and -40 C and at ss, 1.98 V and -40 C.

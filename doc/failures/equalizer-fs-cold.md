@@ -38,3 +38,5 @@ The frozen design keeps the kickback and offset rows and the recovery row at the
 ## What would fix it
 
 The pull-down needs a charge that is large at low supply and slow PMOS and small at the fast, high-supply corners, where the kick into the taps is largest. A pull-down current derived from a PMOS-threshold reference, or more tap decoupling on the ladder, are the next candidates. A self-gated pull-down already meets recovery at fs and every corner, so more tap decoupling alone would allow it.
+
+On the extracted slice, in the crossings run of commit 23e3296, the preamplifier outputs keep 67 to 102 mV of the old sign when EQS ends at fs_1v62_cold, and the same case now also fails at ss_1v98_cold with 6.6 to 15.9 mV left (note Crossings and mismatch runs, section After the bench-load fix).
