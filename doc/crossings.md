@@ -76,7 +76,7 @@ Run of commit 23e3296 on 2026-12-26, after the benches took the other slices' re
 | Kickback, steps included (mV) | at most 10 | 3.97 | 3.72 | 5.12 | 3.48 | 3.61 | 3.06 | 3.66 | 4.18 |
 | Tap settling (mV) | at most 2 | 1.54 | 1.17 | 1.37 | 1.51 | 1.71 | 1.36 | 1.55 | 1.33 |
 
-- The recovery case now fails at ss_1v98_cold as well, at both taps. After a full-scale low cycle the slice decides low again on +2 mV, while the full-scale high case recovers.
+- The recovery case now fails at ss_1v98_cold as well, at both taps (design-failure note on the recovery at ss, 1.98 V). After a full-scale low cycle the slice decides low again on +2 mV, while the full-scale high case recovers.
 - At sf_1v62_cold and fs_1v62_cold the misses are those of the run above.
 
 We reran the decks of three of these runs by hand with the preamplifier outputs saved (ngspice on a copy of each run folder's deck, with added measures). The preamplifier's differential output (PREP - PREN) of the recovering slices reads as follows.

@@ -113,7 +113,7 @@ A conversion starts at the rising CLK edge. The latches regenerate while CLK is 
 | Decision at 2 mV, decision bench (ns) | 0.708 | 0.990 | 1.098 | 0.495 | 0.703 |
 | Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.562 | 0.658 | 0.774 | 0.400 | 0.583 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
-| Current in power-down (uA) | 13.2 | 16.3 | 15.0 | 10.8 | 41.4 |
+| Current in power-down (uA) | 12.8 | 16.2 | 14.9 | 10.4 | 41.6 |
 
 The decision bench row is the worse of the two common modes, with the fifteen slices' clock load on the clock driver. The drawn slice alone (`signoff/saarl_slice.toml`) is clocked at its own CLK pin, without the clock driver and the other slices, and decides 0.15 to 0.33 ns sooner. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
