@@ -1,5 +1,5 @@
 Saarl decision time, metastable level and overdrive recovery of one slice
-* Five slices share the bias, clock and equalizing pulse, each with its own input and SR latch.
+* Seven slices share the bias, clock and equalizing pulse, each with its own input and SR latch.
 * Cycle 0 decides at the first rising edge and cycle 1 at the second, which is the one measured;
 * the run ends 1 ns after the second falling edge of CLK, past that of CLKS at every corner.
 *   plus, minus   2 mV of each sign against the tap
@@ -7,9 +7,11 @@ Saarl decision time, metastable level and overdrive recovery of one slice
 *                 latch nodes see the same load and stay balanced through the falling edge
 *   fullhigh      1.2 V in cycle 0, then the tap minus 2 mV from the falling CLK edge on
 *   fulllow       0.8 V in cycle 0, then the tap plus 2 mV
+*   altplus       the tap minus 2 mV in cycle 0, then the tap plus 2 mV from the falling CLK edge on
+*   altminus      the tap plus 2 mV in cycle 0, then the tap minus 2 mV
 * OUTP falls when INP is above INN, so the losing output is OUTP for a positive input.
 * The clock driver makes CLKS and EQS, so each corner gets its own equalizing pulse width, and
-* capacitors stand in for the other ten slices on those nets. Times are taken from the CLK pin
+* capacitors stand in for the other eight slices on those nets and on NBIAS. Times are taken from the CLK pin
 * (after the 50 ohm source) at mid-supply, so they include the clock driver.
 
 .include ../cells/saarl_bias.spice
@@ -28,16 +30,19 @@ vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
 xbias VDD 0 NBIAS PD EN saarl_bias
+* The other eight slices' mirror gates on NBIAS: six tail units and the bleeder reference a slice,
+* 10.2 fF each (cgg of a 4/0.5 um unit at the tt operating point of the schematic preamplifier).
+cslices_nbias NBIAS 0 572f
 
 * CLOCK DRIVER
 * CLK rises at half a period and every period after; EQS starts at each falling edge.
 vclk clk_source 0 pulse(0 {vdd} {0.5*period} {tedge} {tedge} {0.5*period-tedge} {period})
 rclk clk_source CLK 50
 xclock VDD 0 CLK PD CLKS CLKR EQS saarl_clkdrv
-* The other ten slices: 29.1 fF a slice on CLKS and 43.6 fF on EQS (charge over VDD of one
+* The other eight slices: 29.1 fF a slice on CLKS and 43.6 fF on EQS (charge over VDD of one
 * extracted slice at tt, as in the clock driver check), and the spines of the converter's top level.
-cslices_clk CLKS 0 291f
-cslices_eq EQS 0 436f
+cslices_clk CLKS 0 233f
+cslices_eq EQS 0 349f
 cwire_clks CLKS 0 80f
 cwire_eqs EQS 0 80f
 * The output register's four clock pins.
@@ -53,6 +58,8 @@ rtapplus tap_source TAPPLUS 50
 rtapminus tap_source TAPMINUS 50
 rtapfullhigh tap_source TAPFULLHIGH 50
 rtapfulllow tap_source TAPFULLLOW 50
+rtapaltplus tap_source TAPALTPLUS 50
+rtapaltminus tap_source TAPALTMINUS 50
 
 * PLUS AND MINUS
 vinplus inplus_source 0 {vcm+2m}
@@ -83,6 +90,16 @@ rinfulllow infulllow_source INFULLLOW 50
 xfulllow VDD 0 INFULLLOW TAPFULLLOW NBIAS EN CLKS EQS OUTPFULLLOW OUTNFULLLOW saarl_slice
 xsrfulllow VDD 0 OUTPFULLLOW OUTNFULLLOW QFULLLOW saarl_srlatch
 
+* ALTERNATING 2 MV
+vinaltplus inaltplus_source 0 pwl(0 {vcm-2m} {tstep} {vcm-2m} {tstep+tedge} {vcm+2m})
+rinaltplus inaltplus_source INALTPLUS 50
+xaltplus VDD 0 INALTPLUS TAPALTPLUS NBIAS EN CLKS EQS OUTPALTPLUS OUTNALTPLUS saarl_slice
+xsraltplus VDD 0 OUTPALTPLUS OUTNALTPLUS QALTPLUS saarl_srlatch
+vinaltminus inaltminus_source 0 pwl(0 {vcm+2m} {tstep} {vcm+2m} {tstep+tedge} {vcm-2m})
+rinaltminus inaltminus_source INALTMINUS 50
+xaltminus VDD 0 INALTMINUS TAPALTMINUS NBIAS EN CLKS EQS OUTPALTMINUS OUTNALTMINUS saarl_slice
+xsraltminus VDD 0 OUTPALTMINUS OUTNALTMINUS QALTMINUS saarl_srlatch
+
 * THERMOMETER LOADS
 * Each SR latch output drives the encoder: at most 17.7 fF of gate inputs (T13: a21oi_4, a21oi_2,
 * o21bai_1 and o21a_1, from the typical Liberty) and 6 fF of wire.
@@ -92,12 +109,21 @@ cqqmeta1 QMETA1 0 24f
 cqqmeta2 QMETA2 0 24f
 cqqfullhigh QFULLHIGH 0 24f
 cqqfulllow QFULLLOW 0 24f
+cqqaltplus QALTPLUS 0 24f
+cqqaltminus QALTMINUS 0 24f
 
 .control
 set num_threads=1
 save v(VDD) v(CLK) v(CLKS) v(CLKR) v(EQS) v(OUTPPLUS) v(OUTNPLUS) v(OUTPMINUS) v(OUTNMINUS)
 + v(OUTPMETA) v(OUTNMETA) v(xmeta.xlatch.XP) v(xmeta.xlatch.XN)
 + v(OUTPFULLHIGH) v(OUTNFULLHIGH) v(OUTPFULLLOW) v(OUTNFULLLOW)
++ v(OUTPALTPLUS) v(OUTNALTPLUS) v(OUTPALTMINUS) v(OUTNALTMINUS)
++ v(xplus.PREP) v(xplus.PREN) v(xminus.PREP) v(xminus.PREN) v(xmeta.PREP) v(xmeta.PREN)
++ v(xfullhigh.PREP) v(xfullhigh.PREN) v(xfulllow.PREP) v(xfulllow.PREN)
++ v(xaltplus.PREP) v(xaltplus.PREN) v(xaltminus.PREP) v(xaltminus.PREN)
++ v(xfullhigh.xpreamp.TAIL) v(xfulllow.xpreamp.TAIL)
++ v(xplus.xlatch.XP) v(xminus.xlatch.XN) v(xfullhigh.xlatch.XP) v(xfulllow.xlatch.XN)
++ v(xaltplus.xlatch.XN) v(xaltminus.xlatch.XP)
 tran 5p 9n
 
 * EDGES
@@ -109,6 +135,7 @@ meas tran rise1 when v(CLKS)=half rise=2
 meas tran fall1 when v(CLKS)=half fall=2
 let end0 = fall0-100p
 let end1 = fall1-100p
+meas tran pinfall0 when v(CLK)=half fall=1
 meas tran pinrise1 when v(CLK)=half rise=2
 let clk_to_clks_ns = 1e9*(rise1-pinrise1)
 print clk_to_clks_ns
@@ -120,25 +147,117 @@ let clkr_lag_ns = 1e9*(clkrrise1-rise1)
 print clkr_lag_ns
 
 * EQUALIZING PULSE
-* Width of the clock driver's pulse at mid-supply, at the falling edge before cycle 1.
+* The pulse before cycle 1, at mid-supply, against the falling CLK pin edge and the next CLKS edge.
 meas tran eqsrise when v(EQS)=half rise=1
 meas tran eqsfall when v(EQS)=half fall=1
 let eqs_width_ns = 1e9*(eqsfall-eqsrise)
-print eqs_width_ns
+let eqs_start_ns = 1e9*(eqsrise-pinfall0)
+let eqs_to_clks_ns = 1e9*(rise1-eqsfall)
+print eqs_width_ns eqs_start_ns eqs_to_clks_ns
+
+* LATCH RESET
+* The node that lost in cycle 0 must be within 50 mV of VDD before EQS ends, because its rise
+* couples through M9 or M10 into the preamplifier output. The latest of the six slices counts.
+let resetplus = -1
+let resetminus = -1
+let resethigh = -1
+let resetlow = -1
+let resetaltplus = -1
+let resetaltminus = -1
+let resetlevel = supply-0.05
+meas tran resetplus when v(xplus.xlatch.XP)=resetlevel rise=1 from=$&fall0 to=$&rise1
+meas tran resetminus when v(xminus.xlatch.XN)=resetlevel rise=1 from=$&fall0 to=$&rise1
+meas tran resethigh when v(xfullhigh.xlatch.XP)=resetlevel rise=1 from=$&fall0 to=$&rise1
+meas tran resetlow when v(xfulllow.xlatch.XN)=resetlevel rise=1 from=$&fall0 to=$&rise1
+meas tran resetaltplus when v(xaltplus.xlatch.XN)=resetlevel rise=1 from=$&fall0 to=$&rise1
+meas tran resetaltminus when v(xaltminus.xlatch.XP)=resetlevel rise=1 from=$&fall0 to=$&rise1
+let resetheld = max(resetplus, resetminus)
+let resetfull = max(resethigh, resetlow)
+let resetalt = max(resetaltplus, resetaltminus)
+let resetfirst = min(min(resetplus, resetminus), min(min(resethigh, resetlow), min(resetaltplus, resetaltminus)))
+if resetfirst > 0
+  let resetlast = max(resetheld, max(resetfull, resetalt))
+  let latch_reset_ns = 1e9*(resetlast-pinfall0)
+  let latch_reset_margin_ns = 1e9*(eqsfall-resetlast)
+  print latch_reset_ns latch_reset_margin_ns
+end
+
+* COMMON MODE AT THE END OF EQS
+* The balance is the metastable slice's preamplifier common mode at the operating point, where CLK
+* is low, the latch is in reset and M9, M10 carry no current, as before every decision.
+let cmmeta = (v(xmeta.PREP)+v(xmeta.PREN))/2
+let cm_balance_v = cmmeta[0]
+let cmplusw = (v(xplus.PREP)+v(xplus.PREN))/2
+let cmminusw = (v(xminus.PREP)+v(xminus.PREN))/2
+meas tran cmplus find cmplusw at=$&eqsfall
+meas tran cmminus find cmminusw at=$&eqsfall
+let cm_held_v = cmplus
+if abs(cmminus-cm_balance_v) > abs(cmplus-cm_balance_v)
+  let cm_held_v = cmminus
+end
+let cm_held_error_mv = 1000*(cm_held_v-cm_balance_v)
+print cm_balance_v cm_held_v cm_held_error_mv
+
+* OLD SIGN AT THE END OF EQS
+* Preamplifier output difference in the sense of the cycle 0 input, so positive helps the old decision.
+let diffplus = v(xplus.PREP)-v(xplus.PREN)
+let diffminus = v(xminus.PREP)-v(xminus.PREN)
+let diffhigh = v(xfullhigh.PREP)-v(xfullhigh.PREN)
+let difflow = v(xfulllow.PREP)-v(xfulllow.PREN)
+let diffaltplus = v(xaltplus.PREP)-v(xaltplus.PREN)
+let diffaltminus = v(xaltminus.PREP)-v(xaltminus.PREN)
+meas tran oldhigh find diffhigh at=$&eqsfall
+meas tran oldlow find difflow at=$&eqsfall
+meas tran oldaltplus find diffaltplus at=$&eqsfall
+meas tran oldaltminus find diffaltminus at=$&eqsfall
+let old_sign_full_mv = 1000*max(oldhigh, -oldlow)
+let old_sign_alt_mv = 1000*max(-oldaltplus, oldaltminus)
+print old_sign_full_mv old_sign_alt_mv
+
+* PREAMPLIFIER OUTPUT AT THE DECISION
+* Output difference in the sense of the cycle 1 input at the CLKS edge, the smaller of the two signs.
+meas tran preplus find diffplus at=$&rise1
+meas tran preminus find diffminus at=$&rise1
+meas tran prealtplus find diffaltplus at=$&rise1
+meas tran prealtminus find diffaltminus at=$&rise1
+let preamp_held_mv = 1000*min(preplus, -preminus)
+let preamp_alt_mv = 1000*min(prealtplus, -prealtminus)
+print preamp_held_mv preamp_alt_mv
 
 * DECISION TIME
-* The loser must cross mid-supply and the winner must stay above it until the falling edge.
-* A loser that never crosses keeps the value -1 and voids the figure.
+* The loser must cross mid-supply and the winner must stay above it until the falling edge, and
+* the alternating slices must have taken the other sign in cycle 0. A loser that never crosses
+* keeps the value -1 and voids the figure.
 let plusloser = -1
 let minusloser = -1
+let altplusloser = -1
+let altminusloser = -1
 let highloser = -1
 let lowloser = -1
 meas tran plusloser when v(OUTPPLUS)=half fall=1 from=$&rise1 to=$&fall1
 meas tran pluswinner min v(OUTNPLUS) from=$&rise1 to=$&fall1
 meas tran minusloser when v(OUTNMINUS)=half fall=1 from=$&rise1 to=$&fall1
 meas tran minuswinner min v(OUTPMINUS) from=$&rise1 to=$&fall1
+meas tran altplusfirst find v(OUTNALTPLUS) at=$&end0
+meas tran altminusfirst find v(OUTPALTMINUS) at=$&end0
+meas tran altplusloser when v(OUTPALTPLUS)=half fall=1 from=$&rise1 to=$&fall1
+meas tran altpluswinner min v(OUTNALTPLUS) from=$&rise1 to=$&fall1
+meas tran altminusloser when v(OUTNALTMINUS)=half fall=1 from=$&rise1 to=$&fall1
+meas tran altminuswinner min v(OUTPALTMINUS) from=$&rise1 to=$&fall1
+let heldmet = 0
+let altmet = 0
 if (plusloser > 0) & (minusloser > 0) & (pluswinner > half) & (minuswinner > half)
-  let decision_time_ns = 1e9*(max(plusloser, minusloser)-pinrise1)
+  let heldmet = 1
+  let decision_held_ns = 1e9*(max(plusloser, minusloser)-pinrise1)
+  print decision_held_ns
+end
+if (altplusloser > 0) & (altminusloser > 0) & (altpluswinner > half) & (altminuswinner > half) & (altplusfirst < half) & (altminusfirst < half)
+  let altmet = 1
+  let decision_alt_ns = 1e9*(max(altplusloser, altminusloser)-pinrise1)
+  print decision_alt_ns
+end
+if heldmet & altmet
+  let decision_time_ns = max(decision_held_ns, decision_alt_ns)
   print decision_time_ns
 end
 
@@ -159,7 +278,8 @@ let vm_margin_v = vm_v-half
 print vm_v vm_margin_v
 
 * RECOVERY
-* Cycle 0 must give the full-scale sign, and cycle 1 the opposite 2 mV sign.
+* Cycle 0 must give the full-scale sign, and cycle 1 the opposite 2 mV sign. The pair's
+* drain-source voltage is taken on its lower drain at the CLKS edge.
 meas tran highfirst find v(OUTPFULLHIGH) at=$&end0
 meas tran lowfirst find v(OUTNFULLLOW) at=$&end0
 meas tran highloser when v(OUTNFULLHIGH)=half fall=1 from=$&rise1 to=$&fall1
@@ -170,6 +290,16 @@ if (highloser > 0) & (lowloser > 0) & (highfirst < half) & (lowfirst < half) & (
   let recovery_time_ns = 1e9*(max(highloser, lowloser)-pinrise1)
   print recovery_time_ns
 end
+let pairhighp = v(xfullhigh.PREP)-v(xfullhigh.xpreamp.TAIL)
+let pairhighn = v(xfullhigh.PREN)-v(xfullhigh.xpreamp.TAIL)
+let pairlowp = v(xfulllow.PREP)-v(xfulllow.xpreamp.TAIL)
+let pairlown = v(xfulllow.PREN)-v(xfulllow.xpreamp.TAIL)
+meas tran vdshighp find pairhighp at=$&rise1
+meas tran vdshighn find pairhighn at=$&rise1
+meas tran vdslowp find pairlowp at=$&rise1
+meas tran vdslown find pairlown at=$&rise1
+let pair_vds_v = min(min(vdshighp, vdshighn), min(vdslowp, vdslown))
+print pair_vds_v
 .endc
 
 .end
