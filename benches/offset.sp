@@ -22,6 +22,9 @@ vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
 xbias VDD 0 NBIAS PD EN saarl_bias
+* The other thirteen slices' mirror gates on NBIAS: six tail units and the bleeder reference a
+* slice, 10.2 fF each (cgg of a 4/0.5 um unit at the tt operating point of the schematic preamplifier).
+cslices_nbias NBIAS 0 930f
 
 * CLOCK DRIVER
 * CLK falls 0.1 ns into the run and rises half a period later.

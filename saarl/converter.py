@@ -21,8 +21,10 @@ LOGIC_HIGH = 0.8
 COINCIDENT = 0.25           # of a period: an edge this close before an event counts as after it
 PERIOD_SPREAD = 0.05        # largest relative departure of a CLK period from the median
 POWER_DOWN_AVERAGE = 4      # cycles averaged at the end of the power-down section
+PBIAS_WAKE_EDGE = 4         # PBIAS is read at this rising CLK edge after PD falls
 
-COLUMNS = ["time", "clk", "pd", "rst_n", "d0", "d1", "d2", "d3", "ivdd", "vdd"]
+RAMP_COLUMNS = ["time", "clk", "pd", "rst_n", "d0", "d1", "d2", "d3", "ivdd", "vdd"]
+COLUMNS = RAMP_COLUMNS + ["pbias"]
 FILE_NAME = "converter.dat"
 
 
@@ -137,6 +139,13 @@ def measure(data):
     pd_start = pd_stop - POWER_DOWN_AVERAGE * period
     pd_current = mean_over(time, data["ivdd"], pd_start, pd_stop)
 
+    # PBIAS
+    # Both samples are taken at a rising CLK edge, so the line's clock ripple is the same in each.
+    last_before = first_after(edges, pd_on, period) - 1
+    pbias_before = float(wave.sample(time, data["pbias"], record.edge(last_before, "reference section"))[0])
+    wake_edge = first_after(edges, pd_off, period) + PBIAS_WAKE_EDGE - 1
+    pbias_wake = float(wave.sample(time, data["pbias"], record.edge(wake_edge, "wake-up section"))[0])
+
     # WAKE-UP
     first_wake = first_after(edges, pd_off, period)
     available = int(np.sum(edges[first_wake:] + SAMPLE_PHASE * period <= time[-1]))
@@ -154,6 +163,8 @@ def measure(data):
         "code_reversals": int(np.sum(np.diff(ramp) < 0)),
         "supply_power_mw": power * 1e3,
         "pd_current_ua": pd_current * 1e6,
+        "pbias_wake_v": pbias_wake,
+        "pbias_wake_error_mv": (pbias_wake - pbias_before) * 1e3,
         "wake_cycles": wake_cycles,
         "reference_code": reference,
         "wake_codes": wake,
@@ -162,7 +173,7 @@ def measure(data):
 
 def ramp_samples(path):
     """(VIN at each ramp edge, the code that edge converted), for plots."""
-    data = wave.read(path, COLUMNS + ["vin"])
+    data = wave.read(path, RAMP_COLUMNS + ["vin"])
     record = Record(data)
     releases = record.rising("rst_n")
     if not len(releases):
@@ -184,7 +195,8 @@ def main(argv=None):
     except (wave.WaveformError, MeasurementError) as error:
         sys.exit(f"converter: {path}: {error}")
 
-    for name in ("distinct_codes", "code_reversals", "supply_power_mw", "pd_current_ua", "wake_cycles"):
+    for name in ("distinct_codes", "code_reversals", "supply_power_mw", "pd_current_ua", "pbias_wake_v",
+                 "pbias_wake_error_mv", "wake_cycles"):
         if figures[name] is not None:
             print(f"{name} = {figures[name]:.6g}")
     if figures["wake_cycles"] is None:

@@ -53,6 +53,8 @@ def test_ideal_record():
         "code_reversals": 0,
         "supply_power_mw": 2.7,
         "pd_current_ua": 2.0,
+        "pbias_wake_v": 0.955,
+        "pbias_wake_error_mv": 5.0,
         "wake_cycles": 1,
     }, rel=1e-6)
 
@@ -148,6 +150,53 @@ def test_wake_never_settling_fails_after_the_other_figures(tmp_path):
     assert "never returns" in result.stderr
 
 
+# PBIAS
+
+@pytest.mark.parametrize("excess, expected", [(0.08, 10.0), (-0.04, -5.0), (0.0, 0.0)])
+def test_pbias_is_read_at_the_fourth_edge_after_pd_falls(excess, expected):
+    figures = measure(pbias_wake_excess=excess)
+    assert figures["pbias_wake_error_mv"] == pytest.approx(expected, abs=1e-9)
+    assert figures["pbias_wake_v"] == pytest.approx(cases.PBIAS_OPERATING + expected / 1e3, abs=1e-12)
+
+
+def test_pbias_reference_is_the_last_edge_before_pd_rises():
+    columns = cases.record(pbias_wake_excess=0.0)
+    assert converter.measure(columns)["pbias_wake_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    earlier = columns["time"] < (cases.PD_START - 1.5) * cases.PERIOD
+    columns["pbias"][earlier] += 0.01
+    assert converter.measure(columns)["pbias_wake_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pbias_wake_from_a_constant_line_is_zero():
+    columns = cases.record()
+    columns["pbias"] = np.full_like(columns["pbias"], 0.9)
+    figures = converter.measure(columns)
+    assert figures["pbias_wake_v"] == pytest.approx(0.9)
+    assert figures["pbias_wake_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_record_ending_before_the_fourth_wake_edge_fails(tmp_path):
+    lines = cases.text(cases.record()).splitlines(keepends=True)
+    cut = 1 + round((cases.WAKE_START + 2) * cases.PERIOD / cases.STEP) + 2
+    fails(tmp_path, "".join(lines[:cut]), "too few clock edges")
+
+
+def test_garbled_pbias_fails(tmp_path):
+    lines = cases.text(cases.record()).splitlines(keepends=True)
+    fields = lines[600].split()
+    fields[-1] = "0.9x"
+    lines[600] = " ".join(fields) + "\n"
+    fails(tmp_path, "".join(lines), "could not convert")
+
+
+def test_ramp_samples_need_no_pbias(tmp_path):
+    columns = cases.record()
+    del columns["pbias"]
+    cases.write(tmp_path, columns)
+    vin, codes = converter.ramp_samples(tmp_path / "converter.dat")
+    assert len(vin) == len(codes) == cases.RAMP
+
+
 # BROKEN INPUT
 
 def test_missing_file_fails(tmp_path):
@@ -157,7 +206,7 @@ def test_missing_file_fails(tmp_path):
     assert "no such file" in result.stderr
 
 
-@pytest.mark.parametrize("column", ["clk", "pd", "rst_n", "d2", "ivdd", "vdd"])
+@pytest.mark.parametrize("column", ["clk", "pd", "rst_n", "d2", "ivdd", "vdd", "pbias"])
 def test_missing_column_fails(tmp_path, column):
     columns = cases.record()
     del columns[column]
@@ -166,7 +215,9 @@ def test_missing_column_fails(tmp_path, column):
 
 def test_garbled_line_fails(tmp_path):
     lines = cases.text(cases.record()).splitlines(keepends=True)
-    lines[300] = lines[300].replace(" ", " 1.2.3e-9 ", 1).replace(" 1.8\n", "\n")
+    fields = lines[300].split()
+    fields[1] = "1.2.3e-9"
+    lines[300] = " ".join(fields) + "\n"
     fails(tmp_path, "".join(lines), "could not convert")
 
 

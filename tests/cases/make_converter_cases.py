@@ -11,7 +11,7 @@ import numpy as np
 PERIOD = 4e-9
 STEP = 1e-9
 VDD = 1.8
-COLUMNS = ["time", "clk", "pd", "rst_n", "vin", "d0", "d1", "d2", "d3", "ivdd", "vdd"]
+COLUMNS = ["time", "clk", "pd", "rst_n", "vin", "d0", "d1", "d2", "d3", "ivdd", "vdd", "pbias"]
 
 # CYCLES
 # Edge n rises between n * PERIOD and n * PERIOD + STEP. RST_N and PD switch on the same grid steps as
@@ -33,6 +33,16 @@ PEAK_CURRENT = 2e-3
 REFERENCE_CURRENT = 3e-3
 EARLY_PD_CURRENT = 10e-6    # first three power-down cycles
 PD_CURRENT = 2e-6
+
+# PBIAS
+# One level a cycle, held from half a period before its rising edge to half a period after, so the
+# level read at edge n is exactly pbias_level(n). It creeps by 0.1 mV a cycle before power-down and
+# its excess halves every cycle after, so a read one edge off gives another answer.
+PBIAS_OPERATING = 0.95      # at the last edge before PD rises
+PBIAS_CREEP = 1e-4
+PBIAS_DOWN = 1.3
+PBIAS_WAKE_EXCESS = 0.04    # at the first edge after PD falls
+PBIAS_WAKE_ERROR_MV = 5.0   # at the fourth
 
 IDEAL_POWER_MW = (BASE_CURRENT + PEAK_CURRENT * STEP / PERIOD) * VDD * 1e3
 IDEAL_PD_CURRENT_UA = PD_CURRENT * 1e6
@@ -72,6 +82,14 @@ def output_codes(reference_codes=None, wake_codes=None, ramp_changes=None):
     return codes
 
 
+def pbias_level(edge, wake_excess=PBIAS_WAKE_EXCESS):
+    if edge < PD_START:
+        return PBIAS_OPERATING + PBIAS_CREEP * (edge - PD_START + 1)
+    if edge < WAKE_START:
+        return PBIAS_DOWN
+    return PBIAS_OPERATING + wake_excess / 2 ** (edge - WAKE_START)
+
+
 def supply_current(moment):
     phase = round(moment / STEP) % round(PERIOD / STEP)
     if moment <= REFERENCE_START * PERIOD + 2 * STEP or moment >= WAKE_START * PERIOD + STEP:
@@ -83,7 +101,7 @@ def supply_current(moment):
     return PD_CURRENT
 
 
-def record(swap_bits=False, current_scale=1.0, **codes):
+def record(swap_bits=False, current_scale=1.0, pbias_wake_excess=PBIAS_WAKE_EXCESS, **codes):
     """Columns of one record, as {name: array}."""
     time = np.arange(round(CYCLES * PERIOD / STEP) + 1) * STEP
     steps = np.rint(time / STEP).astype(int)
@@ -103,8 +121,10 @@ def record(swap_bits=False, current_scale=1.0, **codes):
     bits = {f"d{bit}": np.where((code >> source) & 1, VDD, 0.0) for bit, source in enumerate(order)}
 
     ivdd = current_scale * np.array([supply_current(moment) for moment in time])
+    nearest_edge = np.floor((time + PERIOD / 2) / PERIOD).astype(int)
+    pbias = np.array([pbias_level(edge, pbias_wake_excess) for edge in nearest_edge])
     return {"time": time, "clk": clk, "pd": pd, "rst_n": rst_n, "vin": vin, **bits, "ivdd": ivdd,
-            "vdd": np.full_like(time, VDD)}
+            "vdd": np.full_like(time, VDD), "pbias": pbias}
 
 
 def text(columns):
