@@ -21,7 +21,7 @@ Saarl offset, two slices at the end taps, trip points by binary search
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
 
 * CLOCK DRIVER
 * CLK falls 0.1 ns into the run and rises half a period later.
@@ -42,7 +42,7 @@ vinb vinb_source 0 {tapbottom+stepbottom}
 rinb vinb_source VINB 50
 vtapb tapb_source 0 {tapbottom}
 rtapb tapb_source TAPB 50
-xbottom VDD 0 VINB TAPB NBIAS EN CLKS EQS OUTPB OUTNB saarl_slice
+xbottom VDD 0 VINB TAPB NBIAS PBIAS EN CLKS EQS OUTPB OUTNB saarl_slice
 xsrb VDD 0 OUTPB OUTNB QB saarl_srlatch
 
 * TOP SLICE
@@ -50,7 +50,7 @@ vint vint_source 0 {taptop+steptop}
 rint vint_source VINT 50
 vtapt tapt_source 0 {taptop}
 rtapt tapt_source TAPT 50
-xtop VDD 0 VINT TAPT NBIAS EN CLKS EQS OUTPT OUTNT saarl_slice
+xtop VDD 0 VINT TAPT NBIAS PBIAS EN CLKS EQS OUTPT OUTNT saarl_slice
 xsrt VDD 0 OUTPT OUTNT QT saarl_srlatch
 
 * THERMOMETER LOADS

@@ -18,7 +18,7 @@ Saarl preamplifier gain, loop gain of the cross-coupled load and hysteresis
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
 
 * INPUTS
 vin in_source 0 dc {vcm} pwl(0 {vcm-10m} 2u {vcm+10m} 4u {vcm-10m})
@@ -32,7 +32,7 @@ vclk clk_source 0 0
 rclk clk_source CLK 50
 veq eq_source 0 0
 req eq_source EQ 50
-xpreamp VDD 0 INP INN NBIAS EN EQ PREP PREN saarl_preamp
+xpreamp VDD 0 INP INN NBIAS PBIAS EN EQ PREP PREN saarl_preamp
 xlatch VDD 0 PREP PREN CLK OUTP OUTN saarl_latch
 
 * WIRE LOADS

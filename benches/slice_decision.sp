@@ -1,7 +1,7 @@
 Saarl decision time of the drawn slice alone
 * Two slices at 2 mV of each sign against the tap, each loaded by its SR latch. The bias comes
-* from two mirror units as in the bias block, and CLK and EQ come from sources with the corner's
-* edge. The equalizing pulse is 0.5 ns wide, inside the 0.34 to 0.77 ns that the clock driver
+* from two mirror units and the bleeder reference as in the bias block, and CLK and EQ come from
+* sources with the corner's edge. The equalizing pulse is 0.5 ns wide, inside the 0.34 to 0.77 ns that the clock driver
 * makes over the corners. Cycle 1 is measured, as in the converter's decision bench, and the run
 * length is that of 250 MS/s.
 
@@ -20,6 +20,11 @@ ren en_source EN 50
 ibias VDD NBIAS 20u
 xdiode1 NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xdiode2 NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* the bleeder reference of the bias block
+xref REFERENCE NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xhold PBIAS VDD REFERENCE 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbias1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CLOCK AND EQUALIZING PULSE
 * CLK rises at half a period; EQ starts at each falling edge.
@@ -34,11 +39,11 @@ rtapplus tap_source TAPPLUS 50
 rtapminus tap_source TAPMINUS 50
 vinplus inplus_source 0 {vcm+2m}
 rinplus inplus_source INPLUS 50
-xplus VDD 0 INPLUS TAPPLUS NBIAS EN CLK EQ OUTPPLUS OUTNPLUS saarl_slice
+xplus VDD 0 INPLUS TAPPLUS NBIAS PBIAS EN CLK EQ OUTPPLUS OUTNPLUS saarl_slice
 xsrplus VDD 0 OUTPPLUS OUTNPLUS QPLUS saarl_srlatch
 vinminus inminus_source 0 {vcm-2m}
 rinminus inminus_source INMINUS 50
-xminus VDD 0 INMINUS TAPMINUS NBIAS EN CLK EQ OUTPMINUS OUTNMINUS saarl_slice
+xminus VDD 0 INMINUS TAPMINUS NBIAS PBIAS EN CLK EQ OUTPMINUS OUTNMINUS saarl_slice
 xsrminus VDD 0 OUTPMINUS OUTNMINUS QMINUS saarl_srlatch
 * encoder inputs and wire, as in the converter's decision bench
 cqplus QPLUS 0 24f

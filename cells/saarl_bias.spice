@@ -1,4 +1,4 @@
-.subckt saarl_bias VDD VSS IBIAS PD EN
+.subckt saarl_bias VDD VSS IBIAS PD EN PBIAS
 
 * MIRROR REFERENCE
 * IBIAS is the mirror's gate line for every slice. Two units take the 20 uA, so a tail of four
@@ -8,6 +8,15 @@
 xdiode1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, 10 uA
 xdiode2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
 
+* BLEEDER REFERENCE
+* One reference sets PBIAS for the bleeders of all fifteen slices. It stays on in power-down, as the
+* mirror does, because the line carries about 2 pF of bleeder gates and its diode alone would take
+* tens of cycles to bring it back.
+xref REFERENCE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, 10 uA
+xhold PBIAS VDD REFERENCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; B4, the series switch of each slice's former reference, held on, so PBIAS keeps its operating point
+xpbias1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, two bleeder units take the 10 uA
+xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+
 * POWER-DOWN
 xinvp EN PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; B3, raises 15 pairs of switch gates (about 0.2 pF) within a few ns
 xinvn EN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; B3
@@ -15,4 +24,5 @@ xinvn EN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * WIRE LOADS
 cwire_ibias IBIAS VSS 2f
 cwire_en EN VSS 1f
+cwire_pbias PBIAS VSS 2f
 .ends saarl_bias

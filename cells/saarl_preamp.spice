@@ -1,4 +1,4 @@
-.subckt saarl_preamp VDD VSS INP INN NBIAS EN EQ OUTP OUTN
+.subckt saarl_preamp VDD VSS INP INN NBIAS PBIAS EN EQ OUTP OUTN
 
 * TAIL
 xtail1 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, six units copy 60 uA, 30 uA a side for gm at the decision
@@ -57,12 +57,8 @@ xcrossn3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as
 
 * BLEEDERS
 * Each side takes 25 of its 30 uA from a long PMOS source, so the loads carry about 5 uA and
-* their lower gm keeps the gain above 23 dB at every corner with k = 0.6. The bleeder bias takes
-* one 10 uA mirror unit.
-xref REFERENCE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, 10 uA reference
-xenref PBIAS EN REFERENCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; P13, PBIAS has a volt of room
-xpbias1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, two units take the 10 uA
-xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+* their lower gm keeps the gain above 23 dB at every corner with k = 0.6. PBIAS comes from the one
+* bleeder reference in the bias block, two of these units on 10 uA.
 xbleedp1 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, 25 uA a side, low gm keeps its offset share small
 xbleedp2 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedp3 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5

@@ -37,11 +37,12 @@ CROSSINGS = {
 ENTRIES = [
     ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 6 in each tail, 1 for the bleeder bias"),
     ("B3", "saarl_bias", "xinvn", 1, "power-down inverter (with a 1 um PMOS)"),
+    ("B4", "saarl_bias", "xhold", 1, "series switch of the bleeder reference, held on"),
     ("P1", "saarl_preamp", "xinp1", 4, "input pair, a side"),
     ("P2", "saarl_preamp", "xdump1", 2, "neutralizing dummies, a side"),
     ("P3", "saarl_preamp", "xdiodep1", 5, "diode load, a side"),
     ("P4", "saarl_preamp", "xcrossp1", 3, "cross-coupled load, a side"),
-    ("P5", "saarl_preamp", "xbleedp1", 5, "bleeder, a side (2 more as the bias diode)"),
+    ("P5", "saarl_preamp", "xbleedp1", 5, "bleeder, a side (2 more as the PBIAS diode in the bias block)"),
     ("P6", "saarl_preamp", "xeqn1", 3, "equalizer, NMOS half"),
     ("P7", "saarl_preamp", "xeqp1", 3, "equalizer, PMOS half"),
     ("P8", "saarl_preamp", "xdownp", 1, "equalizer pull-down, a side, for the start of EQ"),
@@ -49,7 +50,6 @@ ENTRIES = [
     ("P10", "saarl_preamp", "xstopp", 1, "pull-down stop switch, a side"),
     ("P11", "saarl_preamp", "xdelay1p", 1, "pull-down stop delay, first PMOS (the other three devices 0.42/0.15 um)"),
     ("P12", "saarl_preamp", "xentail", 1, "tail power-down switch"),
-    ("P13", "saarl_preamp", "xenref", 1, "bleeder reference power-down switch"),
     ("L1", "saarl_latch", "xm9_1", 16, "folded input M9, M10, a side"),
     ("L2", "saarl_latch", "xm11", 1, "cross-coupled PMOS M11, M12"),
     ("L3", "saarl_latch", "xm13", 1, "cross-coupled NMOS M13, M14"),
@@ -149,22 +149,22 @@ def preamp_nodes(runner, vdd):
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
 vclk CLK 0 0
 veq EQ 0 0
 vbottom BOTTOM 0 {TAP_BOTTOM}
 vtop TOP 0 {TAP_TOP}
-xprebottom VDD 0 BOTTOM BOTTOM NBIAS EN EQ PBOTTOM NBOTTOM saarl_preamp
+xprebottom VDD 0 BOTTOM BOTTOM NBIAS PBIAS EN EQ PBOTTOM NBOTTOM saarl_preamp
 xlatbottom VDD 0 PBOTTOM NBOTTOM CLK OPB ONB saarl_latch
-xpretop VDD 0 TOP TOP NBIAS EN EQ PTOP NTOP saarl_preamp
+xpretop VDD 0 TOP TOP NBIAS PBIAS EN EQ PTOP NTOP saarl_preamp
 xlattop VDD 0 PTOP NTOP CLK OPT ONT saarl_latch
 .control
 set num_threads=1
 op
-print v(NBIAS) v(PBOTTOM) v(NBOTTOM) v(xprebottom.TAIL) v(xprebottom.MIRROR) v(xprebottom.PBIAS) v(PTOP) v(NTOP) v(xpretop.TAIL) v(xpretop.MIRROR) v(xpretop.PBIAS)
+print v(NBIAS) v(PBOTTOM) v(NBOTTOM) v(xprebottom.TAIL) v(xprebottom.MIRROR) v(PBIAS) v(PTOP) v(NTOP) v(xpretop.TAIL) v(xpretop.MIRROR)
 .endc"""
-    names = ["v(nbias)", "v(pbottom)", "v(nbottom)", "v(xprebottom.tail)", "v(xprebottom.mirror)", "v(xprebottom.pbias)",
-             "v(ptop)", "v(ntop)", "v(xpretop.tail)", "v(xpretop.mirror)", "v(xpretop.pbias)"]
+    names = ["v(nbias)", "v(pbottom)", "v(nbottom)", "v(xprebottom.tail)", "v(xprebottom.mirror)", "v(pbias)",
+             "v(ptop)", "v(ntop)", "v(xpretop.tail)", "v(xpretop.mirror)"]
     values = runner.run("preamplifier operating point", body, names)
     if abs(values["v(pbottom)"] - values["v(nbottom)"]) > 1e-3 or abs(values["v(ptop)"] - values["v(ntop)"]) > 1e-3:
         raise SizingError("the preamplifier outputs do not balance with equal inputs")
@@ -172,7 +172,7 @@ print v(NBIAS) v(PBOTTOM) v(NBOTTOM) v(xprebottom.TAIL) v(xprebottom.MIRROR) v(x
     for tap, name, vcm in (("bottom", "bottom", TAP_BOTTOM), ("top", "top", TAP_TOP)):
         nodes[tap] = dict(vcm=vcm, nbias=values["v(nbias)"], out=values[f"v(p{name})"],
                           tail=values[f"v(xpre{name}.tail)"],
-                          mirror=values[f"v(xpre{name}.mirror)"], pbias=values[f"v(xpre{name}.pbias)"])
+                          mirror=values[f"v(xpre{name}.mirror)"], pbias=values["v(pbias)"])
     return nodes
 
 

@@ -3,7 +3,6 @@
 array set size {
     mirror   {n  2    0.5}
     switch   {n  2    0.15}
-    enref    {n  1    0.15}
     pair     {nl 5    0.5}
     neutral  {n  5    0.5}
     load     {p  0.8  0.18}
@@ -34,13 +33,11 @@ array set size {
 # FINGER COUNTS
 # Fingers of the sizes above.
 set count(mirror)   12 ;# tail mirror, all units
-set count(ref)      2  ;# bleeder reference
 set count(switch)   2  ;# tail switch
 set count(pair)     8  ;# input pair, each side
 set count(neutral)  4  ;# neutralizing dummies, each side
 set count(diode)    5  ;# diode loads, each side
 set count(cross)    3  ;# cross-coupled loads, each side
-set count(pbias)    2  ;# bleeder bias diode
 set count(bleed)    5  ;# bleeders, each side
 set count(m9)       8  ;# latch input, each side
 set count(m13)      2  ;# latch NMOS, each side
@@ -61,7 +58,7 @@ array set trunk {
     INP -8.6    INN 8.6
     VDD {-9.4 9.4}
     VSS {-10.2 10.2}
-    MIRROR 0    REFERENCE 1.6   TAIL -0.8   PBIAS 0
+    MIRROR 0    TAIL -0.8
     EQ {-0.8 0.8}   EQB {-1.6 1.6}   EQDELAY {-2.4 2.4}   EQLATE {-3.2 3.2}
     TAILL {-3.6 3.6}   CLK 0
     KP -4.4     KN 4.4
@@ -430,18 +427,16 @@ box 0 0 0 0
 units microns
 set serial 0
 
-# tail mirror and bleeder reference
-set half [expr {$count(mirror) / 2}]
-set fingers [concat [repeat {MIRROR NBIAS VSS} $half] [repeat {REFERENCE NBIAS VSS} $count(ref)] [repeat {MIRROR NBIAS VSS} $half]]
+# tail mirror
+set fingers [repeat {MIRROR NBIAS VSS} $count(mirror)]
 set w [lindex $size(mirror) 1]
 set y [expr {$w / 2.0 + 1.0}]
-lassign [row mirror $fingers 0 $y tracks {VSS -0.6 MIRROR 0 REFERENCE 0.6} top NBIAS tie edges] xr yr
+lassign [row mirror $fingers 0 $y tracks {VSS -0.6 MIRROR 0} top NBIAS tie edges] xr yr
 set y [expr {$y + $yr + 0.6}]
 
 # power-down switches
-set switches [concat [repeat {switch TAIL EN MIRROR} [expr {$count(switch) / 2}]] \
-    [list {enref PBIAS EN REFERENCE}] [repeat {switch MIRROR EN TAIL} [expr {$count(switch) / 2}]]]
-lassign [band $y $switches {MIRROR REFERENCE TAIL EN PBIAS}] xr top
+set switches [concat [repeat {switch TAIL EN MIRROR} [expr {$count(switch) / 2}]] [repeat {switch MIRROR EN TAIL} [expr {$count(switch) / 2}]]]
+lassign [band $y $switches {MIRROR TAIL EN}] xr top
 set y [expr {$top + 0.5}]
 
 # input pair rows
@@ -501,12 +496,12 @@ set y [expr {$top + 0.8 + [ringy p $w]}]
 row eqp [repeat {PREP EQB PREN} 3] 0 $y tracks {PREP 1.0 PREN -1.0} top EQB bottom EQB
 set y [expr {$y + [ringy p $w] + 0.5}]
 
-# bleeders and their bias
+# bleeders
 set w [lindex $size(bleed) 1]
 set side [repeat {PREP PBIAS VDD} $count(bleed)]
-set fingers [concat $side [repeat {PBIAS PBIAS VDD} $count(pbias)] [string map {PREP PREN} $side]]
+set fingers [concat $side [string map {PREP PREN} $side]]
 set y [expr {$y + $w / 2.0 + 1.1}]
-row bleed $fingers 0 $y tracks {VDD -0.75 PREP -0.23 PREN -0.23 PBIAS 0.5} top PBIAS tie edges
+row bleed $fingers 0 $y tracks {VDD -0.75 PREP -0.23 PREN -0.23} top PBIAS tie edges
 set y [expr {$y + $w / 2.0 + 1.1 + 0.4}]
 
 # diode and cross-coupled loads
@@ -578,7 +573,7 @@ foreach net {VDD VSS INP INN CLK OUTP OUTN} {
     pin $net m3 $x [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
 }
 pin EQ m3 [lindex $trunk(EQ) 0] [lindex [lsort -real $hooks(EQ)] 0]
-foreach net {NBIAS EN} {
+foreach net {NBIAS PBIAS EN} {
     pin $net m2 {*}[lindex $tracks($net) 0]
 }
 
