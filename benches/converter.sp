@@ -66,7 +66,7 @@ cload3 d3 0 10f
 * still resolved, because the truncation-error control shortens the step around them.
 .option klu
 .tran 100p {stop}
-.save v(clk) v(pd) v(rst_n) v(vin) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd)
+.save v(clk) v(pd) v(rst_n) v(vin) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) v(xadc.PBIAS)
 
 .control
 set num_threads=1
@@ -83,6 +83,7 @@ let d2 = v(d2)
 let d3 = v(d3)
 let ivdd = -i(vdd)
 let vdd = v(vdd)
-wrdata converter.dat clk pd rst_n vin d0 d1 d2 d3 ivdd vdd
+let pbias = v(xadc.PBIAS)
+wrdata converter.dat clk pd rst_n vin d0 d1 d2 d3 ivdd vdd pbias
 .endc
 .end

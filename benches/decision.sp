@@ -29,10 +29,12 @@ Saarl decision time, metastable level and overdrive recovery of one slice
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN saarl_bias
-* The other eight slices' mirror gates on NBIAS: six tail units and the bleeder reference a slice,
-* 10.2 fF each (cgg of a 4/0.5 um unit at the tt operating point of the schematic preamplifier).
-cslices_nbias NBIAS 0 572f
+xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
+* The other eight slices' gates on the bias lines: six tail units a slice on NBIAS (cgg 10.2 fF
+* each) and ten bleeders a slice on PBIAS (cgg 10.8 fF each), from the tt operating point of the
+* schematic preamplifier.
+cslices_nbias NBIAS 0 490f
+cslices_pbias PBIAS 0 867f
 
 * CLOCK DRIVER
 * CLK rises at half a period and every period after; EQS starts at each falling edge.
@@ -64,18 +66,18 @@ rtapaltminus tap_source TAPALTMINUS 50
 * PLUS AND MINUS
 vinplus inplus_source 0 {vcm+2m}
 rinplus inplus_source INPLUS 50
-xplus VDD 0 INPLUS TAPPLUS NBIAS EN CLKS EQS OUTPPLUS OUTNPLUS saarl_slice
+xplus VDD 0 INPLUS TAPPLUS NBIAS PBIAS EN CLKS EQS OUTPPLUS OUTNPLUS saarl_slice
 xsrplus VDD 0 OUTPPLUS OUTNPLUS QPLUS saarl_srlatch
 vinminus inminus_source 0 {vcm-2m}
 rinminus inminus_source INMINUS 50
-xminus VDD 0 INMINUS TAPMINUS NBIAS EN CLKS EQS OUTPMINUS OUTNMINUS saarl_slice
+xminus VDD 0 INMINUS TAPMINUS NBIAS PBIAS EN CLKS EQS OUTPMINUS OUTNMINUS saarl_slice
 xsrminus VDD 0 OUTPMINUS OUTNMINUS QMINUS saarl_srlatch
 
 * METASTABLE
 vmeta meta_source 0 {vcm}
 rinmeta meta_source INMETA 50
 rtapmeta meta_source TAPMETA 50
-xmeta VDD 0 INMETA TAPMETA NBIAS EN CLKS EQS OUTPMETA OUTNMETA saarl_slice
+xmeta VDD 0 INMETA TAPMETA NBIAS PBIAS EN CLKS EQS OUTPMETA OUTNMETA saarl_slice
 xsrmeta1 VDD 0 OUTPMETA OUTNMETA QMETA1 saarl_srlatch
 xsrmeta2 VDD 0 OUTNMETA OUTPMETA QMETA2 saarl_srlatch
 .ic v(QMETA1)={vdd} v(xsrmeta1.QB)=0 v(QMETA2)={vdd} v(xsrmeta2.QB)=0
@@ -83,21 +85,21 @@ xsrmeta2 VDD 0 OUTNMETA OUTPMETA QMETA2 saarl_srlatch
 * RECOVERY FROM FULL SCALE
 vinfullhigh infullhigh_source 0 pwl(0 1.2 {tstep} 1.2 {tstep+tedge} {vcm-2m})
 rinfullhigh infullhigh_source INFULLHIGH 50
-xfullhigh VDD 0 INFULLHIGH TAPFULLHIGH NBIAS EN CLKS EQS OUTPFULLHIGH OUTNFULLHIGH saarl_slice
+xfullhigh VDD 0 INFULLHIGH TAPFULLHIGH NBIAS PBIAS EN CLKS EQS OUTPFULLHIGH OUTNFULLHIGH saarl_slice
 xsrfullhigh VDD 0 OUTPFULLHIGH OUTNFULLHIGH QFULLHIGH saarl_srlatch
 vinfulllow infulllow_source 0 pwl(0 0.8 {tstep} 0.8 {tstep+tedge} {vcm+2m})
 rinfulllow infulllow_source INFULLLOW 50
-xfulllow VDD 0 INFULLLOW TAPFULLLOW NBIAS EN CLKS EQS OUTPFULLLOW OUTNFULLLOW saarl_slice
+xfulllow VDD 0 INFULLLOW TAPFULLLOW NBIAS PBIAS EN CLKS EQS OUTPFULLLOW OUTNFULLLOW saarl_slice
 xsrfulllow VDD 0 OUTPFULLLOW OUTNFULLLOW QFULLLOW saarl_srlatch
 
 * ALTERNATING 2 MV
 vinaltplus inaltplus_source 0 pwl(0 {vcm-2m} {tstep} {vcm-2m} {tstep+tedge} {vcm+2m})
 rinaltplus inaltplus_source INALTPLUS 50
-xaltplus VDD 0 INALTPLUS TAPALTPLUS NBIAS EN CLKS EQS OUTPALTPLUS OUTNALTPLUS saarl_slice
+xaltplus VDD 0 INALTPLUS TAPALTPLUS NBIAS PBIAS EN CLKS EQS OUTPALTPLUS OUTNALTPLUS saarl_slice
 xsraltplus VDD 0 OUTPALTPLUS OUTNALTPLUS QALTPLUS saarl_srlatch
 vinaltminus inaltminus_source 0 pwl(0 {vcm+2m} {tstep} {vcm+2m} {tstep+tedge} {vcm-2m})
 rinaltminus inaltminus_source INALTMINUS 50
-xaltminus VDD 0 INALTMINUS TAPALTMINUS NBIAS EN CLKS EQS OUTPALTMINUS OUTNALTMINUS saarl_slice
+xaltminus VDD 0 INALTMINUS TAPALTMINUS NBIAS PBIAS EN CLKS EQS OUTPALTMINUS OUTNALTMINUS saarl_slice
 xsraltminus VDD 0 OUTPALTMINUS OUTNALTMINUS QALTMINUS saarl_srlatch
 
 * THERMOMETER LOADS
