@@ -11,8 +11,8 @@ Saarl decision time, metastable level and overdrive recovery of one slice
 *   altminus      the tap plus 2 mV in cycle 0, then the tap minus 2 mV
 * OUTP falls when INP is above INN, so the losing output is OUTP for a positive input.
 * The clock driver makes CLKS and EQS, so each corner gets its own equalizing pulse width, and
-* capacitors stand in for the other eight slices on those nets and on NBIAS. Times are taken from the CLK pin
-* (after the 50 ohm source) at mid-supply, so they include the clock driver.
+* capacitors stand in for the other eight slices on those nets and on the bias lines. Times are
+* taken from the CLK pin (after the 50 ohm source) at mid-supply, so they include the clock driver.
 
 .include ../cells/saarl_bias.spice
 .include ../cells/saarl_preamp.spice
