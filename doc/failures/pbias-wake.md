@@ -2,7 +2,7 @@
 
 ## What failed
 
-The converter bench reads PBIAS at the fourth rising CLK edge after PD falls and compares it with PBIAS at the last rising edge before PD rises (pbias_wake_v, pbias_wake_error_mv). The aim is 5 mV at every corner. With the shared bleeder reference of commit bd9ade6, which stays on in power-down, PBIAS is still about 45 mV low at the fourth edge:
+The converter bench reads PBIAS at the fourth rising CLK edge after PD falls and compares it with PBIAS at the last rising edge before PD rises (pbias_wake_v, pbias_wake_error_mv). The aim is 5 mV at every corner. With the shared bleeder reference of commit bd9ade6, which stays on in power-down, PBIAS is still 43 to 51 mV low at the fourth edge:
 
 | Corner | Rate | PBIAS before PD (V) | pbias_wake_v (V) | pbias_wake_error_mv |
 |---|---|---|---|---|
@@ -10,8 +10,12 @@ The converter bench reads PBIAS at the fourth rising CLK edge after PD falls and
 | tt | 300 MS/s | 0.562 | 0.517 | -44.8 |
 | ss_cold | 250 MS/s | 0.291 | 0.245 | -46.2 |
 | ss_cold | 300 MS/s | 0.289 | 0.246 | -42.6 |
+| ss_hot | 250 MS/s | 0.488 | 0.437 | -50.5 |
+| ss_hot | 300 MS/s | 0.488 | 0.443 | -45.3 |
+| ff_cold | 250 MS/s | 0.676 | 0.630 | -46.6 |
+| ff_cold | 300 MS/s | 0.677 | 0.633 | -44.1 |
 
-Runs: `signoff sim signoff/saarl.toml converter --corner tt -j 2 --out /tmp/bench-conv-tt` and the same with `--corner ss_cold`, on commit f02a311, with the extracted slice. wake_cycles is still 3 at both corners, because the held mid-code input lies 12.5 mV from the nearest taps. A slice with its input near its threshold will see the error.
+Runs: `signoff sim signoff/saarl.toml converter --corner tt -j 2 --out /tmp/bench-conv-tt` and the same with `--corner ss_cold`, `ss_hot` and `ff_cold` (each in its own folder), on commit f02a311, with the extracted slice. wake_cycles is still 3 at every corner, because the held mid-code input lies 12.5 mV from the nearest taps. A slice with its input near its threshold will see the error.
 
 ## Cause
 
