@@ -12,7 +12,7 @@ OUTPUT = Path(__file__).with_name("saarl_adc.spice")
 VIN_WIRE_FF = 60      # input line past 15 slices, about 300 um of met2
 TAP_WIRE_FF = 8       # tap to its slice, about 40 um
 THERMOMETER_WIRE_FF = 6
-CLOCK_WIRE_FF = 80    # CLKS and EQS spines past 15 slices
+CLOCK_WIRE_FF = 80    # CLKS, EQS and bias-line spines past 15 slices
 
 
 def lines():
@@ -42,6 +42,7 @@ def lines():
     yield f"cwire_clks CLKS VSS {CLOCK_WIRE_FF}f"
     yield f"cwire_eqs EQS VSS {CLOCK_WIRE_FF}f"
     yield f"cwire_ibias IBIAS VSS {CLOCK_WIRE_FF}f"
+    yield f"cwire_pbias PBIAS VSS {CLOCK_WIRE_FF}f"
     yield f"cwire_en EN VSS {CLOCK_WIRE_FF}f"
     for k in range(1, SLICES + 1):
         yield f"cwire_t{k} T{k} VSS {TAP_WIRE_FF}f"
