@@ -2,9 +2,9 @@ Saarl preamplifier gain, loop gain of the cross-coupled load and hysteresis
 * The preamplifier drives a latch held in reset, its real load. The input moves against a tap
 * held at vcm.
 *   gain_db     slope of OUTP - OUTN against INP - INN where the outputs balance, from a DC sweep
-*   loop_gain   T = (Gcm - Gdm)/(Gcm + Gdm) from two DC current injections at the balanced
-*               input, with Gdm = gm_d - gm_c + gds and Gcm = gm_d + gm_c + gds a side. The tail
-*               removes the pair's gds from Gcm, which makes T read about 0.03 low.
+*   loop_gain   T = (Gcm - Gdm)/(Gcm + Gdm) from AC current injections into the outputs, with
+*               Gdm = gm_d - gm_c + gds and Gcm = gm_d + gm_c + gds a side. The tail removes the
+*               pair's gds from Gcm, which makes T read about 0.03 low.
 *   triangle    +-10 mV around the balance in 2 us each way, written out for saarl.trip, which
 *               prints hysteresis_mv (up trip minus down trip).
 
@@ -42,8 +42,8 @@ cwire_prep PREP 0 30f
 cwire_pren PREN 0 30f
 
 * CURRENT INJECTION
-iinjp 0 PREP dc 0
-iinjn 0 PREN dc 0
+iinjp 0 PREP dc 0 ac 0
+iinjn 0 PREN dc 0 ac 0
 
 .control
 set num_threads=1
@@ -52,6 +52,7 @@ save v(INP) v(INN) v(PREP) v(PREN) v(tap_source)
 * GAIN
 op
 let tap = v(tap_source)
+set equalin = $&tap
 let low = tap-10m
 let high = tap+10m
 dc vin $&low $&high 20u
@@ -64,26 +65,33 @@ let gain_db = 20*log10(slopebalance)
 print gain_db
 
 * LOOP GAIN
-* 100 nA moves the outputs by a few mV, well inside the linear range.
-* Each op makes a new plot, so results are carried over in shell variables.
-alter vin $&balance
-op
-let vpdiff = v(PREP)-v(PREN)
-let vpsum = v(PREP)+v(PREN)
-set basediff = $&vpdiff
-set basesum = $&vpsum
-alter iinjp 100n
-alter iinjn -100n
-op
-let gdm = 200e-9/(v(PREP)-v(PREN)-$basediff)
-set gdm = $&gdm
-alter iinjn 100n
-op
-let gcm = 200e-9/(v(PREP)+v(PREN)-$basesum)
-let loop_gain = (gcm-$gdm)/(gcm+$gdm)
+* Conductances of the output nodes from unit AC injections at two operating points: at the
+* balance found above, and with the inputs equal. A latching load jumps at its balance in the
+* sweep, but with equal inputs the symmetric cell has its symmetric point, unstable or not, as an
+* operating point, and there Gdm is negative and T above 1. The larger T stands.
+set balancein = $&balance
+set worst = -1
+foreach input $balancein $equalin
+  alter vin $input
+  op
+  alter @iinjp[acmag] = 1
+  alter @iinjn[acmag] = -1
+  ac lin 1 1 1
+  let gdm = 2/real(v(PREP)-v(PREN))
+  set gdm = $&gdm
+  alter @iinjn[acmag] = 1
+  ac lin 1 1 1
+  let gcm = 2/real(v(PREP)+v(PREN))
+  let both = vector(2)
+  let both[0] = (gcm-$gdm)/(gcm+$gdm)
+  let both[1] = $worst
+  let larger = vecmax(both)
+  set worst = $&larger
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+end
+let loop_gain = $worst
 print loop_gain
-alter iinjp 0
-alter iinjn 0
 
 * HYSTERESIS
 tran 2n 4u
