@@ -35,25 +35,28 @@ xdumn1 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 
 xdumn2 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
 
 * DIODE LOADS
-xdiodep1 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3, L sets Vsg near 0.95 V at ss_cold for headroom
-xdiodep2 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdiodep3 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdiodep4 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdiodep5 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdioden1 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdioden2 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdioden3 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdioden4 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
-xdioden5 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+* The slow PMOS of the kit's sf section needs the most Vsg (1.00 V at 0.18 um, -40 C, 1.62 V), which left
+* the pair 69 mV at the top tap. At 0.16 um they take 49 mV less, enough for 0.11 V and 20 dB there;
+* shorter loads cost M9 and M10 more width for the same current.
+xdiodep1 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3, 0.16 um for 0.1 V on the pair at the top tap at sf cold
+xdiodep2 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdiodep3 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdiodep4 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdiodep5 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden1 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden2 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden3 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden4 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
+xdioden5 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P3
 
 * CROSS-COUPLED LOADS
 * Three units against five diode units make k = 0.6 (Zheng and Fan, Section 2.4).
-xcrossp1 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4, T below 1 at ff_cold with 3 sigma
-xcrossp2 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
-xcrossp3 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
-xcrossn1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
-xcrossn2 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
-xcrossn3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossp1 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4, T below 1 at ff_cold with 3 sigma
+xcrossp2 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossp3 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossn1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossn2 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
+xcrossn3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
 
 * BLEEDERS
 * Each side takes 25 of its 30 uA from a long PMOS source, so the loads carry about 5 uA and

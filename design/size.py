@@ -26,10 +26,23 @@ CORNERS = {
 }
 
 # CROSSINGS
-# Outside the signoff corners, for the table only.
+# Outside the signoff corners, for the table only, named as in design/crossings.toml.
 CROSSINGS = {
-    "ff_hot_1v62": dict(process="ff", vdd=1.62, temp=125, rescap="res_low__cap_low", rc="low"),
-    "ss_cold_1v98": dict(process="ss", vdd=1.98, temp=-40, rescap="res_high__cap_high", rc="high"),
+    "ff_1v62_hot": dict(process="ff", vdd=1.62, temp=125, rescap="res_low__cap_low", rc="low"),
+    "ss_1v98_cold": dict(process="ss", vdd=1.98, temp=-40, rescap="res_high__cap_high", rc="high"),
+    "sf_1v62_cold": dict(process="sf", vdd=1.62, temp=-40, rescap="res_typical__cap_typical", rc="nom"),
+}
+
+# FIRST-CUT M9, M10 CURRENT
+# Sum of the sixteen first-cut units (1.6/0.15 um, loads at 0.18 um) at the latch's balance, top and
+# bottom tap, in uA, from this script at commit 0a55fe6. Design review DR28 holds the current within
+# 10% of these, because its share of the latch current sets how much M13, M14 mismatch reaches the input.
+FIRST_CUT_M9 = {
+    "tt": (83.59, 64.98), "ss_cold": (68.84, 51.80), "ss_hot": (61.90, 49.03),
+    "ff_cold": (123.32, 96.91), "ff_hot": (109.37, 90.59),
+    "ss_1v98_cold": (73.13, 49.46), "ff_1v62_hot": (96.00, 81.94), "sf_1v62_cold": (97.37, 80.55),
+    "sf_1v62_hot": (85.89, 72.24), "fs_1v62_cold": (69.23, 51.45), "fs_1v62_hot": (67.70, 54.40),
+    "tt_passives_high": (83.59, 64.98), "tt_passives_low": (83.59, 64.98),
 }
 
 # DEVICE TABLE ENTRIES
@@ -265,8 +278,11 @@ def preamp_devices(runner, header, sizes, nodes, vdd):
 
 
 # LATCH
-def latch_metastable(runner, vdd, input_level):
-    """Metastable level of the latch with its clock high and both inputs at the preamplifier output."""
+def latch_metastable(runner, sizes, vdd, input_level):
+    """Metastable level of the latch and the M9, M10 current there, clock high and both inputs at
+    the preamplifier output."""
+    m9 = sizes[("saarl_latch", "xm9_1")]
+    m9_probe = probe("xlatch.xm9_1", m9["model"], ("id",))[0]
     body = f"""
 vdd VDD 0 {vdd}
 vclk CLK 0 {vdd}
@@ -277,13 +293,15 @@ xlatch VDD 0 IN IN CLK OUTP OUTN saarl_latch
 set num_threads=1
 op
 print v(xlatch.XP) v(xlatch.XN) v(xlatch.TAIL) v(OUTP) v(OUTN)
+print {m9_probe}
 .endc"""
-    names = ["v(xlatch.xp)", "v(xlatch.xn)", "v(xlatch.tail)", "v(outp)", "v(outn)"]
+    names = ["v(xlatch.xp)", "v(xlatch.xn)", "v(xlatch.tail)", "v(outp)", "v(outn)", m9_probe]
     values = runner.run("latch metastable level", body, names)
     if abs(values["v(xlatch.xp)"] - values["v(xlatch.xn)"]) > 1e-3:
         raise SizingError("the latch operating point is not the balanced one")
     return dict(vm=values["v(xlatch.xp)"], tail=values["v(xlatch.tail)"],
-                buffered=min(values["v(outp)"], values["v(outn)"]))
+                buffered=min(values["v(outp)"], values["v(outn)"]),
+                m9_current=units(sizes, "saarl_latch", "xm9_") * abs(values[m9_probe.lower()]))
 
 
 def latch_devices(runner, sizes, vdd, metastable):
@@ -324,15 +342,21 @@ def size_corner(header, netlist, folder, vdd):
     runner = Runner(header, netlist, folder)
     nodes = preamp_nodes(runner, vdd)
     preamp = preamp_devices(runner, header, sizes, nodes, vdd)
-    metastable = latch_metastable(runner, vdd, nodes["top"]["out"])
-    latch = latch_devices(runner, sizes, vdd, metastable)
+    metastable = {tap: latch_metastable(runner, sizes, vdd, node["out"]) for tap, node in nodes.items()}
+    latch = latch_devices(runner, sizes, vdd, metastable["top"])
     return dict(nodes=nodes, preamp=preamp, metastable=metastable, latch=latch, vdd=vdd)
 
 
-def figures(result):
+def figures(result, corner=None):
     """The figures that the sizing bench prints, in order."""
     top, bottom = result["preamp"]["top"], result["preamp"]["bottom"]
     latch, metastable, vdd = result["latch"], result["metastable"], result["vdd"]
+    m9 = {tap: 1e6 * metastable[tap]["m9_current"] for tap in ("top", "bottom")}
+    first = FIRST_CUT_M9.get(corner)
+    against = []
+    if first is not None:
+        against = [("m9_first_cut_top_ua", first[0]), ("m9_first_cut_bottom_ua", first[1]),
+                   ("m9_change_pct", max((100 * (m9["top"] / first[0] - 1), 100 * (m9["bottom"] / first[1] - 1)), key=abs))]
     return [
         ("latch_overdrive_v", latch["overdrive"]),
         ("beta", latch["beta"]),
@@ -354,8 +378,12 @@ def figures(result):
         ("loop_gain_top", top["loop_gain"]),
         ("loop_gain_3sigma_top", top["loop_gain_3sigma"]),
         ("loop_gain_3sigma_bottom", bottom["loop_gain_3sigma"]),
-        ("vm_v", metastable["vm"]),
-        ("vm_margin_v", metastable["vm"] - vdd / 2),
+        ("m9_current_top_ua", m9["top"]),
+        ("m9_current_bottom_ua", m9["bottom"]),
+    ] + against + [
+        ("vm_top_v", metastable["top"]["vm"]),
+        ("vm_bottom_v", metastable["bottom"]["vm"]),
+        ("vm_margin_v", min(metastable["top"]["vm"], metastable["bottom"]["vm"]) - vdd / 2),
     ]
 
 
@@ -386,11 +414,15 @@ def table(results, folder):
         lines.append(f"| {entry} | {1e6 * current:.2f} | {gm / current:.1f} | {1e6 * key('gds'):.2f} | {abs(key('vdsat')):.3f} |")
 
     lines += ["", "## Figures at each corner", "",
-              "The last two columns are crossings outside the signoff corners: fast and hot at 1.62 V, slow and cold at 1.98 V.", "",
+              "The last three columns are crossings outside the signoff corners: fast and hot at 1.62 V, slow and cold "
+              "at 1.98 V, and the kit's sf section (fast NMOS, slow PMOS) cold at 1.62 V, which bounds the top-tap headroom. "
+              "The M9, M10 currents are the sum of one side's units at the latch's balance (clock high, both inputs at "
+              "the preamplifier output of that tap), beside the first cut's.", "",
               "| Figure | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
-    names = [name for name, _ in figures(results["tt"])]
+    names = [name for name, _ in figures(results["tt"], "tt")]
     for index, name in enumerate(names):
-        lines.append(f"| {name} | " + " | ".join(f"{figures(result)[index][1]:.4g}" for result in results.values()) + " |")
+        lines.append(f"| {name} | " + " | ".join(f"{figures(result, corner)[index][1]:.4g}"
+                                                for corner, result in results.items()) + " |")
 
     slow = results["ss_cold"]["latch"]
     lines += ["", "## Latch against the paper", "",
@@ -466,7 +498,7 @@ def main(argv):
     except (SizingError, KeyError, StopIteration) as error:
         print(f"size.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(result):
+    for name, value in figures(result, os.environ.get("SIGNOFF_CORNER")):
         print(f"{name} = {value:.6g}")
     return 0
 
