@@ -5,7 +5,7 @@ array set size {
     switch   {n  2    0.15}
     pair     {nl 5    0.5}
     neutral  {n  5    0.5}
-    load     {p  0.8  0.18}
+    load     {p  0.8  0.16}
     bleed    {p  2    1}
     eqn      {nl 4    0.15}
     eqp      {p  8    0.15}
@@ -16,10 +16,10 @@ array set size {
     delayp1  {p  0.42 0.3}
     delayp   {p  0.42 0.15}
     delayn   {n  0.42 0.15}
-    m9       {p  3.2  0.15}
+    m9       {p  5.6  0.15}
     m11      {p  1    0.15}
-    m13      {nl 6    0.6}
-    keep     {p  3.5  0.3}
+    m13      {nl 5    0.5}
+    keep     {p  5    0.3}
     keepoffp {p  0.42 0.15}
     keepoffn {nl 1    0.5}
     m15      {p  3    0.15}
@@ -321,8 +321,9 @@ proc band {y devices levels {pairs {}}} {
         lappend stubs [list $left [expr {$cx - $step}] $foot]
         lappend stubs [list $gate $cx [expr {$cy + $yp}]]
         lappend stubs [list $right [expr {$cx + $step}] $foot]
+        # a source on the well's own rail ties the ring; an nfet's drain on VDD only rises to its track
         foreach net [list $left $right] sign {-1 1} {
-            if {$net in {VDD VSS}} { mcon [expr {$cx + $sign * ($step + 0.02)}] [expr {$cy + $yr}] }
+            if {$net eq ($k eq "p" ? "VDD" : "VSS")} { mcon [expr {$cx + $sign * ($step + 0.02)}] [expr {$cy + $yr}] }
         }
     }
 
