@@ -37,9 +37,10 @@ xlatch VDD 0 PREP PREN CLK OUTP OUTN saarl_latch
 
 * WIRE LOADS
 * The preamplifier stays a schematic here, so its outputs carry the wiring that extraction of the
-* drawn slice finds on them.
-cwire_prep PREP 0 30f
-cwire_pren PREN 0 30f
+* drawn slice finds on them: 53.2 fF on each, 12.0 fF of it between the two.
+cwire_prep PREP 0 41.2f
+cwire_pren PREN 0 41.2f
+cwire_between PREP PREN 12f
 
 * CURRENT INJECTION
 iinjp 0 PREP dc 0 ac 0

@@ -5,61 +5,60 @@
 * the device shorter than the loads. Their share of the latch current sets how much of the M13, M14
 * mismatch reaches the input: 24 units at 0.18 um about halved it against 12, and 16 units at 0.15 um
 * with the 30 uA pair halved it again. The loads at 0.16 um took back most of the short-device gain
-* (1.6 to 1.9 times less current at the first cut's width), so the fingers went from 0.8 to 1.4 um.
-* Their current at the latch's balance still falls 17 to 43% below the first cut's, because the
-* higher Vm leaves the short device less Vds (sizing bench, m9_change_pct).
+* (1.6 to 1.9 times less current at the first cut's width), so the fingers went from 0.8 to 2.1 um.
+* At 1.4 um the bottom-tap offset sigma rose to 5.8 to 8.1 mV on the extracted slice; 2.1 um brought
+* it under 5 mV at every corner at the cost of about 65 ps at ss_hot (sizing bench, m9_change_pct).
 * A higher INP starves XP, so OUTP falls when INP is above INN.
-xm9_1 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1, two 1.4 um fingers, sixteen units
-xm9_2 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_3 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_4 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_5 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_6 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_7 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_8 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_9 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_10 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_11 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_12 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_13 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_14 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_15 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm9_16 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_1 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_2 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_3 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_4 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_5 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_6 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_7 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_8 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_9 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_10 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_11 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_12 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_13 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_14 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_15 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
-xm10_16 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; L1
+xm9_1 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1, two 2.1 um fingers, sixteen units
+xm9_2 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_3 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_4 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_5 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_6 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_7 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_8 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_9 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_10 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_11 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_12 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_13 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_14 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_15 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm9_16 XP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_1 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_2 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_3 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_4 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_5 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_6 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_7 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_8 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_9 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_10 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_11 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_12 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_13 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_14 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_15 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
+xm10_16 XN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 ; L1
 
 * CROSS-COUPLED INVERTERS M11 TO M14
 xm11 XP XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L2, minimum length for the lowest |Vthp|
 xm12 XN XP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L2
-xm13 XP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; L3, lvt keeps the overdrive positive, 10/0.5 um for gm against the drawn nodes and for Vm at ff_cold
+xm13 XP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; L3, lvt keeps the overdrive positive, 10/0.5 um: the 12/0.6 um pair took 0.1 ns more at ss_hot with 1.4 um M9 fingers
 xm14 XN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; L3
 
 * KEEPERS
 * With |Vthp| near 0.86 V at ss_cold (device table), M11 and M12 are off at any level above mid-supply, so
-* these sources hold the metastable level Vm 0.1 V above it. Their current falls at the hot and
+* these sources hold the metastable level Vm above it. Their current falls at the hot and
 * rises at the high-supply corners, against the drift of the NMOS side. Each is turned off by an
 * inverter of its own node once that side has lost, so no current flows after the decision. The
 * inverter switches 0.13 to 0.15 V under the buffer (0.63 V at ss_cold), well under Vm, because a
 * gate from the mid-supply buffer weakened the keepers at Vm and let the level collapse at ff_cold.
-* They are 5 um wide, with M13, M14 at 10/0.5 um, to hold Vm 0.1 V up at ff_cold, where the high
-* supply favours the NMOS side. The shorter M13 takes back the speed that the stronger keepers cost
-* at ss_hot; a longer keeper or a weaker tail lost the recovery case or 0.1 ns there.
-xkeepp XP KP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; L4, no current in reset because XP sits at VDD, 5 um for Vm at ff_cold
-xkeepn XN KN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; L4
+* Keepers of 5 um held Vm 0.1 V up at ff_cold but cost 0.09 ns at ss_hot on the extracted slice,
+* where the decision is tightest, so they stay at 3.5 um and Vm sits about 0.04 V up at ff_cold.
+xkeepp XP KP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L4, no current in reset because XP sits at VDD
+xkeepn XN KN VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L4
 xkeepoffp KP XP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L9, weak pull-up for a low threshold
 xkeepoffn KP XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L9, lvt keeps the threshold low at ss_cold
 xkeepoffpn KN XN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L9

@@ -16,10 +16,10 @@ array set size {
     delayp1  {p  0.42 0.3}
     delayp   {p  0.42 0.15}
     delayn   {n  0.42 0.15}
-    m9       {p  5.6  0.15}
+    m9       {p  8.4  0.15}
     m11      {p  1    0.15}
     m13      {nl 5    0.5}
-    keep     {p  5    0.3}
+    keep     {p  3.5  0.3}
     keepoffp {p  0.42 0.15}
     keepoffn {nl 1    0.5}
     m15      {p  3    0.15}
