@@ -2,13 +2,13 @@
 
 ## What failed
 
-The metastable level sat 0.022 to 0.029 V above mid-supply at ff_cold on the extracted slice of main (`signoff sim signoff/saarl.toml decision --corner ff_cold -j 2`, commit 0a55fe6), against the 0.1 V of design review DR7. Every change that lifted it at ff_cold also slowed the ss_hot decision, or lost the recovery case.
+The metastable level sat 0.022 to 0.029 V above mid-supply at ff_cold on the extracted slice of the first cut (`signoff sim signoff/saarl.toml decision --corner ff_cold -j 2`, commit 0a55fe6), against the 0.1 V of design review DR7. Every change that lifted it at ff_cold also slowed the ss_hot decision, or lost the recovery case.
 
-The runs below use the decision bench at 250 MS/s on the schematic slice with main's drawn wiring added as capacitors (a copy of the configuration without the slice's layout entry), so that the bench follows the cells. On main's cells this model reads Vm 0.017 V higher and the decision 23 ps shorter at ff_cold than the extracted slice. Each row lists vcm 0.825 V, then 1.175 V.
+The runs below use the decision bench at 250 MS/s on the schematic slice with the first cut's drawn wiring added as capacitors (a copy of the configuration without the slice's layout entry), so that the bench follows the cells. On the first cut's cells this model reads Vm 0.017 V higher and the decision 23 ps shorter at ff_cold than the extracted slice. Each row lists vcm 0.825 V, then 1.175 V.
 
 | Variant | Vm - VDD/2, ff_cold | Decision, ss_hot | Recovery, ss_hot | Recovery, ff_cold |
 |---|---|---|---|---|
-| Main's cells | 0.039, 0.047 V | 1.076, 1.066 ns | 1.129, 1.121 ns | 0.519, 0.497 ns |
+| The first cut's cells | 0.039, 0.047 V | 1.076, 1.066 ns | 1.129, 1.121 ns | 0.519, 0.497 ns |
 | Loads at 0.16 um only | 0.007, 0.013 V | 1.113, 1.093 ns | 1.165, 1.156 ns | 0.563, 0.524 ns |
 | Loads 0.16 um, M9 and M10 fingers 1.4 um (A) | 0.033, 0.039 V | 1.113, 1.100 ns | 1.175, 1.170 ns | 0.615, 0.554 ns |
 | A, M11 and M12 3 um | 0.042, 0.048 V | 1.120, 1.108 ns | 1.183, 1.178 ns | 0.648, 0.562 ns |
@@ -28,6 +28,19 @@ Vm is where M13 carries what M9, the keeper and M11 supply, so it rises with the
 
 The long keepers (8/0.6 um) lift Vm at ff_cold without slowing the ss_hot decision, because their lower overdrive keeps them nearer saturation at ss_hot. They lost the full-scale recovery at ff_cold with vcm 0.825 V. A rerun with the preamplifier and latch nodes saved showed 2.6 mV of the new sign between PREP and PREN at the CLKS edge, against 3.9 mV in variant A, and a latch-side imbalance of 1.7 mV toward the old loser during the common-mode fall, so the old sign won.
 
-## Fix
+## Fix on the schematic model
 
-Keepers of 5/0.3 um and M13, M14 of 10/0.5 um. The shorter M13 has the same W/L, so the same gm at the same current, with a third less gate area on the latch nodes. That takes back most of the ss_hot time the stronger keepers cost and raises Vm a little more through its higher threshold. The cost is about 20% more M13, M14 mismatch at the input (the share scales with 1/L at a fixed W/L and current), and more keeper current until the decision. The ss_hot decision stays 45 ps longer than main's on this model, so the 1.0 ns aim is not met there.
+Keepers of 5/0.3 um and M13, M14 of 10/0.5 um. The shorter M13 has the same W/L, so the same gm at the same current, with a third less gate area on the latch nodes. That takes back most of the ss_hot time the stronger keepers cost and raises Vm a little more through its higher threshold. The cost is about 20% more M13, M14 mismatch at the input (the share scales with 1/L at a fixed W/L and current), and more keeper current until the decision.
+
+## On the extracted slice
+
+The layout was then redrawn with each variant and the decision bench run on the extracted slice (`signoff sim signoff/saarl.toml decision --corner C -j 2` on copies of commit 6b2240f with the change named, loads at 0.16 um in every row). Worst of both taps and both histories at 250 MS/s.
+
+| Variant | Decision, ss_hot | Recovery, ss_hot | Vm - VDD/2, ff_cold |
+|---|---|---|---|
+| Keepers 5/0.3 um, M9 fingers 1.4 um, M13 10/0.5 um (the model's fix) | 1.198 ns | 1.249 ns | 0.105 V |
+| Keepers 3.5/0.3 um, M9 fingers 1.4 um, M13 10/0.5 um | 1.112 ns | 1.165 ns | 0.038 V |
+| Keepers 3.5/0.3 um, M9 fingers 1.4 um, M13 12/0.6 um | 1.217 ns | 1.296 ns | 0.026 V |
+| Keepers 3.5/0.3 um, M9 fingers 2.1 um, M13 10/0.5 um (taken, commit d462216) | 1.178 ns | 1.248 ns | see the CI run |
+
+On the extracted slice the stronger keepers cost 86 ps at ss_hot, twice what the model showed, and left the main figure 2 ps inside its limit. We kept the keepers at 3.5 um. The bottom-tap offset then needed M9 and M10 in 2.1 um fingers (design-failure note on the M9, M10 current), which took back 66 ps. Vm stays about 0.04 V above mid-supply at ff_cold, short of the 0.1 V of design review DR7, and the row stays in `signoff/pending`.

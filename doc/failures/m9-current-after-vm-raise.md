@@ -17,11 +17,12 @@ Two effects add up. The loads at 0.16 um take 47 to 62 mV of Vsg from M9 and M10
 
 ## Fix
 
-Not reached. We kept 1.4 um fingers (twice the width would also put about 25 fF more gate on PREP and PREN, and slowed the ss_hot decision by a further 45 ps). The offset runs, not the current, settle whether the M13, M14 share is acceptable. The offset bench (30 samples, 250 MS/s) on the schematic slice with main's drawn wiring gives these sigmas, main's cells first:
+Not reached for the current. On the schematic model the 1.4 um fingers were kept, but on the extracted slice (keepers back at 3.5 um, design-failure note on Vm at ff_cold) the bottom-tap offset rose well past the first cut's. The offset bench (30 samples, 250 MS/s, `signoff sim signoff/saarl.toml offset --corner C --at fclk=250e6 -j 7` on copies of commit 6b2240f with the fingers named and the layout redrawn) gave these sigmas, bottom tap then top tap:
 
-| Corner | Bottom tap | Top tap |
-|---|---|---|
-| tt | 4.23 to 4.58 mV | 4.39 to 4.73 mV |
-| ss_cold | 6.23 to 6.69 mV | 9.25 to 7.16 mV |
+| M9, M10 fingers | tt | ss_cold | ss_hot | ff_cold | ff_hot | Decision, ss_hot |
+|---|---|---|---|---|---|---|
+| 1.4 um | 5.75, 3.89 mV | 8.14, 5.66 mV | 7.39, 4.12 mV | 6.25, 4.14 mV | 4.74, 3.43 mV | 1.112 ns |
+| 1.75 um | 4.54, 4.29 mV | 6.91, 6.32 mV | not run | not run | not run | 1.141 ns |
+| 2.1 um (taken, commit d462216) | 2.95, 4.43 mV | 4.76, 6.83 mV | 3.56, 4.64 mV | 3.71, 4.98 mV | 2.79, 4.15 mV | 1.178 ns |
 
-The top tap at ss_cold gains from its headroom, and every other figure loses about 0.35 to 0.45 mV, which fits a larger M13, M14 share.
+With 2.1 um fingers every offset figure is met except the top tap at ss_cold, and the sizing bench gives 28% less current than the first cut at ss_cold (m9_change_pct). The 10% target of design review DR28 is not met and stays in `signoff/pending`. Note that a 30-sample sigma carries about 13% of sampling error, so the 1.75 um row does not show a trend by itself.
