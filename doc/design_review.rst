@@ -4,7 +4,8 @@ Design review
 The converter plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases by hand with SKY130 values, and reported only
 faults that they could show. A second reading of the plan added one more case (R1). A review of
-the first converter found DR11 to DR17, and the table holds all of them.
+the first converter found DR11 to DR17, a review of the drawn slice DR18 to DR25 and a review of
+the planned second cut DR26 to DR31, and the table holds all of them.
 Every finding below is kept with the bench or row that now covers it. Where the covering part is
 not built yet, the row stands in ``signoff/pending`` and the table says so.
 
@@ -194,3 +195,107 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
        within 0.05 mV. The planted faults
        aim at the short preamp bench and at LVS.
      - The CPU time of each bench and of the whole CI run, in the README.
+   * - DR18
+     - On the extracted slice the pull-downs P8 never stop within EQS, because EQDELAY and EQLATE carry
+       15 fF each behind a 0.42/0.3 um PMOS. The held common mode is dragged 0.2 to 0.3 V below its
+       balance, and the ss_cold top-tap pair hands the latch 1.6 mV for 2 mV.
+     - High: sets the ss_cold offset.
+     - Not fixed. Three equalizer designs were run (two gated on the outputs' difference, one on their
+       mean against a balance replica) and none beat the first cut on the rows (design-failure note on
+       the equalizer's second cut). The decision bench now prints the held common mode against its
+       balance (cm_held_error_mv) and the old sign left when EQS ends.
+     - offset_sigma_top and offset_sigma_bottom at every corner; the equalizer targets stand in
+       signoff/pending.
+   * - DR19
+     - In the kit's sf section the NMOS is the faster and the PMOS the slower device, so at sf, 1.62 V,
+       -40 C the loads need the most Vsg and the top-tap pair had 66 mV and 13.1 dB.
+     - High: preamp_gain and the top-tap decision fail inside the ranges.
+     - Loads (P3, P4) at 0.16 um instead of 0.18 um. The pair keeps 0.11 V and the gain is 20.0 dB there
+       (design-failure note on the top-tap load length). The notes and the pending list now name sf by
+       its devices.
+     - The sizing bench's pair_vds_top_v and pair_margin_top_v at every corner, and make crossings
+       (preamp gain at sf, 1.62 V, -40 C).
+   * - DR20
+     - The pulse-widening stage and the first pull-down delay stage are long PMOS, so the pulse is
+       shortest at fs, 1.62 V, -40 C, where the NMOS half and the pull-downs are weakest.
+     - Medium: recovery fails at two crossings and misses at ss_hot.
+     - Not fixed. The new EQS of the three equalizer designs ends through an NMOS-timed node (0.51 ns
+       at fs, 0.70 ns at ss_hot), but with the first cut's pull-downs it gave no decision at ss_cold and
+       ss_hot, so it was not taken.
+     - overdrive_recovery at every corner, and the crossings; listed in signoff/pending.
+   * - DR21
+     - The decision bench measured only decisions that followed one of the same sign; with the other sign
+       in the previous cycle the ss_hot decision took 1.155 ns, not 1.098 ns.
+     - High for the main figure.
+     - The decision bench has two slices whose input alternates by 2 mV about the tap, stepped at the
+       falling CLK edge, and decision_time_ns is the worst of the held and alternating cases.
+     - decision_time at every corner on the extracted slice (decision_held_ns and decision_alt_ns are
+       printed beside it).
+   * - DR22
+     - CI stopped at pip on a machine whose python3 is the system's.
+     - Medium.
+     - make setup builds a virtual environment under build/ from the first python3 on PATH, and every
+       Python step, the benches' python3 included, runs from it.
+     - `.ci/run` and `make sim` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty
+       HOME.
+   * - DR23
+     - Every slice carried its own bleeder reference, the pull-downs run the whole pulse, and about
+       190 fF switch a slice, so the converter drew 8.18 mW.
+     - High: supply_power missed by 36%.
+     - One PBIAS reference in the bias block for all fifteen slices (0.25 mW less). The pull-down window
+       and the floorplan are open. The power bench prints the split by block.
+     - supply_power and power_split_total at tt; listed in signoff/pending.
+   * - DR24
+     - At ss_cold EQS starts 0.76 ns after the falling pin edge and lasts 0.9 ns, which leaves the
+       preamplifier 0.54 ns to amplify.
+     - High.
+     - Not fixed (see DR20). The decision bench prints eqs_start_ns and eqs_to_clks_ns.
+     - The decision bench's timing figures; listed in signoff/pending.
+   * - DR25
+     - `make sim` stopped before its plot when a row missed.
+     - Medium.
+     - The ramp plot is drawn whenever the run left its waveforms, and only a run without them fails.
+     - `make sim` on a clean clone with an empty HOME.
+   * - DR26
+     - A pull-down that stops on its own output's level drags every held slice, so the review asked for
+       one gated on the outputs' difference.
+     - High.
+     - Built twice and found not to work: the gate removes the difference before the mean is back at its
+       balance, so the pull-down stops too early after a full-scale cycle (design-failure note on the
+       equalizer's second cut).
+     - The decision bench's cm_held_error_mv and old-sign figures; listed in signoff/pending.
+   * - DR27
+     - 4.5 mW was out of reach of the listed changes.
+     - Medium.
+     - Design target 5.0 mW at tt with 160 fF switched a slice, left to the compact slice.
+     - supply_power at tt and the power bench's split.
+   * - DR28
+     - Loads moved for headroom take Vsg from M9 and M10 as well, so their share of the latch current
+       and the M13, M14 offset share change.
+     - High.
+     - M9 and M10 in 2.1 um fingers (44.8 um a side) with the 0.16 um loads. Their current at the
+       balance is still 28% below the first cut's at ss_cold, but the bottom-tap offset is met at
+       every corner (design-failure note on the M9, M10 current).
+     - The sizing bench's m9_change_pct, and the offset rows; the 10% target is listed in
+       signoff/pending.
+   * - DR29
+     - A width cap of 0.5 ns on EQS starves the latch reset and the recovery.
+     - High.
+     - No width cap. The three designs kept EQS at least 0.5 ns wide at ss_hot and at fs, 1.62 V, -40 C.
+       The decision bench prints latch_reset_margin_ns.
+     - The decision bench's timing figures and overdrive_recovery.
+   * - DR30
+     - One PBIAS line for fifteen slices would take tens of cycles after power-down, and the
+       decision and offset benches loaded PBIAS with only part of its gates.
+     - Medium.
+     - The shared reference stays on in power-down, and 55 bleeder units switched against EN cancel the
+       charge that the bleeders give the line when the tails are cut (design-failure note on PBIAS
+       after power-down). The decision and offset benches carry the other slices' gates on NBIAS and
+       PBIAS.
+     - The converter bench's pbias_wake_error_mv and wake_cycles at every corner.
+   * - DR31
+     - At the cold 1.62 V crossings the converter keeps the previous sign near a threshold.
+     - High.
+     - Not fixed, with DR18 and DR20. The decision bench's alternating and full-scale cases run in make
+       crossings at both taps.
+     - make crossings; listed in signoff/pending.
