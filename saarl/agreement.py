@@ -65,6 +65,23 @@ def cell_subcircuits(netlist, encoder, library):
     return "\n".join(lines) + "\n"
 
 
+# Each code bit drives about 10 fF of routing and the next stage's input.
+OUTPUT_LOADS = "cload0 d0 0 10f\ncload1 d1 0 10f\ncload2 d2 0 10f\ncload3 d3 0 10f\n"
+
+
+def controls(setting):
+    """CLK, PD held low and RST_N released a quarter period before the first ramp edge, all through 50 ohm."""
+    period = 1 / setting.fclk
+    release = RESET_CYCLES * period - period / 4
+    return f"""vclk clk_source 0 pulse(0 {setting.vdd} 0 {setting.tedge} {setting.tedge} {period / 2 - setting.tedge} {period})
+rclk clk_source clk 50
+vpd pd_source 0 0
+rpd pd_source pd 50
+vrst rst_source 0 pwl(0 0 {release} 0 {release + setting.tedge} {setting.vdd})
+rrst rst_source rst_n 50
+"""
+
+
 def converter_deck(setting, levels, cells):
     """saarl_adc with each level held through one conversion. Level i is applied at the falling CLK
     edge before rising edge i + 1 and held until the falling edge after it, so it is converted at edge
@@ -75,7 +92,6 @@ def converter_deck(setting, levels, cells):
         moment = (index + 0.5) * period
         points.append(f"{moment:.6e} {levels[index - 1]:.7f} {moment + setting.tedge:.6e} {level:.7f}")
     stop = (len(levels) + 2) * period
-    release = RESET_CYCLES * period - period / 4
     return f"""
 .include {cells}
 .include {ENCODER}
@@ -89,20 +105,10 @@ ibias bias_supply ibias 20u
 * STIMULUS
 vin_source vin_source 0 pwl({' '.join(points)})
 rin vin_source vin 50
-vclk clk_source 0 pulse(0 {setting.vdd} 0 {setting.tedge} {setting.tedge} {period / 2 - setting.tedge} {period})
-rclk clk_source clk 50
-vpd pd_source 0 0
-rpd pd_source pd 50
-vrst rst_source 0 pwl(0 0 {release} 0 {release + setting.tedge} {setting.vdd})
-rrst rst_source rst_n 50
-
+{controls(setting)}
 * CONVERTER
 xadc vdd 0 vin vrefp vrefn ibias clk pd rst_n d0 d1 d2 d3 saarl_adc
-cload0 d0 0 10f
-cload1 d1 0 10f
-cload2 d2 0 10f
-cload3 d3 0 10f
-
+{OUTPUT_LOADS}
 .option klu
 .tran 100p {stop}
 .save v(clk) v(vin) v(d0) v(d1) v(d2) v(d3) v(vdd)

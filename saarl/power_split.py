@@ -73,7 +73,6 @@ def deck(setting, top, cells):
     period = 1 / setting.fclk
     ramp_start = RESET_CYCLES * period
     stop = (RESET_CYCLES + RAMP_CYCLES) * period
-    release = ramp_start - period / 4
     sources = "\n".join(f"v{name} {supply(name)} 0 {setting.vdd}" for name, _ in BLOCKS)
     pins = " ".join(supply(name) for name, _ in BLOCKS)
     currents = " ".join(f"i(v{name})" for name, _ in BLOCKS)
@@ -95,20 +94,10 @@ ibias bias_supply ibias 20u
 * STIMULUS
 vin_source vin_source 0 pwl(0 {RAMP_LOW} {ramp_start} {RAMP_LOW} {stop} {RAMP_HIGH})
 rin vin_source vin 50
-vclk clk_source 0 pulse(0 {setting.vdd} 0 {setting.tedge} {setting.tedge} {period / 2 - setting.tedge} {period})
-rclk clk_source clk 50
-vpd pd_source 0 0
-rpd pd_source pd 50
-vrst rst_source 0 pwl(0 0 {release} 0 {release + setting.tedge} {setting.vdd})
-rrst rst_source rst_n 50
-
+{agreement.controls(setting)}
 * CONVERTER
 xadc {pins} 0 vin vrefp vrefn ibias clk pd rst_n d0 d1 d2 d3 saarl_adc_split
-cload0 d0 0 10f
-cload1 d1 0 10f
-cload2 d2 0 10f
-cload3 d3 0 10f
-
+{agreement.OUTPUT_LOADS}
 .option klu
 .tran 100p {stop}
 .save v(clk) v(vdd) {currents}
