@@ -35,7 +35,7 @@ Run of commit a5e81b7 on 2026-12-25 (the ladder branch with the slice devices of
 | Kickback, steps included (mV) | at most 10 | 5.15 | 4.42 | 4.78 | 4.04 | 4.64 | 3.90 | 4.63 | 5.10 |
 | Tap settling (mV) | at most 2 | 1.58 | 1.04 | 0.99 | 1.17 | 1.48 | 1.13 | 1.47 | 0.98 |
 
-- At sf_1v62_cold the preamplifier loses its gain at the top tap (13.1 dB, with a loop gain of -0.12 that shows it out of its operating region). This is the headroom case of design review DR1 with a slow NMOS and a fast PMOS, and it belongs to the slice.
+- At sf_1v62_cold the preamplifier loses its gain at the top tap (13.1 dB, with a loop gain of -0.12 that shows it out of its operating region). This is the headroom case of design review DR1. In the kit's sf section the NMOS is the faster and the PMOS the slower device, so the loads need their largest Vsg here (design review DR19), and it belongs to the slice.
 - At fs_1v62_cold the recovery case gives no time at either tap, because a losing output does not fall through mid-supply within the measuring window. This is the case of design review DR13, and it belongs to the slice.
 - The ladder holds both of its rows at every crossing. The largest tap error is 1.58 mV and the largest kick 5.2 mV, both at ss_1v98_cold.
 
@@ -96,6 +96,31 @@ We reran the decks of three of these runs by hand with the preamplifier outputs 
 - At ss_1v98_cold, vcm 0.825 V, the high case decides right from +5.6 mV of the old sign and the low case decides wrong from -0.6 mV, so the slice's own imbalance at this crossing also favours the low decision by a few millivolts at the preamplifier output.
 - The remedy is a stronger equalization at the cold crossings, the same as for the recovery row at ss_hot and for fs_1v62_cold (design-failure note on the equalizer at fs), whose pull-down charge raised the ff_cold kickback before. The ff_cold kickback is now 5.22 mV against 10 mV (CI run of commit 476407f), which may leave room for it. No such change was tried after this run.
 
+### On the cells of the second cut
+
+Run of commit d462216 on 2026-12-26 (`make crossings JOBS=6`): the shared bleeder reference with its wake-up cancellation, loads at 0.16 um, M9 and M10 in 2.1 um fingers, M13 and M14 at 10/0.5 um, and the slice drawn and extracted with those devices; the equalizer and the clock driver are the first cut's. The decision bench now carries the alternating 2 mV slices, so decision_time is the worse of the held and the alternating history at both taps, and the full-scale history stays in the recovery row. 1167 CPU-seconds (1136 s user and 32 s system, 242 s elapsed). Verdict SIGNOFF FAIL, with two rows missed at two crossings.
+
+| Row | Limit | ss_1v98_cold | ff_1v62_hot | sf_1v62_cold | sf_1v62_hot | fs_1v62_cold | fs_1v62_hot | tt_passives_high | tt_passives_low |
+|---|---|---|---|---|---|---|---|---|---|
+| Latch overdrive (V) | above 0 | 0.441 | 0.722 | 0.141 | 0.552 | 0.272 | 0.688 | 0.532 | 0.532 |
+| Preamplifier gain, vcm 0.825 V (dB) | at least 20 | 28.7 | 24.8 | 24.7 | 25.7 | 26.2 | 25.1 | 27.1 | 27.1 |
+| Preamplifier gain, vcm 1.175 V (dB) | at least 20 | 25.8 | 23.7 | 20.0 | 24.2 | 24.0 | 24.2 | 25.1 | 25.1 |
+| Hysteresis, worse tap (mV) | at most 1 | 0.175 | 0.147 | 0.106 | 0.162 | 0.134 | 0.163 | 0.161 | 0.161 |
+| Loop gain, worse tap | below 1 | 0.420 | 0.385 | 0.409 | 0.397 | 0.414 | 0.393 | 0.410 | 0.410 |
+| Decision, held and alternating, vcm 0.825 V (ns) | at most 1.2 | 0.662 | 0.920 | 0.821 | 1.01 | **none** | 1.07 | 0.808 | 0.808 |
+| Decision, held and alternating, vcm 1.175 V (ns) | at most 1.2 | 0.623 | 0.917 | 0.994 | 1.01 | 0.982 | 1.05 | 0.763 | 0.763 |
+| Recovery, vcm 0.825 V (ns) | at most 1.2 | **none** | 0.924 | 0.842 | 1.10 | **none** | 1.10 | 0.962 | 0.962 |
+| Recovery, vcm 1.175 V (ns) | at most 1.2 | **none** | 0.924 | 0.954 | 1.09 | **none** | 1.10 | 0.860 | 0.860 |
+| Old sign after full scale, worse tap (mV) | 5, a target | 26.7 | 0.62 | 0.91 | 2.99 | 84 | 0.38 | 4.36 | 4.36 |
+| Old sign after alternating 2 mV, worse tap (mV) | 5, a target | 2.24 | 0.11 | 0.43 | 0.23 | 8.53 | 0.08 | 3.31 | 3.31 |
+| Held common mode against its balance, worse tap (mV) | 30, a target | -279 | -198 | -237 | -197 | -207 | -170 | -225 | -225 |
+| Kickback, steps included (mV) | at most 10 | 3.53 | 3.34 | 4.07 | 3.08 | 3.24 | 2.79 | 3.26 | 3.67 |
+| Tap settling (mV) | at most 2 | 1.45 | 1.12 | 1.49 | 1.43 | 1.57 | 1.27 | 1.43 | 1.22 |
+
+- At sf_1v62_cold the top tap now keeps 0.11 V across its pair and 20.0 dB of gain (13.1 dB before), and the slice decides and recovers at both taps. The gain margin is 0.01 dB.
+- At fs_1v62_cold the recovery case still keeps the old sign at both taps (61 to 84 mV left when EQS ends), and the alternating case at the bottom tap gives no decision (8.5 mV of the old sign left). At ss_1v98_cold the recovery case keeps the old sign at both taps (23 to 27 mV left). Both belong to the equalizer, which is still the first cut's (design-failure note on the equalizer's second cut), and stand in `signoff/pending`.
+- The held common mode sits 0.17 to 0.28 V below its balance when EQS ends at every crossing, the case of design review DR18.
+
 ## Mismatch
 
 We run `make mismatch`, which is `signoff run design/mismatch.toml --only spec -j 2 --out build/mismatch`. The preamp bench runs 30 samples at ff_cold at both end taps (design review DR2), and the latch bench 30 samples at ss_hot (design review DR3). The latch bench drives the latch alone from a 50 ohm differential source at the common mode of a balanced preamplifier (vcm 0.825 V) and finds its trip point by a nine-step binary search over +-128 mV. The latch's share of the offset budget in DR3 is 2.5 mV at the slice input through a preamplifier gain of 10, so we hold its sigma at the latch input to 25 mV.
@@ -129,3 +154,18 @@ Run of commit 23e3296 on 2026-12-26, with the preamplifier and latch of the draw
 
 - The preamplifier figures are those of the run of commit a5e81b7 except the hysteresis, whose largest sample rose from 0.162 to 0.219 mV. The hysteresis of the crossings tables rose in the same way between commits a5e81b7 and e527b6b, and we have not traced which device change moved it.
 - The latch's sigma is the same to three digits as before, from other sample values. The common mode of the balanced preamplifier lies between 0.991 and 1.144 V over the samples.
+
+### On the cells of the second cut
+
+Run of commit d462216 on 2026-12-26 (`make mismatch JOBS=6`), with loads at 0.16 um, M9 and M10 in 2.1 um fingers, M13 and M14 at 10/0.5 um and the shared bleeder reference, as schematics; the preamp bench now carries the extracted PREP and PREN wiring and reads the loop gain from AC injections. 2989 CPU-seconds (2967 s user and 22 s system, 667 s elapsed, beside another run). Verdict SIGNOFF PARTIAL, every row met.
+
+| Row | Corner | Limit | Result |
+|---|---|---|---|
+| Preamplifier gain, each sample, vcm 0.825 V | ff_cold | at least 20 dB | 23.4 to 33.7 dB (mean 27.2 dB) |
+| Preamplifier gain, each sample, vcm 1.175 V | ff_cold | at least 20 dB | 22.2 to 32.9 dB (mean 24.8 dB) |
+| Hysteresis, each sample | ff_cold | at most 1 mV | 0.073 to 0.264 mV |
+| Loop gain, each sample | ff_cold | below 1 | -0.33 to 0.49 |
+| Latch trip point at its input, sigma | ss_hot | at most 25 mV | 11.36 mV |
+
+- The latch's sigma rose from 7.67 to 11.36 mV, because M13 and M14 have a third less gate area (10/0.5 against 12/0.6 um). Through the preamplifier it is about 1.1 mV at the slice input, inside its 2.5 mV share.
+- One sample at the bottom tap reads a loop gain of -0.33. The bench's formula assumes a symmetric cell, and with a sample's offset the outputs at equal inputs sit apart, so a common-mode and a differential injection no longer separate cleanly. The larger of the two operating points is kept, and every sample stays below 0.49.
