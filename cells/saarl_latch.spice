@@ -56,7 +56,7 @@ xm14 XN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 p
 * inverter switches 0.13 to 0.15 V under the buffer (0.63 V at ss_cold), well under Vm, because a
 * gate from the mid-supply buffer weakened the keepers at Vm and let the level collapse at ff_cold.
 * Keepers of 5 um held Vm 0.1 V up at ff_cold but cost 0.09 ns at ss_hot on the extracted slice,
-* where the decision is tightest, so they stay at 3.5 um and Vm sits about 0.04 V up at ff_cold.
+* where the decision is tightest, so they stay at 3.5 um and Vm sits about 0.07 V up at ff_cold.
 xkeepp XP KP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L4, no current in reset because XP sits at VDD
 xkeepn XN KN VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L4
 xkeepoffp KP XP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L9, weak pull-up for a low threshold

@@ -19,37 +19,40 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit 476407f on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 159 CPU-minutes (9376 s user and 183 s system), 26 minutes on 8 cores. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model and agreement benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries 30 fF of wiring on each output. Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Codes in a 128-cycle ramp, tt and every corner | at least 16 | 16 | all five corners | extracted slice | met |
 | Code reversals in the ramp, tt and every corner | 0 | 0 | all five corners | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.18 mW | tt | extracted slice | **not met** (5.63 mW on the schematic) |
-| Decision time from the CLK pin, 2 mV | at most 1.2 ns | 1.098 ns | ss_hot, vcm 0.825 V | extracted slice | met |
-| Offset sigma, bottom tap (30 samples) | at most 5 mV | 5.94 mV | ss_cold | extracted slice | **not met** (3.92 to 4.92 mV at the other corners) |
-| Offset sigma, top tap (30 samples) | at most 5 mV | 9.77 mV | ss_cold | extracted slice | **not met** (4.49 mV at ff_hot, 5.09 to 5.54 mV at the others) |
-| Preamplifier DC gain | at least 20 dB | 23.2 dB | ss_cold, vcm 1.175 V | schematic | met |
-| Preamplifier hysteresis | at most 1 mV | 0.13 mV | ss_hot, vcm 0.825 V | schematic | met |
-| Loop gain of the cross-coupled load | below 1 | 0.42 | tt, vcm 1.175 V | schematic | met |
-| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 5.22 mV | ff_cold, vin 0.8125 V | extracted slice | met |
-| Latch overdrive, ss_cold | above 0 V | 0.143 V | ss_cold | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 23.88 dB | ss_cold, sample 1 | model | met |
+| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.48 mW | tt | extracted slice | **not met** |
+| Decision time from the CLK pin, 2 mV, held and alternating | at most 1.2 ns | 1.178 ns | ss_hot, vcm 0.825 V, alternating | extracted slice | met |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 4.76 mV | ss_cold | extracted slice | met (2.79 to 3.71 mV at the other corners) |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 6.83 mV | ss_cold | extracted slice | **not met** (4.15 to 4.98 mV at the other corners) |
+| Preamplifier DC gain | at least 20 dB | 23.4 dB | ss_cold, vcm 1.175 V | schematic | met |
+| Preamplifier hysteresis | at most 1 mV | 0.19 mV | ss_hot, vcm 0.825 V | schematic | met |
+| Loop gain of the cross-coupled load | below 1 | 0.41 | ss_cold, vcm 0.825 V | schematic | met |
+| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 4.60 mV | ff_cold, vin 0.8125 V | extracted slice | met |
+| Latch overdrive, ss_cold | above 0 V | 0.132 V | ss_cold | schematic | met |
+| Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 24.36 dB | ss_cold, sample 2 | model | met |
 | Model transition levels against the transistors | at most 0.25 LSB | 0 LSB | tt | model and extracted slice | met |
 | Encoder bench, failed checks | 0 | 0 of 3076 | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL and cell netlist | met |
 | Routing violations of the encoder | 0 | 0 | | routed flow | met |
 | Setup slack, 5% derate | at least 0 ns | 1.573 ns | slow corner | routed flow | met |
 | Hold slack, 5% derate | at least 0 ns | 0.919 ns | fast corner | routed flow | met |
-| Recovery after full scale (project row) | at most 1.2 ns | 1.225 ns | ss_hot, vcm 1.175 V | extracted slice | **not met** (1.203 ns with vcm 0.825 V) |
-| Tap settling after a full-scale step (project row) | at most 2 mV | 1.82 mV | ss_cold | extracted slice | met |
+| Recovery after full scale (project row) | at most 1.2 ns | no value | ss_cold, both taps (1.24 to 1.25 ns at ss_hot) | extracted slice | **not met** |
+| Tap settling after a full-scale step (project row) | at most 2 mV | 1.76 mV | ss_cold | extracted slice | met |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
+| Supply power of the power bench, all blocks (project row) | at most 6 mW | 8.45 mW | tt | extracted slice | **not met** |
 
-All four planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain, the bubble correction dropped on tap 1 by logic_bench (90 failed checks), every slice wired one tap low by model_agreement (1.56 LSB), and the latch PMOS drawn with swapped connections by LVS.
+All five planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain and by preamp_hysteresis, the bubble correction dropped on tap 1 by logic_bench, every slice wired one tap low by model_agreement, and the latch PMOS drawn with swapped connections by LVS.
 
-The drawn slice loses much of the schematic's margin to its wiring: 51 fF on each preamplifier output and 32 fF on each latch node, where the schematic was sized with 10 fF and none. The equalizer was redrawn in rows of its own and widened, and the clock driver's CLKS stage widened for the fifteen extracted slices' real clock load. The decision time holds, but the recovery case misses by 25 ps at ss_hot, the offset sigmas miss at ss_cold (and the top tap at four corners), and the supply power misses its 6 mW. The design-failure notes on the drawn slice's margins, on the bench slice loads and on the supply power trace each loss and record the attempts. Every row that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
+This step moved the bleeder reference of every slice into the bias block, where one reference on 10 uA sets PBIAS for all fifteen slices and stays on in power-down. With the preamplifier tails cut, the bleeders' charge lifted the shared line by about 0.1 V, so 55 bleeder units switched against EN cancel it, and PBIAS is back within 4.4 mV of its level four cycles after PD falls at every corner (converter bench pbias_wake_error_mv). The loads moved from 0.18 to 0.16 um, so the top-tap pair keeps 0.11 V at sf, 1.62 V, -40 C, where the kit's slow PMOS needs the most Vsg (20.0 dB there, 13.1 dB before). M9 and M10 went to 2.1 um fingers to keep their share of the latch current, and M13 and M14 to 10/0.5 um for the decision at ss_hot. The bottom-tap offset is met at every corner, and the top tap improved from 9.77 to 6.83 mV at ss_cold. The recovery case now keeps the old sign at ss_cold (8 to 20 mV left when EQS ends), and the supply power rose to 8.48 mW.
 
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit 23e3296, with the extracted slice and the benches as in CI. Three rows are missed there, all at cold crossings: the preamplifier gain and the 2 mV decision at the top tap at sf, 1.62 V, and the recovery case at fs, 1.62 V and at ss, 1.98 V, where the preamplifier keeps too much of the old sign after the equalizing pulse. They stand in `signoff/pending`. The 30-sample mismatch runs (schematic, commit 23e3296) meet every row.
+The equalizer is still the first cut's. Its pull-downs run for the whole equalizing pulse and drag a held input's common mode 0.18 to 0.28 V below its balance, and EQS ends only 0.53 ns before CLKS at ss_cold. Three designs for a second cut, two gated on the outputs' difference and one on their mean against a balance replica, were built and run on the extracted slice, and none beat the first cut on the rows (design-failure note on the equalizer's second cut). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
+
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the same cells as the CI run. The gain and the decision at sf, 1.62 V, -40 C are now met, and the recovery case still keeps the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as does the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
 
 The datasheet is `doc/datasheet.md`, with its plots drawn from this CI run, and the design review table is `doc/design_review.rst`.
 
@@ -57,22 +60,22 @@ The datasheet is `doc/datasheet.md`, with its plots drawn from this CI run, and 
 
 One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners, and `signoff/saarl.toml` simulates its extracted netlist in every converter bench that holds the slice.
 
-- The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 3.2 um.
+- The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 8.4 um. The slice carries no bleeder reference of its own and takes PBIAS at a pin.
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
 - The equalizer's NMOS and PMOS halves are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.
 
-| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit 476407f, SIGNOFF PASS) | Result |
+| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit ca4fa17, SIGNOFF PASS) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
-| Area | 2571 um2 (at most 4000, a project budget) |
-| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.40 ns (ff_cold) to 0.77 ns (ss_hot), met |
+| Area | 2744 um2 (at most 4000, a project budget) |
+| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.41 ns (ff_cold) to 0.75 ns (ss_hot), met |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
-The plot is drawn from the GDS of commit fdf85ef, whose layout is that of the CI run, by `layout/plot_layout.py` (`make layout-png`).
+The plot is drawn from the GDS of commit ca4fa17, the layout of the CI run, by `layout/plot_layout.py` (`make layout-png`).
 
 ## Encoder
 
@@ -92,12 +95,12 @@ The encoder (`rtl/saarl_encoder.sv`) replaces each tap by the majority of itself
 | Worst setup slack, 5% derate | at least 0 ns | 1.573 ns at slow (2.705 ns at fast) | routed flow | met |
 | Worst hold slack, 5% derate | at least 0 ns | 0.919 ns at fast (1.000 ns at slow) | routed flow | met |
 
-The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CI run of commit 476407f gives the same. The CPU times are user plus system time of each command.
+The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CI run of commit ca4fa17 gives the same. The CPU times are user plus system time of each command.
 
 - The flow takes the netlist of `rtl/synth.tcl` through SYNTH_NETLIST_FILES. With the flow's own synthesis and otherwise the same configuration, one run by hand ended at -0.477 ns of setup slack at ss_n40C_1v60, on a path from T[13] through a maj3 and two or4_1 to D[1].
 - Both slack rows take the worse of the two corners, because neither may be negative. Setup is worst at the slow corner and hold at the fast one in this run.
 - The flow's make exits 0 even with routing violations or negative slack, so only the figures from its reports count.
-- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In the CI run of commit 476407f logic_bench failed under it with 90 failed checks, and the faults check passed.
+- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In the CI run of commit ca4fa17 logic_bench failed under it with 90 failed checks, and the faults check passed.
 
 ## Model
 
@@ -113,7 +116,7 @@ The model bench (`python3 -m saarl.model_bench`) and the agreement bench (`pytho
 | Metastable window | the overdrive whose fitted decision time equals the CLKS high time, taken from the CLK and CLKS edges of the same steps |
 | Noise | `.noise` of two extracted slices held in reset, at the bottom and top taps: differential preamplifier output noise from fclk/1024 to 100 GHz over the low-frequency gain, interpolated across the slices |
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves out the latch's own noise. It is 55 to 84 uV rms in the CI run of commit 476407f, under 0.004 LSB.
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves out the latch's own noise. It is 50 to 90 uV rms in the CI run of commit ca4fa17, under 0.004 LSB.
 
 The model bench quantizes a full-scale sine from 0.8 to 1.2 V, 41 cycles in 1024 samples, and prints `sndr_db` and `enob` from its spectrum without a window. `dnl_lsb` and `inl_lsb` are the largest magnitudes over the codes, transition-level based, from a ramp of 0.001 LSB steps through the model with noise and metastability off. They are terminal-based (the LSB and the line through the first and the last transition), so the gain error of the taps is not in them. The bench also prints `noise_uv`, `offset_rms_mv` (over the fifteen slices of the sample), `tau_ps` (the slowest slice) and `evaluate_ns`, and a table of every slice's tap, offset, noise, decision-time fit and window.
 
@@ -121,35 +124,35 @@ The agreement bench runs at tt without mismatch. It builds the model from its ow
 
 ### Results
 
-From the CI run of commit 476407f. The rows ask for the figures at 300 MS/s at tt, ss_cold and ss_hot only.
+From the CI run of commit ca4fa17. The rows ask for the figures at 300 MS/s at tt, ss_cold and ss_hot only.
 
 | Corner | SNDR (dB), samples 1 and 2 | Worst DNL (LSB) | Worst INL (LSB) | Noise, larger sample (uV) | Offset rms over the slices (mV) | SNDR at 300 MS/s (dB) |
 |---|---|---|---|---|---|---|
-| tt | 24.83, 24.91 | 0.43 | 0.43 | 69 | 3.3, 4.5 | 24.62, 24.77 |
-| ss_cold | 23.88, 24.14 | 0.64 | 0.66 | 63 | 5.4, 5.9 | 23.07, 23.40 |
-| ss_hot | 24.63, 24.83 | 0.51 | 0.51 | 80 | 3.9, 4.5 | 24.17, 24.53 |
-| ff_cold | 24.77, 24.78 | 0.46 | 0.46 | 62 | 3.4, 4.9 | |
-| ff_hot | 24.87, 25.08 | 0.38 | 0.38 | 84 | 3.2, 4.0 | |
+| tt | 24.75, 25.08 | 0.45 | 0.39 | 74 | 3.3, 3.9 | 24.64, 24.94 |
+| ss_cold | 24.38, 24.36 | 0.62 | 0.51 | 64 | 4.3, 6.0 | 23.77, 23.49 |
+| ss_hot | 24.62, 24.66 | 0.40 | 0.46 | 82 | 3.6, 4.5 | 24.28, 23.94 |
+| ff_cold | 24.65, 24.86 | 0.51 | 0.40 | 71 | 3.5, 4.6 | |
+| ff_hot | 24.86, 25.09 | 0.43 | 0.34 | 90 | 3.0, 3.6 | |
 
-Every sample meets 22 dB, the worst by 1.9 dB (ss_cold, sample 1). With ideal taps and no offsets the model gives 25.59 dB (`saarl.model` on the table that the bench printed at commit 904eaba, noise off), so the slices' offsets take 0.5 to 1.7 dB. Until commit 476407f the benches fed each ladder end through a plain 10 ohm, 9% of the 200 ohm string, so the taps spanned 0.841 to 1.159 V at tt, the full-scale sine clipped at both ends, and the model gave 21.38 to 22.63 dB (CI run of commit 806f81e). The benches' reference now senses the ladder ends at the pins (design-failure note on the model SNDR and the reference feeds), and the taps of the ff_cold sample 1 lie at 825.3 to 1175.1 mV. The widest metastable window is 11.5 uV, on slice 7 at ss_hot and 300 MS/s, where its fit gives t0 = 1.07 ns and tau = 159 ps against 1.78 ns of evaluate phase. At 250 MS/s every window is below 1.5 uV, so metastable bits are rare at every corner.
+Every sample meets 22 dB, the worst by 2.4 dB (ss_cold, sample 2). With ideal taps and no offsets the model gives 25.59 dB (`saarl.model` on the table that the bench printed at commit 904eaba, noise off), so the slices' offsets take 0.5 to 1.2 dB in this run. Until commit 476407f the benches fed each ladder end through a plain 10 ohm, 9% of the 200 ohm string, so the taps spanned 0.841 to 1.159 V at tt, the full-scale sine clipped at both ends, and the model gave 21.38 to 22.63 dB (CI run of commit 806f81e). The benches' reference now senses the ladder ends at the pins (design-failure note on the model SNDR and the reference feeds). The widest metastable window is 92 uV, on slice 5 at ss_hot and 300 MS/s, where its fit gives t0 = 1.26 ns and tau = 219 ps. At 250 MS/s every window is below 9 uV, so metastable bits are rare at every corner.
 
 The fifteen transition levels of the converter on transistors lie in the same 0.1 LSB interval as the model's at tt, at 250 and at 300 MS/s, so `transition_error_lsb` is 0 at both rates (at most 0.05 LSB, the placement).
 
 CPU time per run at commit 904eaba (`signoff sim` of each bench, user plus system over all the runs of the command, divided by their number): model 42 s at tt, 45 s at ss_cold, 37 s at ss_hot, 91 s at ff_cold and 47 s at ff_hot; agreement 278 s. In `signoff run` the model rows take 16 runs (about 13 CPU-minutes), the two agreement rows 2 runs and the planted fault one more (about 14 CPU-minutes).
 
-A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. In the CI run of commit 476407f it gave `transition_error_lsb` = 1.56 LSB (at commit 904eaba, transitions 2 to 15 were each 0.89 to 0.92 LSB low and transition 1 was bounded by the level below VREFN), so model_agreement fails and the faults check passed.
+A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. In the CI run of commit ca4fa17 it gave `transition_error_lsb` = 1.55 LSB (at commit 904eaba, transitions 2 to 15 were each 0.89 to 0.92 LSB low and transition 1 was bounded by the level below VREFN), so model_agreement fails and the faults check passed.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the encoder netlist, runs the converter ramp at tt (250 and 300 MS/s) and writes `build/plots/converter_ramp_tt.png` |
+| `make sim` | builds the encoder netlist, runs the converter ramp at tt (250 and 300 MS/s), prints its rows and writes `build/plots/converter_ramp_tt.png`; a missed row does not stop the plot, and only a run that left no waveforms fails |
 | `make crossings` | runs the shortest bench of each block once at the crossings of `design/crossings.toml`, outside CI (results in `doc/crossings.md`) |
 | `make mismatch` | runs the 30-sample preamp bench at ff_cold and the 30-sample latch-alone bench at ss_hot of `design/mismatch.toml`, outside CI |
 | `make layout` | draws the slice into `build/layout/saarl_slice.gds` |
 | `make test` | draws the slice, runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-The commands install the Python packages of `requirements.txt` on first use. The project needs the `signoff` command, ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
+The commands build a virtual environment under `build/venv` from the first python3 on PATH on first use, install the Python packages of `requirements.txt` into it, and run every Python step from it, so the operating system's own python3 is enough. The project needs the `signoff` command, ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, as on the chip machines. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built.
 
 ## Layout of the repository
 
@@ -160,24 +163,23 @@ The commands install the Python packages of `requirements.txt` on first use. The
 | `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch (outside CI), the drawn slice's decision, and two design checks |
 | `layout/` | the Magic script of the slice and its plot |
 | `design/` | `size.py`, the sizing bench, and the device table that it writes; the configurations of the crossings and mismatch runs, which CI does not run |
-| `saarl/` | measurement code that turns waveforms and flow reports into figures, and the ramp plot |
-
-| `saarl/` | measurement code that turns waveforms into figures, the ramp plot, and the converter's error model with its model and agreement benches |
+| `saarl/` | measurement code that turns waveforms and flow reports into figures, the ramp and datasheet plots, the converter's error model with its model and agreement benches, and the power bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, and one note for each design failure met |
 
 ## Verification
 
-The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every signal source has 50 ohm and every edge the corner's `{tedge}` of 100 ps; the ladder ends are forced through 10 ohm by a reference that senses them at the pins, and VDD and the 20 uA bias current are ideal sources. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25, at commit a84b188 for kickback, at commit 4175d51 for the other three benches that it changed and at commit 5784f68 for preamp and sizing, which it left alone (user plus system time of the whole command, over all the runs that the rows ask for at tt).
+The benches are plain ngspice decks under `benches/`, except `sizing`, which is `design/size.py`. Every signal source has 50 ohm and every edge the corner's `{tedge}` of 100 ps; the ladder ends are forced through 10 ohm by a reference that senses them at the pins, and VDD and the 20 uA bias current are ideal sources. The CPU times are of `signoff sim signoff/saarl.toml BENCH --corner tt` on this project's chip machine on 2026-12-25, at commit a84b188 for kickback, at commit 4175d51 for the other three benches that it changed and at commit 5784f68 for preamp and sizing, which it left alone, and at the commits named in the table for the benches changed since (user plus system time of the whole command, over all the runs that the rows ask for at tt).
 
 | Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
 |---|---|---|---|---|
-| converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at mid-code, 8 in power-down, 12 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles | 2 (250 and 300 MS/s) | 849 s |
-| decision | five slices with SR latches on one bias, clocked by the clock driver with capacitors for the other ten slices, each SR latch loaded as by the encoder: 2 mV of each sign, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign from the falling CLK edge on; times from the CLK pin at mid-supply | decision_time_ns (none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_width_ns, clk_to_clks_ns, clkr_lag_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 86 s |
-| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver; trip point by an eight-step binary search over +-32 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine steps over +-16 mV; not measured since) |
-| preamp | preamplifier loaded by a latch held in reset; DC sweep, two current injections, and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s |
+| converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at mid-code, 8 in power-down, 12 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles, pbias_wake_v and pbias_wake_error_mv (PBIAS at the fourth rising edge after PD falls, against the last edge before PD rises) | 2 (250 and 300 MS/s) | 849 s |
+| decision | seven slices with SR latches on one bias, clocked by the clock driver, with capacitors for the other eight slices on CLKS, EQS, NBIAS and PBIAS, each SR latch loaded as by the encoder: 2 mV of each sign held, 2 mV alternating in sign from cycle to cycle, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign from the falling CLK edge on; times from the CLK pin at mid-supply | decision_time_ns (the worse of decision_held_ns and decision_alt_ns; none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_start_ns, eqs_width_ns, eqs_to_clks_ns, latch_reset_ns and its margin before EQS ends, cm_held_error_mv, old_sign_full_mv, old_sign_alt_mv, preamp_held_mv, preamp_alt_mv, pair_vds_v, clk_to_clks_ns, clkr_lag_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 115 s (commit f02a311) |
+| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver, with the other thirteen slices' gates on NBIAS and PBIAS; trip point by an eight-step binary search over +-32 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine steps over +-16 mV; not measured since) |
+| preamp | preamplifier loaded by a latch held in reset, with the extracted wiring of PREP and PREN; DC sweep, AC current injections at the balance and at equal inputs (the larger T kept), and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s (commit 5784f68, before the AC injections) |
 | kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels; the run held at 0.8125 V then steps VIN from VREFN to VREFP and back at two falling and at two rising CLK edges | kickback_mv at the worst tap over every edge, steps included; tap_settling_mv, the worst tap error at the rising edge after each step | 6 (three inputs, two rates) | 294 s |
-| sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7) | 1 | 4 s |
+| sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), with the top-tap pair Vds (DR19), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7), the M9, M10 current at the balance against the first cut's (DR28) | 1 | 4 s |
+| power | `saarl/power_split.py`: the converter as `cells/saarl_adc.spice` has it, with each block (slices, SR latches, clock driver, bias, encoder) on a supply of its own; 32-cycle ramp of 0.79 to 1.21 V at 250 MS/s | slices_mw, sr_latches_mw, clock_mw, bias_mw, encoder_mw, slice_mw, total_mw | 1 | 126 s (commit b93cfd7) |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit 476407f (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, logic, reset and flow benches and all four planted faults, took 159 CPU-minutes for `make test` (9376 s user and 183 s system), 26 minutes on 8 cores, inside the 180 CPU-minute budget of DR4. `signoff run signoff/saarl.toml` took 9331 s user of that. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.
+The CI run of commit ca4fa17 (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, power, logic, reset and flow benches and all five planted faults, took 187 CPU-minutes for `make test` (11031 s user and 191 s system), 33 minutes on 8 cores, over the 180 CPU-minute budget of DR4. Another run of about 50 CPU-minutes shared the machine for the first 11 minutes, so the figure may read high; it stands in `signoff/pending`. `signoff run signoff/saarl.toml` took 10989 s user of that. The run of commit 476407f took 159 CPU-minutes with five slices in the decision bench and without the power bench. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.

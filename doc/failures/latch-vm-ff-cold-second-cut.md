@@ -41,6 +41,6 @@ The layout was then redrawn with each variant and the decision bench run on the 
 | Keepers 5/0.3 um, M9 fingers 1.4 um, M13 10/0.5 um (the model's fix) | 1.198 ns | 1.249 ns | 0.105 V |
 | Keepers 3.5/0.3 um, M9 fingers 1.4 um, M13 10/0.5 um | 1.112 ns | 1.165 ns | 0.038 V |
 | Keepers 3.5/0.3 um, M9 fingers 1.4 um, M13 12/0.6 um | 1.217 ns | 1.296 ns | 0.026 V |
-| Keepers 3.5/0.3 um, M9 fingers 2.1 um, M13 10/0.5 um (taken, commit d462216) | 1.178 ns | 1.248 ns | see the CI run |
+| Keepers 3.5/0.3 um, M9 fingers 2.1 um, M13 10/0.5 um (taken, commit d462216) | 1.178 ns | 1.248 ns | 0.074 V |
 
-On the extracted slice the stronger keepers cost 86 ps at ss_hot, twice what the model showed, and left the main figure 2 ps inside its limit. We kept the keepers at 3.5 um. The bottom-tap offset then needed M9 and M10 in 2.1 um fingers (design-failure note on the M9, M10 current), which took back 66 ps. Vm stays about 0.04 V above mid-supply at ff_cold, short of the 0.1 V of design review DR7, and the row stays in `signoff/pending`.
+On the extracted slice the stronger keepers cost 86 ps at ss_hot, twice what the model showed, and left the main figure 2 ps inside its limit. We kept the keepers at 3.5 um. The bottom-tap offset then needed M9 and M10 in 2.1 um fingers (design-failure note on the M9, M10 current), which took back 66 ps and lifted Vm to 0.074 V above mid-supply at ff_cold, still short of the 0.1 V of design review DR7, so the row stays in `signoff/pending`.
