@@ -6,11 +6,11 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit 476407f on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run.
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
-- A schematic figure comes from the cells with estimated wire loads (30 fF on each preamplifier output in the preamp bench).
+- A schematic figure comes from the cells with wire loads (in the preamp bench, the extracted 53.2 fF on each preamplifier output, 12.0 fF of it between the two).
 - Model, RTL, cell netlist and routed flow figures come from the parts so named.
 
 Note that signoff 1.6c prints every row of the converter configuration as "on the schematic", although it simulates the slice from its layout there.
@@ -49,30 +49,32 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 |---|---|---|---|---|---|---|---|---|
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.18 | | | | | extracted slice | **not met** |
-| Decision time at 2 mV (ns) | at most 1.2 | 0.708 / 0.702 | 0.906 / 0.990 | 1.098 / 1.084 | 0.495 / 0.487 | 0.703 / 0.694 | extracted slice | met |
-| Offset sigma, bottom tap (mV) | at most 5 | 4.22 | 5.94 | 4.92 | 4.34 | 3.92 | extracted slice | **not met** at ss_cold |
-| Offset sigma, top tap (mV) | at most 5 | 5.17 | 9.77 | 5.54 | 5.09 | 4.49 | extracted slice | **not met** except at ff_hot |
-| Preamplifier DC gain (dB) | at least 20 | 27.7 / 25.7 | 26.6 / 23.2 | 27.0 / 25.4 | 27.7 / 25.3 | 27.0 / 25.6 | schematic | met |
-| Preamplifier hysteresis (mV) | at most 1 | 0.113 / 0.085 | 0.094 / 0.066 | 0.133 / 0.106 | 0.096 / 0.068 | 0.120 / 0.097 | schematic | met |
-| Loop gain of the cross-coupled load | below 1 | 0.40 / 0.42 | 0.42 / 0.37 | 0.41 / 0.41 | 0.38 / 0.41 | 0.37 / 0.40 | schematic | met |
-| Kickback at a ladder tap (mV) | at most 10 | 3.92 / 1.72 / 1.91 | 3.45 / 2.17 / 2.30 | 2.91 / 1.11 / 1.13 | 5.22 / 2.67 / 2.99 | 4.42 / 2.11 / 2.20 | extracted slice | met |
-| Latch overdrive (V) | above 0, ss_cold | | 0.143 | | | | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.83 / 24.91 | 23.88 / 24.14 | 24.63 / 24.83 | 24.77 / 24.78 | 24.87 / 25.08 | model | met |
+| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.48 | | | | | extracted slice | **not met** |
+| Decision time at 2 mV, held and alternating (ns) | at most 1.2 | 0.808 / 0.763 | 0.896 / 0.903 | 1.178 / 1.163 | 0.528 / 0.514 | 0.743 / 0.739 | extracted slice | met |
+| Offset sigma, bottom tap (mV) | at most 5 | 2.95 | 4.76 | 3.56 | 3.71 | 2.79 | extracted slice | met |
+| Offset sigma, top tap (mV) | at most 5 | 4.43 | 6.83 | 4.64 | 4.98 | 4.15 | extracted slice | **not met** at ss_cold |
+| Preamplifier DC gain (dB) | at least 20 | 27.1 / 25.1 | 26.0 / 23.4 | 26.4 / 24.9 | 27.2 / 24.8 | 25.8 / 24.7 | schematic | met |
+| Preamplifier hysteresis (mV) | at most 1 | 0.161 / 0.122 | 0.133 / 0.095 | 0.188 / 0.151 | 0.137 / 0.098 | 0.164 / 0.137 | schematic | met |
+| Loop gain of the cross-coupled load | below 1 | 0.39 / 0.41 | 0.41 / 0.39 | 0.40 / 0.41 | 0.37 / 0.40 | 0.35 / 0.38 | schematic | met |
+| Kickback at a ladder tap (mV) | at most 10 | 3.48 / 1.35 / 1.48 | 2.98 / 1.43 / 1.48 | 2.60 / 0.85 / 0.85 | 4.60 / 2.16 / 2.38 | 3.99 / 1.69 / 1.74 | extracted slice | met |
+| Latch overdrive (V) | above 0, ss_cold | | 0.132 | | | | schematic | met |
+| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.75 / 25.08 | 24.38 / 24.36 | 24.62 / 24.66 | 24.65 / 24.86 | 24.86 / 25.09 | model | met |
 | Model against transistors, transition levels (LSB) | at most 0.25, tt | 0 | | | | | model and extracted slice | met |
 
-- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together. The per-group sensitivity at tt (below) adds up to 4.7 mV.
-- The model's SNDR is 25.59 dB with ideal taps and no offsets, so the slices' offsets take 0.5 to 1.7 dB (README, Model).
+- The decision time is the worse of two histories: a 2 mV input held from the previous cycle and one that had the other sign there. The alternating one is the slower at every corner.
+- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together.
+- The model's SNDR is 25.59 dB with ideal taps and no offsets, so the slices' offsets take 0.5 to 1.2 dB (README, Model).
 
 The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.903 / 0.823 | 0.959 / 1.002 | 1.203 / 1.225 | 0.555 / 0.538 | 0.711 / 0.703 | extracted slice | **not met** at ss_hot |
-| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.49 | 1.82 | 1.64 | 1.14 | 1.16 | extracted slice | met |
+| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.962 / 0.860 | none / none | 1.24 / 1.25 | 0.617 / 0.560 | 0.746 / 0.745 | extracted slice | **not met** at ss_cold and ss_hot |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.37 | 1.76 | 1.51 | 1.08 | 1.10 | extracted slice | met |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
-| Metastable level above mid-supply (V) | at least 0.1 | 0.096 / 0.103 | 0.110 / 0.145 | 0.179 / 0.191 | 0.026 / 0.032 | 0.144 / 0.152 | extracted slice | **not met** at tt (vcm 0.825 V) and ff_cold |
-| Supply power target at tt (mW) | at most 4.5 | 8.18 | | | | | extracted slice | **not met** |
+| PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 0.95 | -1.06 | 2.97 | -0.35 | 4.32 | extracted slice | met |
+| Metastable level above mid-supply (V) | at least 0.1, a target | 0.158 / 0.165 | 0.157 / 0.185 | 0.225 / 0.243 | 0.074 / 0.080 | 0.211 / 0.225 | extracted slice | **not met** at ff_cold |
+| Supply power target at tt (mW) | at most 5.0, a target | 8.48 | | | | | extracted slice | **not met** |
 
 The encoder rows have no corners:
 
@@ -88,17 +90,17 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 
 | Stretch row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Supply power against the 3 mW budget | at most 3 mW | 8.18 mW | tt, 250 MS/s | not met |
-| Decision time | at most 0.8 ns | 1.098 ns | ss_hot, 250 MS/s (also over at ss_cold) | not met |
+| Supply power against the 3 mW budget | at most 3 mW | 8.48 mW | tt, 250 MS/s | not met |
+| Decision time | at most 0.8 ns | 1.178 ns | ss_hot, 250 MS/s (also over at tt and ss_cold) | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
-| Supply power | at most 6 mW | 9.63 mW | tt | not met |
-| Decision time, all five corners | at most 1.2 ns | no decision | ss_cold, vcm 1.175 V (the other runs at most 1.13 ns) | not met |
-| Offset sigma, bottom tap | at most 5 mV | 7.64 mV | ss_cold (4.62 at tt, 6.30 at ss_hot) | not met |
-| Offset sigma, top tap | at most 5 mV | no value | one of 90 searches found no trip point inside +-32 mV | not met |
-| Kickback, all five corners | at most 10 mV | 5.08 mV | ff_cold | met |
-| Tap error after a full-scale step, all five corners | at most 2 mV | 2.62 mV | ss_cold (1.96 at ss_hot) | not met |
+| Supply power | at most 6 mW | 10.23 mW | tt | not met |
+| Decision time, all five corners | at most 1.2 ns | 1.251 ns | ss_hot, vcm 0.825 V | not met |
+| Offset sigma, bottom tap | at most 5 mV | 5.44 mV | ss_cold | not met |
+| Offset sigma, top tap | at most 5 mV | 8.42 mV | ss_cold | not met |
+| Kickback, all five corners | at most 10 mV | 4.47 mV | ff_cold | met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 2.21 mV | ss_cold | not met |
 | Wake-up | at most 4 cycles | 3 | all three | met |
-| Model SNDR | at least 22 dB | 23.07 dB | ss_cold, sample 1 | met |
+| Model SNDR | at least 22 dB | 23.49 dB | ss_cold, sample 2 | met |
 | Model against transistors | at most 0.25 LSB | 0 LSB | tt | met |
 
 ## Timing
@@ -107,32 +109,36 @@ A conversion starts at the rising CLK edge. The latches regenerate while CLK is 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CLK pin to CLKS (ns) | 0.119 | 0.158 | 0.162 | 0.090 | 0.099 |
-| CLKR ahead of CLKS (ns) | 0.036 | 0.051 | 0.049 | 0.027 | 0.029 |
-| Equalizing pulse EQS, width (ns) | 0.51 | 0.89 | 0.74 | 0.39 | 0.41 |
-| Decision at 2 mV, decision bench (ns) | 0.708 | 0.990 | 1.098 | 0.495 | 0.703 |
-| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.562 | 0.658 | 0.774 | 0.400 | 0.583 |
+| CLK pin to CLKS (ns) | 0.118 | 0.156 | 0.161 | 0.089 | 0.099 |
+| CLKR ahead of CLKS (ns) | 0.035 | 0.050 | 0.048 | 0.026 | 0.029 |
+| Equalizing pulse EQS, start after the falling CLK pin edge (ns) | 0.51 | 0.72 | 0.72 | 0.37 | 0.41 |
+| Equalizing pulse EQS, width (ns) | 0.51 | 0.90 | 0.74 | 0.39 | 0.41 |
+| End of EQS to the rising CLKS edge (ns) | 1.10 | 0.53 | 0.71 | 1.33 | 1.28 |
+| Decision at 2 mV, decision bench (ns) | 0.808 | 0.903 | 1.178 | 0.528 | 0.743 |
+| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.557 | 0.630 | 0.754 | 0.414 | 0.627 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
-| Current in power-down (uA) | 12.8 | 16.2 | 14.9 | 10.4 | 41.6 |
+| Current in power-down (uA) | 11.9 | 10.4 | 13.6 | 11.3 | 46.8 |
 
-The decision bench row is the worse of the two common modes, with the fifteen slices' clock load on the clock driver. The drawn slice alone (`signoff/saarl_slice.toml`) is clocked at its own CLK pin, without the clock driver and the other slices, and decides 0.15 to 0.33 ns sooner. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
+The decision bench row is the worse of the two common modes and the two histories, with the fifteen slices' clock load on the clock driver. The drawn slice alone (`signoff/saarl_slice.toml`) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.11 to 0.42 ns sooner. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
 ## Power
 
-The converter draws 8.18 mW at tt and 250 MS/s, and 9.63 mW at 300 MS/s. The ladder current comes from the bench and is not counted. Split by block in hand runs of a 32-cycle converter deck at tt with a 0 V source in each block's supply (design-failure note on the supply power, cells of commit 9c1eea0, clock driver before its CLKS stage was widened):
+The converter draws 8.48 mW at tt and 250 MS/s, and 10.23 mW at 300 MS/s. The ladder current comes from the bench and is not counted. The power bench of the same CI run puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
 
-| Block | Schematic slice (mW) | Extracted slice (mW) |
-|---|---|---|
-| Fifteen slices | 4.78 | 6.75 |
-| Clock driver | 0.82 | 1.27 |
-| Encoder and SR latches | 0.04 | 0.04 |
-| Whole converter | 5.63 | 8.05 |
+| Block | Power (mW) |
+|---|---|
+| Fifteen slices | 7.08 (0.472 a slice) |
+| Clock driver | 1.32 |
+| Bias | 0.018 |
+| Encoder and register | 0.029 |
+| SR latches | 0.008 |
+| Whole converter | 8.45 |
 
-Within one schematic slice (0.298 mW at tt, 100 mV overdrive) the preamplifier takes 0.173 mW (0.126 mW of it static), the latch reset switches 0.054 mW, the keepers 0.040 mW and M9, M10 0.022 mW. The drawn wiring of the slices and of their CLK and EQ pins adds about 2.4 mW, so the 6 mW limit is missed on the extracted slice.
+One bleeder reference in the bias block now serves all fifteen slices (0.25 mW less than a reference in every slice), and the load and latch sizes of this step added 0.56 mW over the fifteen slices. Within one schematic slice of an earlier cut (0.298 mW at tt, 100 mV overdrive, cells of commit 9c1eea0) the preamplifier took 0.173 mW (0.126 mW of it static), the latch reset switches 0.054 mW, the keepers 0.040 mW and M9, M10 0.022 mW (design-failure note on the supply power). The drawn wiring of the slices and of their CLK and EQ pins is the largest share of the rest, so the 6 mW limit is missed on the extracted slice.
 
 ## Offset contributions
 
-The offset of a slice is shared among its device groups as below. Each share is the trip-point shift per mV of threshold shift on one side of the group, times the kit's threshold sigma for the group's area, times the square root of 2. The runs shift one group at a time with the kit's mismatch off, on the extracted slice of commit 9c1eea0 at tt (design-failure note on the drawn slice's margins), beside the schematic figures of commit ec7e02f at ff_cold (design-failure note on the slice offset).
+The offset of a slice is shared among its device groups as below, for the cells of commit 9c1eea0, before this step's loads, M9, M10 and M13, M14 (not rerun since). Each share is the trip-point shift per mV of threshold shift on one side of the group, times the kit's threshold sigma for the group's area, times the square root of 2. The runs shift one group at a time with the kit's mismatch off, on the extracted slice of commit 9c1eea0 at tt (design-failure note on the drawn slice's margins), beside the schematic figures of commit ec7e02f at ff_cold (design-failure note on the slice offset).
 
 | Group | Extracted slice, tt | Schematic, ff_cold |
 |---|---|---|
@@ -153,24 +159,24 @@ Zheng and Fan size the latch with their delay model (Sections 2.1 to 2.3). We re
 
 | Quantity | Paper (0.18 um, 1.8 V) | Saarl (ss_cold, 1.62 V) |
 |---|---|---|
-| Vthn of M13 | not given | 0.587 V (nfet_01v8_lvt, 12/0.6 um) |
+| Vthn of M13 | not given | 0.600 V (nfet_01v8_lvt, 10/0.5 um) |
 | abs(Vthp) of M11 | not given | 0.860 V (pfet_01v8, 1/0.15 um) |
-| beta | 0.25 | 0.045 |
-| vov13 | 0.25 V | 0.143 V |
-| I11/I13 at the metastable level | 0.25 | 0.00036 |
+| beta | 0.25 | 0.046 |
+| vov13 | 0.25 V | 0.132 V |
+| I11/I13 at the metastable level | 0.25 | 0.00039 |
 
-The overdrive is positive at every corner (0.143 V at ss_cold, 0.543 V at tt in the device table). The paper's current ratio cannot hold at ss_cold. With the metastable level 0.1 V above mid-supply, M11 has less than its threshold, so the keepers and M9 carry the current there and the regeneration comes from M13 and M14.
+The overdrive is positive at every corner (0.132 V at ss_cold in the CI run, 0.141 V at sf, 1.62 V, -40 C in the crossings run). The paper's current ratio cannot hold at ss_cold. With the metastable level 0.1 V above mid-supply, M11 has less than its threshold, so the keepers and M9 carry the current there and the regeneration comes from M13 and M14.
 
 ## Changes from the published comparator
 
 | Part | Paper | Saarl | Why |
 |---|---|---|---|
-| Preamplifier | telescopic pair with a cascode and a cross-coupled load (Section 2.4) | plain nfet_01v8_lvt pair at 30 uA a side, diode loads with a cross-coupled pair at k = 0.6, and long PMOS bleeders that carry most of the current | the pair keeps only 0.105 V of margin at the top tap at ss_cold and 1.62 V (sizing bench), too little for a cascode, and the bleeders lower the load gm so that the gain stays above 20 dB with gds |
+| Preamplifier | telescopic pair with a cascode and a cross-coupled load (Section 2.4) | plain nfet_01v8_lvt pair at 30 uA a side, diode loads with a cross-coupled pair at k = 0.6, and long PMOS bleeders that carry most of the current | the pair keeps only 0.15 V of margin at the top tap at ss_cold and 1.62 V (sizing bench) and 0.11 V at sf, 1.62 V, -40 C, too little for a cascode, and the bleeders lower the load gm so that the gain stays above 20 dB with gds |
 | Kickback devices | half the pair width (Section 2.5) | half the pair width on nfet_01v8 beside the nfet_01v8_lvt pair, and five 1 pF MIM units on every ladder tap | the standard-threshold device has no channel at the top tap, and the taps must absorb the common-mode kick of fifteen slices on one edge |
 | Output equalizer | none | a pulse (EQS) at the start of CLK low shorts the preamplifier outputs, with short pull-downs | the cross-coupled load keeps a full-scale decision into the next cycle without it |
 | Latch current ratio | beta 0.25, vov13 0.25 V | beta 0.045, vov13 0.143 V | the thresholds at ss_cold and 1.62 V leave little overdrive, and M13 and M14 are wide for offset |
 | Metastable level | not treated | gated PMOS keepers hold the latch nodes above mid-supply | otherwise both outputs cross mid-supply during the common-mode fall at the slow corners |
-| Folded input M9, M10 | carries (1 - beta) of the latch current | sixteen units of 1.6/0.15 um a side | the short devices take a larger share of the latch current, which lowers the latch's share of the offset |
+| Folded input M9, M10 | carries (1 - beta) of the latch current | sixteen units of 4.2/0.15 um a side | the short devices take a larger share of the latch current, which lowers the latch's share of the offset; they widened with the 0.16 um loads, whose lower Vsg they share |
 | Latch output | drives the next stage | two inverters a side before the SR latch | they isolate the latch nodes from the SR latch's load |
 | Clock and input | 500 MHz, 1 mV | 250 MHz, 2 mV, from the CLK pin through the clock driver | the specification's conditions |
 
@@ -184,17 +190,17 @@ The model bench runs .noise on two extracted slices held in reset, at the bottom
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Input-referred noise, estimate (uV rms) | 69 | 63 | 80 | 62 | 84 |
+| Input-referred noise, estimate (uV rms) | 74 | 64 | 82 | 71 | 90 |
 
 It leaves out the latch's own noise and is under 0.004 LSB, so the offsets set the SNDR.
 
 ## Plots
 
-The plots are drawn from the run folder of the CI run of commit 476407f by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
+The plots are drawn from the run folder of the CI run of commit ca4fa17 by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
 
 ![Code against sampled input, tt, 250 MS/s](img/datasheet_transfer_tt.png)
 
-The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.8246 and 0.8279 V and the last between 1.1759 and 1.1791 V. The ramp rises 3.3 mV a conversion, so each transition is placed within that step.
+The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.8242 and 0.8275 V and the last between 1.1754 and 1.1787 V. The ramp rises 3.3 mV a conversion, so each transition is placed within that step.
 
 ![Offset histograms at both taps, 30 samples a corner](img/datasheet_offset.png)
 
@@ -210,12 +216,12 @@ The spurs at odd multiples of the input frequency are quantization error. In a c
 
 ![Drawn slice](img/saarl_slice_layout.png)
 
-The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2571 um2, and the CI run reports zero DRC errors and an LVS match.
+The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2744 um2, and the CI run reports zero DRC errors and an LVS match.
 
 ## Rows not met
 
-- Supply power, 8.18 mW against 6 mW at tt. The slices take 6.75 mW and the clock driver 1.27 mW in the hand-run split, and the drawn wiring costs about 2.4 mW over the schematic. Three attempts are recorded in the design-failure note on the supply power.
-- Offset sigma, 5.94 mV at the bottom tap at ss_cold and 5.09 to 9.77 mV at the top tap at four corners. The wired preamplifier outputs take gain at the decision, so the loads and the latch count twice their schematic share (design-failure note on the drawn slice's margins).
-- Recovery after full scale, 1.225 ns at ss_hot against 1.2 ns (design-failure note on the bench slice loads).
-- Metastable level, 0.026 V above mid-supply at ff_cold and 0.096 V at tt, against the latch's 0.1 V design rule.
-- The crossings outside CI (design note Crossings and mismatch runs, commit 23e3296) miss the preamplifier gain and the 2 mV decision at the top tap at sf, 1.62 V and -40 C, and the recovery case at fs, 1.62 V and -40 C and at ss, 1.98 V and -40 C.
+- Supply power, 8.48 mW against 6 mW at tt. The slices take 7.08 mW and the clock driver 1.32 mW (power bench), and the drawn wiring costs most of the excess (design-failure note on the supply power).
+- Offset sigma at the top tap, 6.83 mV at ss_cold. The first cut's pull-downs drag the preamplifier's common mode about 0.2 V below its balance and leave 0.53 ns to amplify there, so the preamplifier hands the latch 2.3 mV for 2 mV (design-failure notes on the drawn slice's margins and on the equalizer's second cut).
+- Recovery after full scale: no decision of the new sign at ss_cold (8 to 20 mV of the old sign left when EQS ends) and 1.24 to 1.25 ns at ss_hot, against 1.2 ns.
+- Metastable level, 0.074 V above mid-supply at ff_cold, against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
+- The crossings outside CI (design note Crossings and mismatch runs, commit d462216) miss the recovery case at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C.
