@@ -23,13 +23,14 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
        loads need 1.1 to 1.4 V of source-gate voltage, so the pair and tail fall into triode and the
        gain collapses.
      - Blocks the gain, offset and decision rows at the top tap.
-     - Headroom is sized first. The loads are short (0.18 um) PMOS at about 0.95 V of source-gate
+     - Headroom is sized first. The loads are short (0.18 um, 0.16 um since DR19) PMOS at about 0.95 V of source-gate
        voltage at ss_cold, the pair length centres the source window, and the tail runs in moderate
        inversion.
      - The sizing bench prints the four headroom terms and both margins at every corner. The
        preamp_gain and decision_time rows run at vcm 0.825 and 1.175 V at every corner. The
        crossings run outside CI (make crossings) meets the gain at ff, 1.62 V and 125 C, but
-       gives 13.1 dB at the top tap at sf, 1.62 V and -40 C, which the pending list carries.
+       gave 13.1 dB at the top tap at sf, 1.62 V and -40 C until the loads moved to 0.16 um
+       (DR19); the run of commit d462216 gives 20.0 dB there.
    * - DR2
      - The gain formula left out the output conductances, so 22 dB on paper was 18 dB at tt and
        about 16 dB at ss_hot.
@@ -273,7 +274,7 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - Loads moved for headroom take Vsg from M9 and M10 as well, so their share of the latch current
        and the M13, M14 offset share change.
      - High.
-     - M9 and M10 in 2.1 um fingers (44.8 um a side) with the 0.16 um loads. Their current at the
+     - M9 and M10 in 2.1 um fingers (67.2 um a side) with the 0.16 um loads. Their current at the
        balance is still 28% below the first cut's at ss_cold, but the bottom-tap offset is met at
        every corner (design-failure note on the M9, M10 current).
      - The sizing bench's m9_change_pct, and the offset rows; the 10% target is listed in
