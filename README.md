@@ -19,7 +19,7 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. A second CI run on commit 27abc24, which changes only text and the pending reasons, ran alone and gave the same figures in 185 CPU-minutes (10929 s user and 191 s system), 29 minutes. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -182,4 +182,4 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | power | `saarl/power_split.py`: the converter as `cells/saarl_adc.spice` has it, with each block (slices, SR latches, clock driver, bias, encoder) on a supply of its own; 32-cycle ramp of 0.79 to 1.21 V at 250 MS/s | slices_mw, sr_latches_mw, clock_mw, bias_mw, encoder_mw, slice_mw, total_mw | 1 | 126 s (commit b93cfd7) |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit ca4fa17 (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, power, logic, reset and flow benches and all five planted faults, took 187 CPU-minutes for `make test` (11031 s user and 191 s system), 33 minutes on 8 cores, over the 180 CPU-minute budget of DR4. Another run of about 50 CPU-minutes shared the machine for the first 11 minutes, so the figure may read high; it stands in `signoff/pending`. `signoff run signoff/saarl.toml` took 10989 s user of that. The run of commit 476407f took 159 CPU-minutes with five slices in the decision bench and without the power bench. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.
+The CI run of commit ca4fa17 (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, power, logic, reset and flow benches and all five planted faults, took 187 CPU-minutes for `make test` (11031 s user and 191 s system), 33 minutes on 8 cores, over the 180 CPU-minute budget of DR4. Another run of about 50 CPU-minutes shared the machine for the first 11 minutes. The run of commit 27abc24, alone on the machine, took 185 CPU-minutes, so the budget is missed, and it stands in `signoff/pending`. `signoff run signoff/saarl.toml` took 10989 s user of that. The run of commit 476407f took 159 CPU-minutes with five slices in the decision bench and without the power bench. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.
