@@ -41,7 +41,7 @@ Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run`
 | Routing violations of the encoder | 0 | 0 | | routed flow | met |
 | Setup slack, 5% derate | at least 0 ns | 1.573 ns | slow corner | routed flow | met |
 | Hold slack, 5% derate | at least 0 ns | 0.919 ns | fast corner | routed flow | met |
-| Recovery after full scale (project row) | at most 1.2 ns | no value | ss_cold, both taps (1.24 to 1.25 ns at ss_hot) | extracted slice | **not met** |
+| Recovery after full scale (project row) | at most 1.2 ns | no value | ss_cold, both taps (1.24 to 1.25 ns at ss_hot) | extracted slice | **not met** (fails at ff_cold and ff_hot on the converter's shared 50 ohm input) |
 | Tap settling after a full-scale step (project row) | at most 2 mV | 1.76 mV | ss_cold | extracted slice | met |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
 | Supply power of the power bench, all blocks (project row) | at most 6 mW | 8.45 mW | tt | extracted slice | **not met** |
@@ -52,7 +52,7 @@ This step moved the bleeder reference of every slice into the bias block, where 
 
 The equalizer is still the first cut's. Its pull-downs run for the whole equalizing pulse and drag a held input's common mode 0.18 to 0.28 V below its balance, and EQS ends only 0.53 ns before CLKS at ss_cold. Three designs for a second cut, two gated on the outputs' difference and one on their mean against a balance replica, were built and run on the extracted slice, and none beat the first cut on the rows (design-failure note on the equalizer's second cut). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the same cells as the CI run. The gain and the decision at sf, 1.62 V, -40 C are now met, and the recovery case still keeps the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as does the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the same cells as the CI run. The gain and the decision at sf, 1.62 V, -40 C are now met on the decision bench, with a separate input for each slice. On the whole converter, fed through its 50 ohm input, the end slices decide a 2 mV input below their tap wrongly at this crossing, and the upper transitions fall early. The recovery case still keeps the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as does the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
 
 The datasheet is `doc/datasheet.md`, with its plots drawn from this CI run, and the design review table is `doc/design_review.rst`.
 

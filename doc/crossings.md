@@ -117,7 +117,7 @@ Run of commit d462216 on 2026-12-26 (`make crossings JOBS=6`): the shared bleede
 | Kickback, steps included (mV) | at most 10 | 3.53 | 3.34 | 4.07 | 3.08 | 3.24 | 2.79 | 3.26 | 3.67 |
 | Tap settling (mV) | at most 2 | 1.45 | 1.12 | 1.49 | 1.43 | 1.57 | 1.27 | 1.43 | 1.22 |
 
-- At sf_1v62_cold the top tap now keeps 0.11 V across its pair and 20.0 dB of gain (13.1 dB before), and the slice decides and recovers at both taps. The gain margin is 0.01 dB.
+- At sf_1v62_cold the top tap now keeps 0.11 V across its pair and 20.0 dB of gain (13.1 dB before), and the slice decides and recovers at both taps on the decision bench, with a separate input for each slice. The gain margin is 0.01 dB. On the whole converter, fed through its 50 ohm input, the end slices decide a 2 mV input below their tap wrongly at this crossing, and the upper transitions fall early.
 - At fs_1v62_cold the recovery case still keeps the old sign at both taps (61 to 84 mV left when EQS ends), and the alternating case at the bottom tap gives no decision (8.5 mV of the old sign left). At ss_1v98_cold the recovery case keeps the old sign at both taps (23 to 27 mV left). Both belong to the equalizer, which is still the first cut's (design-failure note on the equalizer's second cut), and stand in `signoff/pending`.
 - The held common mode sits 0.17 to 0.28 V below its balance when EQS ends at every crossing, the case of design review DR18.
 

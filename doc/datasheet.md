@@ -69,7 +69,7 @@ The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.962 / 0.860 | none / none | 1.24 / 1.25 | 0.617 / 0.560 | 0.746 / 0.745 | extracted slice | **not met** at ss_cold and ss_hot |
+| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.962 / 0.860 | none / none | 1.24 / 1.25 | 0.617 / 0.560 | 0.746 / 0.745 | extracted slice | **not met** at ss_cold and ss_hot, and fails at ff_cold and ff_hot on the converter's shared 50 ohm input |
 | Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.37 | 1.76 | 1.51 | 1.08 | 1.10 | extracted slice | met |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
 | PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 0.95 | -1.06 | 2.97 | -0.35 | 4.32 | extracted slice | met |
@@ -222,6 +222,6 @@ The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-
 
 - Supply power, 8.48 mW against 6 mW at tt. The slices take 7.08 mW and the clock driver 1.32 mW (power bench), and the drawn wiring costs most of the excess (design-failure note on the supply power).
 - Offset sigma at the top tap, 6.83 mV at ss_cold. The first cut's pull-downs drag the preamplifier's common mode about 0.2 V below its balance and leave 0.53 ns to amplify there, so the preamplifier hands the latch 2.3 mV for 2 mV (design-failure notes on the drawn slice's margins and on the equalizer's second cut).
-- Recovery after full scale: no decision of the new sign at ss_cold (8 to 20 mV of the old sign left when EQS ends) and 1.24 to 1.25 ns at ss_hot, against 1.2 ns.
+- Recovery after full scale: no decision of the new sign at ss_cold (8 to 20 mV of the old sign left when EQS ends) and 1.24 to 1.25 ns at ss_hot, against 1.2 ns. It also fails at ff_cold and ff_hot on the converter's shared 50 ohm input.
 - Metastable level, 0.074 V above mid-supply at ff_cold, against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
 - The crossings outside CI (design note Crossings and mismatch runs, commit d462216) miss the recovery case at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C.
