@@ -134,9 +134,9 @@ def sigma(values):
 
 
 def decision_runs(folder, corners=CORNERS):
-    """{(corner, vcm): {"decision_time_ns", "recovery_time_ns", "clk_to_clks_ns"}} at 250 MS/s.
+    """{(corner, vcm): {"decision_time_ns", "recovery_time_ns"}} at 250 MS/s.
 
-    A time is None where the run printed none (no decision, or both outputs crossed mid-supply).
+    A time is None where the run printed none (a wrong or missing decision in one of its cycles).
     """
     runs = Path(folder) / "spec" / "decision"
     times = {}
@@ -146,11 +146,10 @@ def decision_runs(folder, corners=CORNERS):
             raise PlotInputError(f"{runs}: no decision run at {corner}")
         for vcm in sorted(found, key=float):
             path = found[vcm] / "run.log"
-            values = read_log(path, ["decision_time_ns", "recovery_time_ns", "clk_to_clks_ns", "vm_v"])
-            if single(values, "clk_to_clks_ns", path) is None or single(values, "vm_v", path) is None:
-                raise PlotInputError(f"{path}: no clk_to_clks_ns or vm_v line; the run did not finish")
-            times[corner, vcm] = {name: single(values, name, path)
-                                  for name in ("decision_time_ns", "recovery_time_ns", "clk_to_clks_ns")}
+            values = read_log(path, ["decision_time_ns", "recovery_time_ns", "vin_error_mv"])
+            if single(values, "vin_error_mv", path) is None:
+                raise PlotInputError(f"{path}: no vin_error_mv line; the run did not finish")
+            times[corner, vcm] = {name: single(values, name, path) for name in ("decision_time_ns", "recovery_time_ns")}
     return times
 
 

@@ -107,7 +107,7 @@ def test_decision_times_by_corner_and_vcm():
     for key, expected in cases.DECISIONS.items():
         assert times[key]["decision_time_ns"] == expected["decision_time_ns"]
         assert times[key]["recovery_time_ns"] == expected["recovery_time_ns"]
-        assert times[key]["clk_to_clks_ns"] == cases.CLK_TO_CLKS_NS
+        assert set(times[key]) == {"decision_time_ns", "recovery_time_ns"}
 
 
 def test_missing_corner_fails():
@@ -118,7 +118,7 @@ def test_missing_corner_fails():
 def test_unfinished_decision_run_fails(tmp_path):
     run = copy_run(tmp_path)
     log = run / "spec/decision/tt_vcm_1.175/run.log"
-    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if not line.startswith("vm_v")))
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if not line.startswith("vin_error_mv")))
     with pytest.raises(plot_datasheet.PlotInputError, match="did not finish"):
         plot_datasheet.decision_runs(run, ["tt"])
 

@@ -20,7 +20,7 @@ DECISIONS = {
     ("ss_cold", "0.825"): {"decision_time_ns": 1.1, "recovery_time_ns": None},
     ("ss_cold", "1.175"): {"decision_time_ns": 1.0, "recovery_time_ns": 1.3},
 }
-CLK_TO_CLKS_NS = 0.1
+VIN_ERROR_MV = 1.3
 
 # MODEL CURVES
 OVERDRIVE = [(10.0, 0.5), (0.5, 1.4), (2.0, 0.9)]
@@ -48,14 +48,13 @@ def offset_log(bottom, top, steps=8):
 
 
 def decision_log(decision, recovery):
-    lines = [meas("supply", 1.8), printed("clk_to_clks_ns", CLK_TO_CLKS_NS),
-             "pluswinner          =  1.796267e+00 at=  6.217500e-09"]
+    lines = [meas("supply", 1.8), meas("edgerise", 2.0518e-09), "winner              =  1.796267e+00 from=  2.05e-09 to=  4.05e-09"]
+    if recovery is None:
+        lines.append("Error: measure  loser  when(WHEN) : out of interval")
+    lines += [printed("vin_error_mv", VIN_ERROR_MV), printed("preamp_held_mv", 7.0)]
     if decision is not None:
         lines.append(printed("decision_time_ns", decision))
-    lines += [printed("vm_v", 0.995), printed("vm_margin_v", 0.095)]
-    if recovery is None:
-        lines.append("Error: measure  highloser  when(WHEN) : out of interval")
-    else:
+    if recovery is not None:
         lines.append(printed("recovery_time_ns", recovery))
     lines.append("Note: Simulation executed from .control section ")
     return "\n".join(lines) + "\n"

@@ -26,7 +26,7 @@ Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run`
 | Codes in a 128-cycle ramp, tt and every corner | at least 16 | 16 | all five corners | extracted slice | met |
 | Code reversals in the ramp, tt and every corner | 0 | 0 | all five corners | extracted slice | met |
 | Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.48 mW | tt | extracted slice | **not met** |
-| Decision time from the CLK pin, 2 mV, held and alternating | at most 1.2 ns | 1.178 ns | ss_hot, vcm 0.825 V, alternating | extracted slice | met |
+| Decision time from the CLK pin, 2 mV, held and alternating, on the converter's shared 50 ohm input | at most 1.2 ns | no value | ff_hot (both taps) and ss_cold (top tap): a 2 mV input below the tap is decided as above (decision bench on the cells of commit 4da5daa) | extracted slice | **not met** |
 | Offset sigma, bottom tap (30 samples) | at most 5 mV | 4.76 mV | ss_cold | extracted slice | met (2.79 to 3.71 mV at the other corners) |
 | Offset sigma, top tap (30 samples) | at most 5 mV | 6.83 mV | ss_cold | extracted slice | **not met** (4.15 to 4.98 mV at the other corners) |
 | Preamplifier DC gain | at least 20 dB | 23.4 dB | ss_cold, vcm 1.175 V | schematic | met |
@@ -160,7 +160,7 @@ The commands build a virtual environment under `build/venv` from the first pytho
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `saarl_adc.spice` and `saarl_ladder.spice` are typed out by `gen_adc.py` and `gen_ladder.py` |
 | `rtl/` | the encoder in SystemVerilog, its testbenches, its synthesis script, the writer of its SPICE netlist, and its flow configuration in `rtl/flow/` |
-| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch (outside CI), the drawn slice's decision, and two design checks |
+| `benches/` | ngspice decks: converter, decision, offset, preamp, kickback, latch and slice timing (outside CI), the drawn slice's decision, and two design checks |
 | `layout/` | the Magic script of the slice and its plot |
 | `design/` | `size.py`, the sizing bench, and the device table that it writes; the configurations of the crossings and mismatch runs, which CI does not run |
 | `saarl/` | measurement code that turns waveforms and flow reports into figures, the ramp and datasheet plots, the converter's error model with its model and agreement benches, and the power bench |
@@ -174,7 +174,8 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | Bench | Circuit and stimulus | Figures | Runs at tt | CPU at tt |
 |---|---|---|---|---|
 | converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at mid-code, 8 in power-down, 12 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles, pbias_wake_v and pbias_wake_error_mv (PBIAS at the fourth rising edge after PD falls, against the last edge before PD rises) | 2 (250 and 300 MS/s) | 849 s |
-| decision | seven slices with SR latches on one bias, clocked by the clock driver, with capacitors for the other eight slices on CLKS, EQS, NBIAS and PBIAS, each SR latch loaded as by the encoder: 2 mV of each sign held, 2 mV alternating in sign from cycle to cycle, input at the tap (metastable level), and full scale of each sign followed by 2 mV of the other sign from the falling CLK edge on; times from the CLK pin at mid-supply | decision_time_ns (the worse of decision_held_ns and decision_alt_ns; none when both outputs cross mid-supply), vm_v, recovery_time_ns, eqs_start_ns, eqs_width_ns, eqs_to_clks_ns, latch_reset_ns and its margin before EQS ends, cm_held_error_mv, old_sign_full_mv, old_sign_alt_mv, preamp_held_mv, preamp_alt_mv, pair_vds_v, clk_to_clks_ns, clkr_lag_ns | 4 (vcm 0.825 and 1.175 V, two rates) | 115 s (commit f02a311) |
+| decision | the whole converter as `cells/saarl_adc.spice` wires it, with its fifteen extracted slices on one VIN pin fed from a 50 ohm source and the ladder's decoupled taps, each D bit loaded by a kit inverter and 10 fF; VIN steps at falling CLK edges through 2 mV above and below the end tap under test (slice 1 for vcm 0.825 V, slice 15 for 1.175 V), held and alternating, and then full scale of each sign followed by 2 mV of the other sign; times from the CLK pin to the losing slice output at mid-supply | decision_time_ns (the worse of decision_held_ns and decision_alt_ns, none when any of the four 2 mV cycles is decided wrong), recovery_time_ns, vin_error_mv (VIN pin against its source at the CLK edge), preamp_held_mv, preamp_alt_mv | 4 (vcm 0.825 and 1.175 V, two rates) | about 110 s a run at ff_hot |
+| slice timing (outside CI) | `benches/slice_timing.sp`: seven slices with SR latches on one bias, clocked by the clock driver, each with an input of its own through 50 ohm: 2 mV of each sign held and alternating, input at the tap, full scale followed by 2 mV of the other sign | vm_v, eqs_start_ns, eqs_width_ns, eqs_to_clks_ns, latch_reset_ns and its margin, cm_held_error_mv, old_sign_full_mv, old_sign_alt_mv, preamp_held_mv, preamp_alt_mv, pair_vds_v, clk_to_clks_ns, clkr_lag_ns | no row reads it | 115 s (commit f02a311) |
 | offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver, with the other thirteen slices' gates on NBIAS and PBIAS; trip point by an eight-step binary search over +-32 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine steps over +-16 mV; not measured since) |
 | preamp | preamplifier loaded by a latch held in reset, with the extracted wiring of PREP and PREN; DC sweep, AC current injections at the balance and at equal inputs (the larger T kept), and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s (commit 5784f68, before the AC injections) |
 | kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels; the run held at 0.8125 V then steps VIN from VREFN to VREFP and back at two falling and at two rising CLK edges | kickback_mv at the worst tap over every edge, steps included; tap_settling_mv, the worst tap error at the rising edge after each step | 6 (three inputs, two rates) | 294 s |

@@ -50,7 +50,7 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
 | Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.48 | | | | | extracted slice | **not met** |
-| Decision time at 2 mV, held and alternating (ns) | at most 1.2 | 0.808 / 0.763 | 0.896 / 0.903 | 1.178 / 1.163 | 0.528 / 0.514 | 0.743 / 0.739 | extracted slice | met |
+| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.768 / 0.734 | 0.919 / none | 1.159 / 1.185 | 0.513 / 0.521 | none / none | extracted slice | **not met** at ss_cold and ff_hot (decision bench on the cells of commit 4da5daa) |
 | Offset sigma, bottom tap (mV) | at most 5 | 2.95 | 4.76 | 3.56 | 3.71 | 2.79 | extracted slice | met |
 | Offset sigma, top tap (mV) | at most 5 | 4.43 | 6.83 | 4.64 | 4.98 | 4.15 | extracted slice | **not met** at ss_cold |
 | Preamplifier DC gain (dB) | at least 20 | 27.1 / 25.1 | 26.0 / 23.4 | 26.4 / 24.9 | 27.2 / 24.8 | 25.8 / 24.7 | schematic | met |
