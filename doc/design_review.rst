@@ -300,3 +300,8 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - Not fixed, with DR18 and DR20. The decision bench's alternating and full-scale cases run in make
        crossings at both taps.
      - make crossings; listed in signoff/pending.
+   * - DR32
+     - Fifteen slices share VIN through 50 ohm; equalizing moved it 1 to 7 mV at the CLK edge.
+     - High.
+     - Not fixed: the latch needs the undershoot that kicks (design-failure note on the converter input kick).
+     - decision_time; listed in signoff/pending.
