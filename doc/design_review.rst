@@ -305,3 +305,8 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
      - High.
      - Not fixed: the latch needs the undershoot that kicks (design-failure note on the converter input kick).
      - decision_time; listed in signoff/pending.
+   * - DR33
+     - Benches timed EQS on the kit's plain cell netlists; as laid out it is 30% wider.
+     - High.
+     - The clock driver carries its kit cells with layout junctions and wiring; offsets miss at ss_cold.
+     - Offset rows; signoff/pending.

@@ -6,7 +6,7 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run.
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out. The clock driver now carries those cells with their layout's junctions and wiring (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset and supply power rows and their stretch rows. Those rows say so; the other rows were not rerun.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
@@ -49,10 +49,10 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 |---|---|---|---|---|---|---|---|---|
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.48 | | | | | extracted slice | **not met** |
-| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.768 / 0.734 | 0.919 / none | 1.159 / 1.185 | 0.513 / 0.521 | none / none | extracted slice | **not met** at ss_cold and ff_hot (decision bench on the cells of commit 4da5daa) |
-| Offset sigma, bottom tap (mV) | at most 5 | 2.95 | 4.76 | 3.56 | 3.71 | 2.79 | extracted slice | met |
-| Offset sigma, top tap (mV) | at most 5 | 4.43 | 6.83 | 4.64 | 4.98 | 4.15 | extracted slice | **not met** at ss_cold |
+| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 9.26 | | | | | extracted slice | **not met** (hand run) |
+| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.763 / 0.800 | 1.029 / none | 1.207 / 1.274 | 0.582 / 0.861 | none / none | extracted slice | **not met** at ss_cold, ss_hot and ff_hot (hand run) |
+| Offset sigma, bottom tap (mV) | at most 5 | 3.83 | 6.07 | 4.13 | 4.06 | 3.12 | extracted slice | **not met** at ss_cold (hand run) |
+| Offset sigma, top tap (mV) | at most 5 | 5.63 | 10.04 | 5.84 | 5.62 | 4.74 | extracted slice | **not met** at tt, ss_cold, ss_hot and ff_cold (hand run) |
 | Preamplifier DC gain (dB) | at least 20 | 27.1 / 25.1 | 26.0 / 23.4 | 26.4 / 24.9 | 27.2 / 24.8 | 25.8 / 24.7 | schematic | met |
 | Preamplifier hysteresis (mV) | at most 1 | 0.161 / 0.122 | 0.133 / 0.095 | 0.188 / 0.151 | 0.137 / 0.098 | 0.164 / 0.137 | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.39 / 0.41 | 0.41 / 0.39 | 0.40 / 0.41 | 0.37 / 0.40 | 0.35 / 0.38 | schematic | met |
@@ -69,12 +69,12 @@ The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign (ns) | at most 1.2 | 0.962 / 0.860 | none / none | 1.24 / 1.25 | 0.617 / 0.560 | 0.746 / 0.745 | extracted slice | **not met** at ss_cold and ss_hot, and fails at ff_cold and ff_hot on the converter's shared 50 ohm input |
+| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.879 / 0.803 | 1.250 / none | 1.342 / 1.283 | none / 0.788 | none / none | extracted slice | **not met** at ss_cold, ss_hot, ff_cold and ff_hot (hand run) |
 | Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.37 | 1.76 | 1.51 | 1.08 | 1.10 | extracted slice | met |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
 | PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 0.95 | -1.06 | 2.97 | -0.35 | 4.32 | extracted slice | met |
 | Metastable level above mid-supply (V) | at least 0.1, a target | 0.158 / 0.165 | 0.157 / 0.185 | 0.225 / 0.243 | 0.074 / 0.080 | 0.211 / 0.225 | extracted slice | **not met** at ff_cold |
-| Supply power target at tt (mW) | at most 5.0, a target | 8.48 | | | | | extracted slice | **not met** |
+| Supply power target at tt (mW) | at most 5.0, a target | 9.26 | | | | | extracted slice | **not met** (hand run) |
 
 The encoder rows have no corners:
 
@@ -90,13 +90,13 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 
 | Stretch row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Supply power against the 3 mW budget | at most 3 mW | 8.48 mW | tt, 250 MS/s | not met |
-| Decision time | at most 0.8 ns | 1.178 ns | ss_hot, 250 MS/s (also over at tt and ss_cold) | not met |
+| Supply power against the 3 mW budget | at most 3 mW | 9.26 mW | tt, 250 MS/s (hand run) | not met |
+| Decision time | at most 0.8 ns | no value | ff_hot and ss_cold, top tap, 250 MS/s (1.274 ns at ss_hot; hand run) | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
-| Supply power | at most 6 mW | 10.23 mW | tt | not met |
-| Decision time, all five corners | at most 1.2 ns | 1.251 ns | ss_hot, vcm 0.825 V | not met |
-| Offset sigma, bottom tap | at most 5 mV | 5.44 mV | ss_cold | not met |
-| Offset sigma, top tap | at most 5 mV | 8.42 mV | ss_cold | not met |
+| Supply power | at most 6 mW | 11.45 mW | tt (hand run) | not met |
+| Decision time, all five corners | at most 1.2 ns | no value | ss_cold and ff_hot, both taps, and ff_cold, top tap (1.329 ns at ss_hot; hand run) | not met |
+| Offset sigma, bottom tap | at most 5 mV | 9.23 mV | ss_cold (hand run) | not met |
+| Offset sigma, top tap | at most 5 mV | 16.44 mV over 27 samples, three without a trip point within 32 mV | ss_cold (hand run) | not met |
 | Kickback, all five corners | at most 10 mV | 4.47 mV | ff_cold | met |
 | Tap error after a full-scale step, all five corners | at most 2 mV | 2.21 mV | ss_cold | not met |
 | Wake-up | at most 4 cycles | 3 | all three | met |
@@ -109,30 +109,33 @@ A conversion starts at the rising CLK edge. The latches regenerate while CLK is 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CLK pin to CLKS (ns) | 0.118 | 0.156 | 0.161 | 0.089 | 0.099 |
+| CLK pin to CLKS (ns) | 0.119 | 0.157 | 0.162 | 0.090 | 0.099 |
 | CLKR ahead of CLKS (ns) | 0.035 | 0.050 | 0.048 | 0.026 | 0.029 |
-| Equalizing pulse EQS, start after the falling CLK pin edge (ns) | 0.51 | 0.72 | 0.72 | 0.37 | 0.41 |
-| Equalizing pulse EQS, width (ns) | 0.51 | 0.90 | 0.74 | 0.39 | 0.41 |
-| End of EQS to the rising CLKS edge (ns) | 1.10 | 0.53 | 0.71 | 1.33 | 1.28 |
-| Decision at 2 mV, decision bench (ns) | 0.808 | 0.903 | 1.178 | 0.528 | 0.743 |
+| Equalizing pulse EQS, start after the falling CLK pin edge (ns) | 0.52 | 0.745 | 0.74 | 0.38 | 0.42 |
+| Equalizing pulse EQS, width (ns) | 0.67 | 1.19 | 0.99 | 0.50 | 0.53 |
+| End of EQS to the rising CLKS edge (ns) | 0.93 | 0.22 | 0.43 | 1.21 | 1.15 |
+| Losing latch node back within 50 mV of VDD, before EQS ends (ns) | 0.26 | 0.61 | 0.53 | 0.14 | 0.20 |
+| Decision at 2 mV, decision bench (ns) | 0.800 | none | 1.274 | 0.861 | none |
 | Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.557 | 0.630 | 0.754 | 0.414 | 0.627 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
 | Current in power-down (uA) | 11.9 | 10.4 | 13.6 | 11.3 | 46.8 |
 
-The decision bench row is the worse of the two common modes and the two histories, with the fifteen slices' clock load on the clock driver. The drawn slice alone (`signoff/saarl_slice.toml`) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.11 to 0.42 ns sooner. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
+The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs with the clock driver's kit cells as laid out (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input; none means that a 2 mV input below the tap was decided as above. The drawn slice alone (`signoff/saarl_slice.toml`, CI run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.24 to 0.52 ns sooner where the decision bench has a value. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
 ## Power
 
-The converter draws 8.48 mW at tt and 250 MS/s, and 10.23 mW at 300 MS/s. The ladder current comes from the bench and is not counted. The power bench of the same CI run puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
+The converter draws 9.26 mW at tt and 250 MS/s, and 11.45 mW at 300 MS/s (converter bench, hand run with the clock driver's kit cells as laid out). The ladder current comes from the bench and is not counted. The power bench (hand run, same cells) puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
 
 | Block | Power (mW) |
 |---|---|
-| Fifteen slices | 7.08 (0.472 a slice) |
-| Clock driver | 1.32 |
+| Fifteen slices | 7.81 (0.521 a slice) |
+| Clock driver | 1.35 |
 | Bias | 0.018 |
 | Encoder and register | 0.029 |
 | SR latches | 0.008 |
-| Whole converter | 8.45 |
+| Whole converter | 9.22 |
+
+With the kit's plain netlists of the clock driver's cells (CI run) the slices took 7.08 mW and the clock driver 1.32 mW, 8.45 mW in all: the wider EQS of the cells as laid out keeps each slice's pull-downs on longer.
 
 One bleeder reference in the bias block now serves all fifteen slices (0.25 mW less than a reference in every slice), and the load and latch sizes of this step added 0.56 mW over the fifteen slices. Within one schematic slice of an earlier cut (0.298 mW at tt, 100 mV overdrive, cells of commit 9c1eea0) the preamplifier took 0.173 mW (0.126 mW of it static), the latch reset switches 0.054 mW, the keepers 0.040 mW and M9, M10 0.022 mW (design-failure note on the supply power). The drawn wiring of the slices and of their CLK and EQ pins is the largest share of the rest, so the 6 mW limit is missed on the extracted slice.
 
@@ -220,8 +223,9 @@ The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-
 
 ## Rows not met
 
-- Supply power, 8.48 mW against 6 mW at tt. The slices take 7.08 mW and the clock driver 1.32 mW (power bench), and the drawn wiring costs most of the excess (design-failure note on the supply power).
-- Offset sigma at the top tap, 6.83 mV at ss_cold. The first cut's pull-downs drag the preamplifier's common mode about 0.2 V below its balance and leave 0.53 ns to amplify there, so the preamplifier hands the latch 2.3 mV for 2 mV (design-failure notes on the drawn slice's margins and on the equalizer's second cut).
-- Recovery after full scale: no decision of the new sign at ss_cold (8 to 20 mV of the old sign left when EQS ends) and 1.24 to 1.25 ns at ss_hot, against 1.2 ns. It also fails at ff_cold and ff_hot on the converter's shared 50 ohm input.
+- Supply power, 9.26 mW against 6 mW at tt (hand run). The slices take 7.81 mW and the clock driver 1.35 mW (power bench), and the drawn wiring costs most of the excess (design-failure note on the supply power).
+- Offset sigma, 6.07 mV at the bottom tap and 10.04 mV at the top tap at ss_cold, and 5.62 to 5.84 mV at the top tap at tt, ss_hot and ff_cold (hand run with the clock driver's kit cells as laid out). EQS ends only 0.22 ns before CLKS at ss_cold, and the first cut's pull-downs drag the preamplifier's common mode about 0.25 V below its balance, so the preamplifier hands the latch 1.5 mV for 2 mV there. EQS cannot end sooner while the latch reset takes 1.33 ns at ss_cold without losing the recovery at tt (design-failure notes on the clock driver's kit cells, on the drawn slice's margins and on the equalizer's second cut).
+- Decision time on the converter's shared 50 ohm input: a 2 mV input below the tap is decided as above at ff_hot at both end taps and at ss_cold at the top tap, and ss_hot takes 1.274 ns (hand run; design-failure note on the converter input kick).
+- Recovery after full scale on the converter's shared input: the old sign is kept at ss_cold (top tap), ff_cold (bottom tap) and ff_hot, and ss_cold and ss_hot take 1.25 to 1.34 ns, against 1.2 ns (hand run).
 - Metastable level, 0.074 V above mid-supply at ff_cold, against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
 - The crossings outside CI (design note Crossings and mismatch runs, commit d462216) miss the recovery case at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C.

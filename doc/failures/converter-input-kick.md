@@ -1,14 +1,14 @@
 # Converter: 2 mV decided wrong with all fifteen slices on the shared input
 
-This limit is not reached. The decision row reads the whole converter, and there the first cut's equalizer decides a 2 mV input wrongly at two corners. A design that mends it was built and run, but it lost the bottom-tap offset at ss_cold, which the first cut meets, so it was not taken.
+This limit is not reached. The decision row reads the whole converter, and there the first cut's equalizer decides a 2 mV input wrongly at two corners and takes over 1.2 ns at a third. A trial design that mends it was built and run, and was set aside on a comparison of offsets against the first cut's figures from the kit's plain cell netlists, which do not hold for the cells as laid out (below). The trial is not in the cells.
 
 ## What failed
 
-With the whole converter as the top level wires it (fifteen extracted slices on the one VIN pin fed through 50 ohm, the ladder's decoupled taps as their references), a 2 mV input below the tap is decided as above at ff_hot at both end taps and at ss_cold at tap 15, so the decision row has no value there. The VIN pin sits 1.1 to 1.9 mV above its source at the CLK edge at tt and the fast corners, 3.2 mV (tap 1) and 7.4 mV (tap 15) at ss_cold. These are the figures of the decision bench on the cells of commit 4da5daa (`signoff sim signoff/saarl.toml decision`). The earlier decision bench gave every slice its own 50 ohm input and every tap its own 50 ohm feed, so the disturbance landed on both inputs alike and cancelled.
+With the whole converter as the top level wires it (fifteen extracted slices on the one VIN pin fed through 50 ohm, the ladder's decoupled taps as their references, the clock driver's kit cells as laid out), a 2 mV input below the tap is decided as above at ff_hot at both end taps, at ss_cold at tap 15 and at ss, 1.98 V, -40 C at tap 15, so the decision row has no value there, and ss_hot takes 1.207 ns (tap 1) and 1.274 ns (tap 15). The VIN pin sits 1.7 to 2.5 mV above its source at the CLK edge at tt, ss_cold and the fast corners and 3.2 to 4.6 mV at ss_hot (`signoff sim signoff/saarl.toml decision`, and `signoff sim design/crossings.toml decision --corner ss_1v98_cold`). With the kit's plain netlists of those cells the row failed only at ff_hot and at ss_cold at tap 15. The earlier decision bench gave every slice its own 50 ohm input and every tap its own 50 ohm feed, so the disturbance landed on both inputs alike and cancelled.
 
 ## Cause
 
-We looked at every slice's preamplifier outputs at the CLK edge in a copy of the ff_hot run folder, rerun with all outputs saved. In the held case at tap 1 the fourteen other slices are steered. Their high outputs were climbing at 0.19 V/ns and their low outputs falling at 0.04 V/ns when CLK rose. The pair device of the VIN side couples VIN to one output and its neutralizing dummies to the other, so a move of both outputs in the same direction reaches VIN twice and is not neutralized. Fourteen slices with about 12 fF of overlap each and a common-mode climb of 0.075 V/ns give about 25 uA, 1.3 mV across the 50 ohm source, as seen.
+Every slice's preamplifier outputs were read at the CLK edge in a copy of the ff_hot run folder, rerun with all outputs saved. In the held case at tap 1 the fourteen other slices are steered. Their high outputs were climbing at 0.19 V/ns and their low outputs falling at 0.04 V/ns when CLK rose. The pair device of the VIN side couples VIN to one output and its neutralizing dummies to the other, so a move of both outputs in the same direction reaches VIN twice and is not neutralized. Fourteen slices with about 12 fF of overlap each and a common-mode climb of 0.075 V/ns give about 25 uA, 1.3 mV across the 50 ohm source, as seen.
 
 The climb comes from the equalizer. Every pulse shorts each steered slice's outputs, and the pull-downs of every slice, steered or held, then drag the shorted common mode 0.2 to 0.3 V below its balance. After the pulse the high output of each steered slice rises from there towards VDD, pushed only by its bleeder and cross-coupled device, and it is still rising through the amplifying window. At ss_cold EQS also ends only 0.23 to 0.53 ns before CLKS, so the preamplifier hands the latch 1.4 to 1.7 mV for 2 mV and the disturbance decides the sign.
 
@@ -42,7 +42,7 @@ All were runs of copies of the decision or offset bench's run folders with the e
 - The pull-downs P8 are 0.6/0.6 um.
 - A clamp of three 4 um PMOS fingers between PREP and PREN, gate on a new line VCLAMP, limits a steered slice's high output to about 0.2 V (cold) to 0.3 V (hot) above the balance. VCLAMP comes from the bias block: one B1 unit in sixteen load units gives the balance, and a 96 um PMOS diode on 0.1 uA below it leaves about 12 nA through each clamp at the balance (at most 0.6 dB of gain, ff_hot). Two MIM units hold the line within 11 mV.
 
-The drawn slice passed DRC and LVS at 2878 um2. On the decision bench every 2 mV case is decided right at the five corners at both end taps, the worst in 1.175 ns (ss_hot, tap 15, alternating), VIN stays within 0.34 to 1.48 mV of its source, and the recovery case is met everywhere except ss_hot, tap 1 (1.24 ns). The offset sigmas (30 samples, offset bench) are 4.15 / 4.03 mV at tt, 4.60 / 4.17 at ss_hot, 4.40 / 4.44 at ff_cold and 3.37 / 3.10 at ff_hot, bottom / top, but 5.14 mV over 29 samples at the bottom tap at ss_cold, one sample giving no trip point (the starved slice above), and 5.98 mV at the top tap. The first cut gives 4.76 and 6.83 mV there. Because the bottom-tap row holds with the first cut, the trial was not taken.
+The drawn slice passed DRC and LVS at 2878 um2. On the decision bench every 2 mV case is decided right at the five corners at both end taps, the worst in 1.175 ns (ss_hot, tap 15, alternating), VIN stays within 0.34 to 1.48 mV of its source, and the recovery case is met everywhere except ss_hot, tap 1 (1.24 ns). The offset sigmas (30 samples, offset bench) are 4.15 / 4.03 mV at tt, 4.60 / 4.17 at ss_hot, 4.40 / 4.44 at ff_cold and 3.37 / 3.10 at ff_hot, bottom / top, but 5.14 mV over 29 samples at the bottom tap at ss_cold, one sample giving no trip point (the starved slice above), and 5.98 mV at the top tap. The trial's clock driver was of its own devices. The first cut's figures that it was set aside against, 4.76 and 6.83 mV at ss_cold, came from the clock driver's kit cells in the kit's plain netlists; with those cells as laid out the first cut gives 6.07 mV at the bottom tap and 10.04 mV at the top tap at ss_cold, and 3.12 to 4.13 and 4.74 to 5.84 mV at the other corners (offset bench, 30 samples, design-failure note on the clock driver's kit cells). The two designs hold different numbers of transistors, so their 30 fixed-seed draws differ. The trial has not been run on the benches with the kit cells as laid out, and it is not in the cells.
 
 ## Next step
 
