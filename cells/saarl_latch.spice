@@ -66,9 +66,12 @@ xkeepoffnn KN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0
 
 * RESET AND TAIL
 * The losing node must be back at VDD before EQ ends, because its rise couples through M9 or
-* M10 into the preamplifier output and would leave the old sign there.
-xm15 XP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5, restores the losing node within the EQ pulse
-xm16 XN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L5
+* M10 into the preamplifier output and would leave the old sign there. M15, M16 are two 3 um fingers
+* on a shared drain. At 3 um the node came back 0.93 ns after the falling CLK pin edge at tt and
+* 1.33 ns at ss_cold, so EQS had to last until then and ended only 0.22 ns before CLKS at ss_cold;
+* at 6 um it is back 0.66 and 0.91 ns after the edge, and EQS can end 0.74 ns before CLKS there.
+xm15 XP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; L5, restores the losing node within the EQ pulse
+xm16 XN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; L5
 * M17 is three single-finger devices: the kit's nfet_01v8 model fails its parameter check (u0 not
 * positive) for w=6 nf=3 at l=0.15, so one three-finger instance did not simulate.
 xm17_1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L6, 6 um in all for a fast common-mode fall of the drawn latch nodes

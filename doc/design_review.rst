@@ -308,5 +308,5 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
    * - DR33
      - Benches timed EQS on the kit's plain cell netlists; as laid out it is 30% wider.
      - High.
-     - The clock driver carries its kit cells with layout junctions and wiring; offsets miss at ss_cold.
+     - Own-device clock driver with junctions; 6 um reset switches let EQS end sooner. ss_cold offsets still miss.
      - Offset rows; signoff/pending.

@@ -519,10 +519,10 @@ foreach first {XP XN} gates {{PREN PREP} {PREP PREN}} {
     set y [expr {$y + $w / 2.0 + 2.2}]
 }
 
-# latch PMOS: reset, keepers, cross-coupled pair
+# latch PMOS: reset (two fingers a side on a shared drain), keepers, cross-coupled pair
 lassign [band $y {
-    {m15 VDD CLK XP} {keep VDD KP XP} {m11 VDD XN XP}
-    {m11 XN XP VDD} {keep XN KN VDD} {m15 XN CLK VDD}
+    {m15 VDD CLK XP} {m15 XP CLK VDD} {keep VDD KP XP} {m11 VDD XN XP}
+    {m11 XN XP VDD} {keep XN KN VDD} {m15 VDD CLK XN} {m15 XN CLK VDD}
 } {VDD XP VDD XN VDD CLK {KP KN}} {{XP XN}}] xr top
 set y [expr {$top + 0.5}]
 

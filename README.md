@@ -19,20 +19,20 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. A second CI run on commit 27abc24, which changes only text and the pending reasons, ran alone and gave the same figures in 185 CPU-minutes (10929 s user and 191 s system), 29 minutes. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out; the clock driver now carries them with their layout's junctions and wiring (design-failure note on the clock driver's kit cells), and the decision, recovery, offset and supply power rows below are from hand runs on 2026-12-27 with those cells (`signoff sim signoff/saarl.toml BENCH`), as the rows say. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. A second CI run on commit 27abc24, which changes only text and the pending reasons, ran alone and gave the same figures in 185 CPU-minutes (10929 s user and 191 s system), 29 minutes. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells); the decision, recovery, offset, kickback, tap settling and supply power rows below are from hand runs on 2026-12-27 on the cells as they are now (`signoff sim signoff/saarl.toml BENCH`), as the rows say. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Codes in a 128-cycle ramp, tt and every corner | at least 16 | 16 | all five corners | extracted slice | met |
 | Code reversals in the ramp, tt and every corner | 0 | 0 | all five corners | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 9.26 mW | tt (hand run) | extracted slice | **not met** |
-| Decision time from the CLK pin, 2 mV, held and alternating, on the converter's shared 50 ohm input | at most 1.2 ns | no value | ff_hot (both taps) and ss_cold (top tap): a 2 mV input below the tap is decided as above; 1.274 ns at ss_hot (hand run) | extracted slice | **not met** |
-| Offset sigma, bottom tap (30 samples) | at most 5 mV | 6.07 mV | ss_cold (hand run) | extracted slice | **not met** (3.12 to 4.13 mV at the other corners) |
-| Offset sigma, top tap (30 samples) | at most 5 mV | 10.04 mV | ss_cold (hand run) | extracted slice | **not met** (4.74 to 5.84 mV at the other corners) |
+| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.95 mW | tt (hand run) | extracted slice | **not met** |
+| Decision time from the CLK pin, 2 mV, held and alternating, on the converter's shared 50 ohm input | at most 1.2 ns | no value | ff_hot (both taps) and ss_cold (top tap): a 2 mV input below the tap is decided as above; 1.253 ns at ss_hot (hand run) | extracted slice | **not met** |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 6.16 mV | ss_cold (hand run) | extracted slice | **not met** (5.18 mV at ff_cold, 3.95 to 4.81 mV at the other corners) |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 6.33 mV | ss_cold (hand run) | extracted slice | **not met** (3.66 to 4.96 mV at the other corners) |
 | Preamplifier DC gain | at least 20 dB | 23.4 dB | ss_cold, vcm 1.175 V | schematic | met |
 | Preamplifier hysteresis | at most 1 mV | 0.19 mV | ss_hot, vcm 0.825 V | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.41 | ss_cold, vcm 0.825 V | schematic | met |
-| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 4.60 mV | ff_cold, vin 0.8125 V | extracted slice | met |
+| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 5.00 mV | ff_cold, vin 0.8125 V (hand run) | extracted slice | met |
 | Latch overdrive, ss_cold | above 0 V | 0.132 V | ss_cold | schematic | met |
 | Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 24.36 dB | ss_cold, sample 2 | model | met |
 | Model transition levels against the transistors | at most 0.25 LSB | 0 LSB | tt | model and extracted slice | met |
@@ -41,18 +41,18 @@ Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run`
 | Routing violations of the encoder | 0 | 0 | | routed flow | met |
 | Setup slack, 5% derate | at least 0 ns | 1.573 ns | slow corner | routed flow | met |
 | Hold slack, 5% derate | at least 0 ns | 0.919 ns | fast corner | routed flow | met |
-| Recovery after full scale, on the converter's shared 50 ohm input (project row) | at most 1.2 ns | no value | ss_cold (top tap), ff_cold (bottom tap) and ff_hot (both taps); 1.25 to 1.34 ns at ss_cold and ss_hot (hand run) | extracted slice | **not met** |
-| Tap settling after a full-scale step (project row) | at most 2 mV | 1.76 mV | ss_cold | extracted slice | met |
+| Recovery after full scale, on the converter's shared 50 ohm input (project row) | at most 1.2 ns | no value | ss_cold (top tap) and ff_hot (both taps); 1.26 to 1.32 ns at ss_hot (hand run) | extracted slice | **not met** |
+| Tap settling after a full-scale step (project row) | at most 2 mV | 1.58 mV | ss_cold (hand run) | extracted slice | met |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
-| Supply power of the power bench, all blocks (project row) | at most 6 mW | 9.22 mW | tt (hand run) | extracted slice | **not met** |
+| Supply power of the power bench, all blocks (project row) | at most 6 mW | 8.92 mW | tt (hand run) | extracted slice | **not met** |
 
 All five planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain and by preamp_hysteresis, the bubble correction dropped on tap 1 by logic_bench, every slice wired one tap low by model_agreement, and the latch PMOS drawn with swapped connections by LVS.
 
-This step moved the bleeder reference of every slice into the bias block, where one reference on 10 uA sets PBIAS for all fifteen slices and stays on in power-down. With the preamplifier tails cut, the bleeders' charge lifted the shared line by about 0.1 V, so 55 bleeder units switched against EN cancel it, and PBIAS is back within 4.4 mV of its level four cycles after PD falls at every corner (converter bench pbias_wake_error_mv). The loads moved from 0.18 to 0.16 um, so the top-tap pair keeps 0.11 V at sf, 1.62 V, -40 C, where the kit's slow PMOS needs the most Vsg (20.0 dB there, 13.1 dB before). M9 and M10 went to 2.1 um fingers to keep their share of the latch current, and M13 and M14 to 10/0.5 um for the decision at ss_hot. With the kit's plain netlists of the clock driver's cells the bottom-tap offset was met at every corner and the top tap improved from 9.77 to 6.83 mV at ss_cold; with those cells as laid out the offsets are 6.07 and 10.04 mV there (table above). The recovery case now keeps the old sign at ss_cold (8 to 20 mV left when EQS ends), and the supply power rose to 8.48 mW (9.26 mW with the clock driver's kit cells as laid out).
+This step moved the bleeder reference of every slice into the bias block, where one reference on 10 uA sets PBIAS for all fifteen slices and stays on in power-down. With the preamplifier tails cut, the bleeders' charge lifted the shared line by about 0.1 V, so 55 bleeder units switched against EN cancel it, and PBIAS is back within 4.4 mV of its level four cycles after PD falls at every corner (converter bench pbias_wake_error_mv). The loads moved from 0.18 to 0.16 um, so the top-tap pair keeps 0.11 V at sf, 1.62 V, -40 C, where the kit's slow PMOS needs the most Vsg (20.0 dB there, 13.1 dB before). M9 and M10 went to 2.1 um fingers to keep their share of the latch current, and M13 and M14 to 10/0.5 um for the decision at ss_hot. With the kit's plain netlists of the clock driver's cells the bottom-tap offset was met at every corner and the top tap improved from 9.77 to 6.83 mV at ss_cold; with those cells as laid out they were 6.07 and 10.04 mV there, and with the present clock driver and reset switches 6.16 and 6.33 mV (table above). The recovery case now keeps the old sign at ss_cold (8 to 20 mV left when EQS ends), and the supply power rose to 8.48 mW (8.95 mW with the present clock driver and reset switches).
 
-The equalizer is still the first cut's. Its pull-downs run for the whole equalizing pulse and drag a held input's common mode 0.18 to 0.28 V below its balance, and with the clock driver's kit cells as laid out EQS ends only 0.22 ns before CLKS at ss_cold. A clock driver that ends it sooner loses the recovery row at tt, because the latch reset sets how soon EQS may end (design-failure note on the clock driver's kit cells). Three designs for a second cut, two gated on the outputs' difference and one on their mean against a balance replica, were built and run on the extracted slice, and none beat the first cut on the rows (design-failure note on the equalizer's second cut). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
+The equalizer is still the first cut's. Its pull-downs run for the whole equalizing pulse and drag a held input's common mode 0.22 to 0.31 V below its balance, and EQS ends 0.74 ns before CLKS at ss_cold, as soon as the equalizer can erase a full-scale input there; the 6 um reset switches bring the losing latch node back before that (design-failure note on the clock driver's kit cells). Three designs for a second cut, two gated on the outputs' difference and one on their mean against a balance replica, were built and run on the extracted slice, and none beat the first cut on the rows (design-failure note on the equalizer's second cut). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the same cells as the CI run. The gain and the decision at sf, 1.62 V, -40 C are now met on the decision bench, with a separate input for each slice. On the whole converter, fed through its 50 ohm input, the end slices decide a 2 mV input below their tap wrongly at this crossing, and the upper transitions fall early. The recovery case still keeps the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as does the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the same cells as the CI run; only the decision bench at ss, 1.98 V, -40 C was rerun with the present clock driver and reset switches, where both taps now decide and recover within 0.72 ns. The gain and the decision at sf, 1.62 V, -40 C are now met on the decision bench, with a separate input for each slice. On the whole converter, fed through its 50 ohm input, the end slices decide a 2 mV input below their tap wrongly at this crossing, and the upper transitions fall early. In that run the recovery case kept the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as did the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
 
 The datasheet is `doc/datasheet.md`, with its plots drawn from this CI run, and the design review table is `doc/design_review.rst`.
 
@@ -65,17 +65,17 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 - The equalizer's NMOS and PMOS halves are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.
 
-| Check (`signoff run signoff/saarl_slice.toml` in the CI run of commit ca4fa17, SIGNOFF PASS) | Result |
+| Check (`signoff run signoff/saarl_slice.toml`, hand run on 2026-12-27, SIGNOFF PASS) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
-| Area | 2744 um2 (at most 4000, a project budget) |
-| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.41 ns (ff_cold) to 0.75 ns (ss_hot), met |
+| Area | 2743.5 um2 (at most 4000, a project budget) |
+| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.42 ns (ff_cold) to 0.85 ns (ss_hot), met |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
-The plot is drawn from the GDS of commit ca4fa17, the layout of the CI run, by `layout/plot_layout.py` (`make layout-png`).
+The plot is drawn from the GDS of the present layout script, with the 6 um reset switches, by `layout/plot_layout.py` (`make layout-png`).
 
 ## Encoder
 

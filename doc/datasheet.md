@@ -6,7 +6,7 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out. The clock driver now carries those cells with their layout's junctions and wiring (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset and supply power rows and their stretch rows. Those rows say so; the other rows were not rerun.
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset, kickback, tap error and supply power rows, their stretch rows and the metastable level. Those rows say so; the other rows were not rerun.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
@@ -49,32 +49,32 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 |---|---|---|---|---|---|---|---|---|
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 9.26 | | | | | extracted slice | **not met** (hand run) |
-| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.763 / 0.800 | 1.029 / none | 1.207 / 1.274 | 0.582 / 0.861 | none / none | extracted slice | **not met** at ss_cold, ss_hot and ff_hot (hand run) |
-| Offset sigma, bottom tap (mV) | at most 5 | 3.83 | 6.07 | 4.13 | 4.06 | 3.12 | extracted slice | **not met** at ss_cold (hand run) |
-| Offset sigma, top tap (mV) | at most 5 | 5.63 | 10.04 | 5.84 | 5.62 | 4.74 | extracted slice | **not met** at tt, ss_cold, ss_hot and ff_cold (hand run) |
+| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.95 | | | | | extracted slice | **not met** (hand run) |
+| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.771 / 0.791 | 1.009 / none | 1.208 / 1.253 | 0.560 / 0.593 | none / none | extracted slice | **not met** at ss_cold, ss_hot and ff_hot (hand run) |
+| Offset sigma, bottom tap (mV) | at most 5 | 4.81 | 6.16 | 4.65 | 5.18 | 3.95 | extracted slice | **not met** at ss_cold and ff_cold (hand run) |
+| Offset sigma, top tap (mV) | at most 5 | 4.60 | 6.33 | 4.57 | 4.96 | 3.66 | extracted slice | **not met** at ss_cold (hand run) |
 | Preamplifier DC gain (dB) | at least 20 | 27.1 / 25.1 | 26.0 / 23.4 | 26.4 / 24.9 | 27.2 / 24.8 | 25.8 / 24.7 | schematic | met |
 | Preamplifier hysteresis (mV) | at most 1 | 0.161 / 0.122 | 0.133 / 0.095 | 0.188 / 0.151 | 0.137 / 0.098 | 0.164 / 0.137 | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.39 / 0.41 | 0.41 / 0.39 | 0.40 / 0.41 | 0.37 / 0.40 | 0.35 / 0.38 | schematic | met |
-| Kickback at a ladder tap (mV) | at most 10 | 3.48 / 1.35 / 1.48 | 2.98 / 1.43 / 1.48 | 2.60 / 0.85 / 0.85 | 4.60 / 2.16 / 2.38 | 3.99 / 1.69 / 1.74 | extracted slice | met |
+| Kickback at a ladder tap (mV) | at most 10 | 3.85 / 1.58 / 1.78 | 3.21 / 1.56 / 1.66 | 2.90 / 1.01 / 1.07 | 5.00 / 2.39 / 2.69 | 4.32 / 1.88 / 1.96 | extracted slice | met (hand run) |
 | Latch overdrive (V) | above 0, ss_cold | | 0.132 | | | | schematic | met |
 | Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.75 / 25.08 | 24.38 / 24.36 | 24.62 / 24.66 | 24.65 / 24.86 | 24.86 / 25.09 | model | met |
 | Model against transistors, transition levels (LSB) | at most 0.25, tt | 0 | | | | | model and extracted slice | met |
 
 - The decision time is the worse of two histories: a 2 mV input held from the previous cycle and one that had the other sign there. The alternating one is the slower at every corner.
-- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together.
+- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together. A change of the number of transistors in the clock driver or the slice gives other draws: with the present cells the bottom tap at ff_cold reads 5.18 mV, where the first cut with the clock driver's kit cells as laid out read 4.06 mV, and over 121 and 95 samples the two give 5.27 and 4.83 mV (design-failure note on the clock driver's kit cells).
 - The model's SNDR is 25.59 dB with ideal taps and no offsets, so the slices' offsets take 0.5 to 1.2 dB (README, Model).
 
 The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.879 / 0.803 | 1.250 / none | 1.342 / 1.283 | none / 0.788 | none / none | extracted slice | **not met** at ss_cold, ss_hot, ff_cold and ff_hot (hand run) |
-| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.37 | 1.76 | 1.51 | 1.08 | 1.10 | extracted slice | met |
+| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.838 / 0.793 | 1.065 / none | 1.319 / 1.263 | 0.594 / 0.593 | none / none | extracted slice | **not met** at ss_cold (top tap), ss_hot and ff_hot (hand run) |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.29 | 1.58 | 1.46 | 1.18 | 1.19 | extracted slice | met (hand run) |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
 | PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 0.95 | -1.06 | 2.97 | -0.35 | 4.32 | extracted slice | met |
-| Metastable level above mid-supply (V) | at least 0.1, a target | 0.158 / 0.165 | 0.157 / 0.185 | 0.225 / 0.243 | 0.074 / 0.080 | 0.211 / 0.225 | extracted slice | **not met** at ff_cold |
-| Supply power target at tt (mW) | at most 5.0, a target | 9.26 | | | | | extracted slice | **not met** (hand run) |
+| Metastable level above mid-supply (V) | at least 0.1, a target | 0.140 | 0.146 | 0.237 | 0.068 | 0.222 | extracted slice | **not met** at ff_cold (slice timing bench, hand run) |
+| Supply power target at tt (mW) | at most 5.0, a target | 8.95 | | | | | extracted slice | **not met** (hand run) |
 
 The encoder rows have no corners:
 
@@ -90,15 +90,15 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 
 | Stretch row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Supply power against the 3 mW budget | at most 3 mW | 9.26 mW | tt, 250 MS/s (hand run) | not met |
-| Decision time | at most 0.8 ns | no value | ff_hot and ss_cold, top tap, 250 MS/s (1.274 ns at ss_hot; hand run) | not met |
+| Supply power against the 3 mW budget | at most 3 mW | 8.95 mW | tt, 250 MS/s (hand run) | not met |
+| Decision time | at most 0.8 ns | no value | ff_hot and ss_cold, top tap, 250 MS/s (1.253 ns at ss_hot; hand run) | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
-| Supply power | at most 6 mW | 11.45 mW | tt (hand run) | not met |
-| Decision time, all five corners | at most 1.2 ns | no value | ss_cold and ff_hot, both taps, and ff_cold, top tap (1.329 ns at ss_hot; hand run) | not met |
-| Offset sigma, bottom tap | at most 5 mV | 9.23 mV | ss_cold (hand run) | not met |
-| Offset sigma, top tap | at most 5 mV | 16.44 mV over 27 samples, three without a trip point within 32 mV | ss_cold (hand run) | not met |
-| Kickback, all five corners | at most 10 mV | 4.47 mV | ff_cold | met |
-| Tap error after a full-scale step, all five corners | at most 2 mV | 2.21 mV | ss_cold | not met |
+| Supply power | at most 6 mW | 10.79 mW | tt (hand run) | not met |
+| Decision time, all five corners | at most 1.2 ns | no value | ff_hot, both taps, and ss_cold, top tap (1.313 ns at ss_hot; hand run) | not met |
+| Offset sigma, bottom tap | at most 5 mV | 6.88 mV | ss_cold (hand run) | not met |
+| Offset sigma, top tap | at most 5 mV | 7.74 mV | ss_cold (hand run) | not met |
+| Kickback, all five corners | at most 10 mV | 4.83 mV | ff_cold (hand run) | met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 1.91 mV | ss_cold (hand run) | met |
 | Wake-up | at most 4 cycles | 3 | all three | met |
 | Model SNDR | at least 22 dB | 23.49 dB | ss_cold, sample 2 | met |
 | Model against transistors | at most 0.25 LSB | 0 LSB | tt | met |
@@ -109,33 +109,33 @@ A conversion starts at the rising CLK edge. The latches regenerate while CLK is 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CLK pin to CLKS (ns) | 0.119 | 0.157 | 0.162 | 0.090 | 0.099 |
-| CLKR ahead of CLKS (ns) | 0.035 | 0.050 | 0.048 | 0.026 | 0.029 |
-| Equalizing pulse EQS, start after the falling CLK pin edge (ns) | 0.52 | 0.745 | 0.74 | 0.38 | 0.42 |
-| Equalizing pulse EQS, width (ns) | 0.67 | 1.19 | 0.99 | 0.50 | 0.53 |
-| End of EQS to the rising CLKS edge (ns) | 0.93 | 0.22 | 0.43 | 1.21 | 1.15 |
-| Losing latch node back within 50 mV of VDD, before EQS ends (ns) | 0.26 | 0.61 | 0.53 | 0.14 | 0.20 |
-| Decision at 2 mV, decision bench (ns) | 0.800 | none | 1.274 | 0.861 | none |
-| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.557 | 0.630 | 0.754 | 0.414 | 0.627 |
+| CLK pin to CLKS (ns) | 0.125 | 0.166 | 0.169 | 0.094 | 0.104 |
+| CLKR ahead of CLKS (ns) | 0.041 | 0.058 | 0.056 | 0.031 | 0.034 |
+| Equalizing pulse EQS, start after the falling CLK pin edge (ns) | 0.34 | 0.50 | 0.45 | 0.26 | 0.28 |
+| Equalizing pulse EQS, width (ns) | 0.61 | 0.93 | 0.88 | 0.46 | 0.48 |
+| End of EQS to the rising CLKS edge (ns) | 1.17 | 0.74 | 0.85 | 1.38 | 1.35 |
+| Losing latch node back within 50 mV of VDD, before EQS ends (ns) | 0.30 | 0.51 | 0.47 | 0.19 | 0.21 |
+| Decision at 2 mV, decision bench (ns) | 0.791 | none | 1.253 | 0.593 | none |
+| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.596 | 0.698 | 0.848 | 0.423 | 0.642 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
 | Current in power-down (uA) | 11.9 | 10.4 | 13.6 | 11.3 | 46.8 |
 
-The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs with the clock driver's kit cells as laid out (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input; none means that a 2 mV input below the tap was decided as above. The drawn slice alone (`signoff/saarl_slice.toml`, CI run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.24 to 0.52 ns sooner where the decision bench has a value. The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
+The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs on the cells as they are now (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input; none means that a 2 mV input below the tap was decided as above. The drawn slice alone (`signoff run signoff/saarl_slice.toml`, hand run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.17 to 0.41 ns sooner where the decision bench has a value; the 6 um reset switches add drain capacitance to the latch nodes and cost it 0.01 to 0.09 ns against the 3 um ones (0.557 to 0.754 ns). The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
 ## Power
 
-The converter draws 9.26 mW at tt and 250 MS/s, and 11.45 mW at 300 MS/s (converter bench, hand run with the clock driver's kit cells as laid out). The ladder current comes from the bench and is not counted. The power bench (hand run, same cells) puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
+The converter draws 8.95 mW at tt and 250 MS/s, and 10.79 mW at 300 MS/s (converter bench, hand run on the present cells). The ladder current comes from the bench and is not counted. The power bench (hand run, same cells) puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
 
 | Block | Power (mW) |
 |---|---|
-| Fifteen slices | 7.81 (0.521 a slice) |
-| Clock driver | 1.35 |
+| Fifteen slices | 7.39 (0.493 a slice) |
+| Clock driver | 1.47 |
 | Bias | 0.018 |
 | Encoder and register | 0.029 |
 | SR latches | 0.008 |
-| Whole converter | 9.22 |
+| Whole converter | 8.92 |
 
-With the kit's plain netlists of the clock driver's cells (CI run) the slices took 7.08 mW and the clock driver 1.32 mW, 8.45 mW in all: the wider EQS of the cells as laid out keeps each slice's pull-downs on longer.
+With the clock driver's kit cells as laid out and 3 um reset switches the slices took 7.81 mW and the clock driver 1.35 mW (9.22 mW), and with the kit's plain netlists of those cells (CI run) 7.08 and 1.32 mW (8.45 mW): the longer EQS keeps each slice's pull-downs on longer, and the present driver's own devices and the wider reset switches draw more in the clock driver.
 
 One bleeder reference in the bias block now serves all fifteen slices (0.25 mW less than a reference in every slice), and the load and latch sizes of this step added 0.56 mW over the fifteen slices. Within one schematic slice of an earlier cut (0.298 mW at tt, 100 mV overdrive, cells of commit 9c1eea0) the preamplifier took 0.173 mW (0.126 mW of it static), the latch reset switches 0.054 mW, the keepers 0.040 mW and M9, M10 0.022 mW (design-failure note on the supply power). The drawn wiring of the slices and of their CLK and EQ pins is the largest share of the rest, so the 6 mW limit is missed on the extracted slice.
 
@@ -219,13 +219,13 @@ The spurs at odd multiples of the input frequency are quantization error. In a c
 
 ![Drawn slice](img/saarl_slice_layout.png)
 
-The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2744 um2, and the CI run reports zero DRC errors and an LVS match.
+The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2743.5 um2, and `signoff run signoff/saarl_slice.toml` (hand run, 2026-12-27) reports zero DRC errors and an LVS match.
 
 ## Rows not met
 
-- Supply power, 9.26 mW against 6 mW at tt (hand run). The slices take 7.81 mW and the clock driver 1.35 mW (power bench), and the drawn wiring costs most of the excess (design-failure note on the supply power).
-- Offset sigma, 6.07 mV at the bottom tap and 10.04 mV at the top tap at ss_cold, and 5.62 to 5.84 mV at the top tap at tt, ss_hot and ff_cold (hand run with the clock driver's kit cells as laid out). EQS ends only 0.22 ns before CLKS at ss_cold, and the first cut's pull-downs drag the preamplifier's common mode about 0.25 V below its balance, so the preamplifier hands the latch 1.5 mV for 2 mV there. EQS cannot end sooner while the latch reset takes 1.33 ns at ss_cold without losing the recovery at tt (design-failure notes on the clock driver's kit cells, on the drawn slice's margins and on the equalizer's second cut).
-- Decision time on the converter's shared 50 ohm input: a 2 mV input below the tap is decided as above at ff_hot at both end taps and at ss_cold at the top tap, and ss_hot takes 1.274 ns (hand run; design-failure note on the converter input kick).
-- Recovery after full scale on the converter's shared input: the old sign is kept at ss_cold (top tap), ff_cold (bottom tap) and ff_hot, and ss_cold and ss_hot take 1.25 to 1.34 ns, against 1.2 ns (hand run).
-- Metastable level, 0.074 V above mid-supply at ff_cold, against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
-- The crossings outside CI (design note Crossings and mismatch runs, commit d462216) miss the recovery case at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C.
+- Supply power, 8.95 mW against 6 mW at tt (hand run). The slices take 7.39 mW and the clock driver 1.47 mW (power bench), and the drawn wiring costs most of the excess (design-failure note on the supply power).
+- Offset sigma, 6.16 mV at the bottom tap and 6.33 mV at the top tap at ss_cold, and 5.18 mV at the bottom tap at ff_cold, on 30 samples (hand run). EQS ends 0.74 ns before CLKS at ss_cold, and the first cut's pull-downs drag the preamplifier's common mode about 0.24 V below its balance, so the preamplifier hands the latch 3.7 mV for 2 mV there (design-failure notes on the clock driver's kit cells, on the drawn slice's margins and on the equalizer's second cut).
+- Decision time on the converter's shared 50 ohm input: a 2 mV input below the tap is decided as above at ff_hot at both end taps and at ss_cold at the top tap, and ss_hot takes 1.208 and 1.253 ns (hand run; design-failure note on the converter input kick).
+- Recovery after full scale on the converter's shared input: the old sign is kept at ss_cold (top tap) and ff_hot, and ss_hot takes 1.26 to 1.32 ns, against 1.2 ns (hand run).
+- Metastable level, 0.068 V above mid-supply at ff_cold (hand run), against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
+- The crossings outside CI (design note Crossings and mismatch runs, commit d462216, with the clock driver's kit cells from the kit's plain netlists and 3 um reset switches) miss the recovery case at fs, 1.62 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C. The recovery case at ss, 1.98 V, -40 C, missed there, is met on the decision bench with the present cells (0.70 and 0.72 ns, hand run); fs, 1.62 V, -40 C was not rerun.

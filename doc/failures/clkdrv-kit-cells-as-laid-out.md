@@ -1,6 +1,6 @@
-# Clock driver: the kit cells as laid out widen EQS and cost the offset
+# Clock driver: the kit cells as laid out widened EQS and cost the offset
 
-This limit is not reached. With the clock driver's four kit cells simulated as the kit lays them out, the offset sigma at ss_cold misses the specification's 5 mV at both end taps, and no clock driver tried ends EQS soon enough at ss_cold without losing the recovery row at tt.
+This limit is not reached. With the clock driver's four kit cells simulated as the kit lays them out, the offset sigma at ss_cold missed the specification's 5 mV at both end taps (6.07 and 10.04 mV), and no clock driver tried ended EQS soon enough at ss_cold without losing the recovery row at tt. Reset switches of twice the width let EQS end 0.74 ns before CLKS at ss_cold; with a clock driver of our own devices the top tap comes to 6.33 mV there and under 5 mV at the other corners, but ss_cold still misses at both taps (6.16 and 6.33 mV on 30 samples), and the bottom tap at ff_cold reads 5.18 mV on the fix's 30 draws (below).
 
 ## What failed
 
@@ -26,7 +26,7 @@ EQS cannot simply end sooner. The losing latch node must be back at VDD before E
 
 ## Attempts
 
-All were runs of the slice timing bench's run folders with the clock driver replaced, and where named of the decision and offset benches through `signoff sim` on a copy of the project with the changed cell. A clock driver with a different number of transistors reshuffles the slices' fixed-seed mismatch draws, so its 30-seed offsets are not comparable with the first cut's; 300 samples at ss_cold (`--samples 300`) stand in.
+All were runs of the slice timing bench's run folders with the clock driver replaced (and, where named, the reset switches widened in the extracted slice), and where named of the decision and offset benches through `signoff sim` on a copy of the project with the changed cell. A clock driver with a different number of transistors reshuffles the slices' fixed-seed mismatch draws, so its 30-seed offsets are not comparable with the first cut's; 300 samples at ss_cold (`--samples 300`, earlier runs of the same cells) stand in where given. All but the last row ran with the 3 um reset switches.
 
 | Clock driver | EQS end to CLKS, tt / ss_cold / ff_cold (ns) | Latch reset to EQS end, tt / ff_cold (ns) | Result |
 |---|---|---|---|
@@ -35,7 +35,30 @@ All were runs of the slice timing bench's run folders with the clock driver repl
 | The same with a 3/1 um MOS capacitor | 0.97 / 0.36 / 1.24 | 0.242 / 0.128 | within 0.14 ns of the first cut at ss_cold: nothing to gain |
 | A res_high_po delay (0.35 um by 4 and by 8 um) on a 3 by 3 um MIM capacitor in place of the long PMOS | 1.15 / 0.66 / 1.38 and 1.09 / 0.59 / 1.34 | 0.063 / -0.001 and 0.125 / 0.038 | the resistor is highest at the cold slow corner, so the end spread as before |
 | Both long PMOS of the first design at 0.15 um | 1.33 / 0.98 / 1.50 | -0.109 / -0.133 | offset at ss_cold 4.81 / 4.21 mV (300 samples), but EQS ends before the losing latch node is back at every corner: on the slice timing bench the 2 mV decision has no value at tt and ss_cold, and the recovery case none at any corner (193 mV of the old sign at ss_cold) |
+| With the 6 um reset switches: the first design with its two delay PMOS as pfet_01v8_lvt, 0.42/0.5 and 0.42/0.7 um (and 0.7 / 0.5, 0.5 / 0.5) | 1.17 / 0.80 / 1.41 (0.5 / 0.7) | 0.300 / 0.159 | tried for an end that moves less between ss_cold and ff_cold, so that ff_cold keeps the first cut's shorter amplifying time: the lvt stages ended EQS sooner at both, and at ss_cold 8.7 to 61 mV of the old sign was left after full scale |
 
-## Next step
+## Fix
 
-The offset at ss_cold needs the latch reset sooner there (wider M15, M16, on the drawn slice, with their load on CLKS), or a latch whose offset depends less on the preamplifier's common mode, as the design-failure note on the converter input kick says. The clock driver keeps the first cut's kit cells, simulated as laid out.
+M15 and M16 are two 3 um fingers a side on a shared drain, drawn in the latch's PMOS band (DRC and LVS clean, 2743.5 um2 as before). The losing latch node is back within 50 mV of VDD 0.66 ns after the falling CLK pin edge at tt, 0.91 ns at ss_cold and 0.52 ns at ff_cold. The clock driver is the first attempt's, of our own devices with their junction areas, and ends EQS 0.19 to 0.51 ns after the latch node is back. The waveforms of EQ, EQB, EQDELAY, EQLATE, both latch nodes, the latch tail and the preamplifier tail at ss_cold and ff_cold on the slice timing bench show each net doing its job: the latch nodes are at VDD before EQS ends and the preamplifier's common mode in the alternating case climbs from 0.49 V at the end of EQS to 0.63 V at CLKS at ss_cold, where the first cut's went from 0.47 to 0.54 V in its 0.23 ns. EQDELAY dips to -0.38 V at ss_cold as EQB falls (-0.35 V at ff_cold), as it did with the first cut.
+
+| Figure (hand runs, `signoff sim`) | First cut, kit cells as laid out | Fix |
+|---|---|---|
+| EQS end to CLKS, tt / ss_cold / ss_hot / ff_cold / ff_hot (ns) | 0.93 / 0.22 / 0.43 / 1.21 / 1.15 | 1.17 / 0.74 / 0.85 / 1.38 / 1.35 |
+| Latch node back to EQS end, same corners (ns) | 0.26 / 0.61 / 0.53 / 0.14 / 0.20 | 0.30 / 0.51 / 0.47 / 0.19 / 0.21 |
+| Offset sigma, bottom tap, 30 samples, same corners (mV) | 3.83 / 6.07 / 4.13 / 4.06 / 3.12 | 4.81 / 6.16 / 4.65 / 5.18 / 3.95 |
+| Offset sigma, top tap, 30 samples (mV) | 5.63 / 10.04 / 5.84 / 5.62 / 4.74 | 4.60 / 6.33 / 4.57 / 4.96 / 3.66 |
+| Offset sigma at ss_cold over more samples, bottom / top (mV) | 7.14 / 8.86 (79 samples) | not run |
+| Offset sigma at ff_cold over more samples, bottom / top (mV) | 4.83 / 4.96 (95 samples) | 5.27 / 4.88 (121 samples) |
+| Decision at 2 mV, bottom / top tap, tt / ss_cold / ss_hot / ff_cold / ff_hot (ns) | 0.763 / 0.800, 1.029 / none, 1.207 / 1.274, 0.582 / 0.861, none / none | 0.771 / 0.791, 1.009 / none, 1.208 / 1.253, 0.560 / 0.593, none / none |
+| Recovery after full scale, same order (ns) | 0.879 / 0.803, 1.250 / none, 1.342 / 1.283, none / 0.788, none / none | 0.838 / 0.793, 1.065 / none, 1.319 / 1.263, 0.594 / 0.593, none / none |
+| Metastable level above mid-supply at ff_cold (V) | 0.075 | 0.068 |
+| Supply power at tt (mW) | 9.26 | 8.95 |
+| Kickback at a tap, worst / tap error after a full-scale step, worst (mV) | not run | 5.00 (ff_cold) / 1.58 (ss_cold) |
+| Decision at ss, 1.98 V, -40 C, bottom / top tap; recovery (ns) | 0.703 / none; 0.757 / none | 0.680 / 0.716; 0.702 / 0.716 |
+| Decision of the drawn slice alone from its own CLK pin, tt / ss_cold / ss_hot / ff_cold / ff_hot (ns) | 0.557 / 0.630 / 0.754 / 0.414 / 0.627 (3 um switches) | 0.596 / 0.698 / 0.848 / 0.423 / 0.642 |
+
+The fix changes the transistor count of the clock driver and of the slice, so its 30 fixed-seed draws are not the first cut's: each 30-sample figure is one estimate, with a standard error of about 13%. The first cut's 4.06 mV at the bottom tap at ff_cold, which met the row, and the fix's 5.18 mV, which does not, are two such estimates: over 95 and 121 samples (`--samples 150`, stopped early to free memory for other runs) the two designs give 4.83 and 5.27 mV there, 0.44 mV apart against a standard error of about 0.35 mV on each. Where the common mode comes closer to its balance by CLKS, as at ff_cold with the longer amplifying time, the latch's own offset rises (design-failure note on the converter input kick), so part of that difference is likely real. The bottom tap at ff_cold is close to 5 mV with either design.
+
+## What is still open
+
+The offset at ss_cold misses at both taps. There EQS ends 0.74 ns before CLKS, and the first cut's pull-downs still drag the common mode 0.24 V below its balance, so the preamplifier hands the latch 3.7 mV for 2 mV. Ending EQS sooner at ss_cold left a full-scale input's old sign on the outputs (41 mV with either delay PMOS at 0.15 um), because the equalizer needs about 0.9 ns there to erase it. The next step is the equalizer, as the design-failure note on the converter input kick says: less undershoot of the common mode, or a pull-down that stops with the difference of the outputs.

@@ -4,7 +4,7 @@ This limit is not reached. The decision row reads the whole converter, and there
 
 ## What failed
 
-With the whole converter as the top level wires it (fifteen extracted slices on the one VIN pin fed through 50 ohm, the ladder's decoupled taps as their references, the clock driver's kit cells as laid out), a 2 mV input below the tap is decided as above at ff_hot at both end taps, at ss_cold at tap 15 and at ss, 1.98 V, -40 C at tap 15, so the decision row has no value there, and ss_hot takes 1.207 ns (tap 1) and 1.274 ns (tap 15). The VIN pin sits 1.7 to 2.5 mV above its source at the CLK edge at tt, ss_cold and the fast corners and 3.2 to 4.6 mV at ss_hot (`signoff sim signoff/saarl.toml decision`, and `signoff sim design/crossings.toml decision --corner ss_1v98_cold`). With the kit's plain netlists of those cells the row failed only at ff_hot and at ss_cold at tap 15. The earlier decision bench gave every slice its own 50 ohm input and every tap its own 50 ohm feed, so the disturbance landed on both inputs alike and cancelled.
+With the whole converter as the top level wires it (fifteen extracted slices on the one VIN pin fed through 50 ohm, the ladder's decoupled taps as their references), a 2 mV input below the tap is decided as above at ff_hot at both end taps and at ss_cold at tap 15, so the decision row has no value there, and ss_hot takes 1.208 ns (tap 1) and 1.253 ns (tap 15); ss, 1.98 V, -40 C decides in 0.68 and 0.72 ns. The VIN pin sits 1.5 to 2.5 mV above its source at the CLK edge, 5.1 mV at ss_cold at tap 15 (`signoff sim signoff/saarl.toml decision`, and `signoff sim design/crossings.toml decision --corner ss_1v98_cold`, with the clock driver of our own devices and the 6 um reset switches of the design-failure note on the clock driver's kit cells). With the clock driver's kit cells taken from the kit's plain netlists the row failed only at ff_hot and at ss_cold at tap 15; with those cells as laid out also at ss_hot (1.207 and 1.274 ns) and at ss, 1.98 V, -40 C. The earlier decision bench gave every slice its own 50 ohm input and every tap its own 50 ohm feed, so the disturbance landed on both inputs alike and cancelled.
 
 ## Cause
 
