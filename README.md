@@ -19,7 +19,7 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. A second CI run on commit 27abc24, which changes only text and the pending reasons, ran alone and gave the same figures in 185 CPU-minutes (10929 s user and 191 s system), 29 minutes. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells); the decision, recovery, offset, kickback, tap settling and supply power rows below are from hand runs on 2026-12-27 on the cells as they are now (`signoff sim signoff/saarl.toml BENCH`), as the rows say. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. A second CI run on commit 27abc24, which changes only text and the pending reasons, ran alone and gave the same figures in 185 CPU-minutes (10929 s user and 191 s system), 29 minutes. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells); the decision, recovery, offset, kickback, tap settling and supply power rows below are from hand runs on 2026-12-27 on the cells as they are now (`signoff sim signoff/saarl.toml BENCH`), as the rows say. The CI run of commit 5b975c0 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, exit 0, SIGNOFF OPEN and SIGNOFF PASS as above) printed the same supply power, decision, recovery, offset, kickback and tap settling figures; it took 482 CPU-minutes and 73 minutes (signoff/pending, ci_cpu_time). The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

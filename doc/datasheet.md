@@ -6,7 +6,7 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset, kickback, tap error and supply power rows, their stretch rows and the metastable level. Those rows say so; the other rows were not rerun.
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset, kickback, tap error and supply power rows, their stretch rows and the metastable level. Those rows say so; the other rows were not rerun by hand. The CI run of commit 5b975c0 on 2026-12-27 (`.ci/run` on a clean clone, exit 0) printed the same figures for the converter, decision, offset, kickback and power rows.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
