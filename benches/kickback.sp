@@ -57,39 +57,39 @@ vstop stop 0 {stop}
 
 * REFERENCE, BIAS AND CLOCKS
 xladder vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 saarl_ladder
-xbias vdd 0 nbias pd en pbias saarl_bias
+xbias vdd 0 nbias pd en pbias vclamp saarl_bias
 xclock vdd 0 clk pd clks clkr eqs saarl_clkdrv
 
 * COMPARATOR SLICES AND SR LATCHES
-xslice1 vdd 0 vin t1 nbias pbias en clks eqs outp1 outn1 saarl_slice
+xslice1 vdd 0 vin t1 nbias pbias en clks eqs vclamp outp1 outn1 saarl_slice
 xsr1 vdd 0 outp1 outn1 q1 saarl_srlatch
-xslice2 vdd 0 vin t2 nbias pbias en clks eqs outp2 outn2 saarl_slice
+xslice2 vdd 0 vin t2 nbias pbias en clks eqs vclamp outp2 outn2 saarl_slice
 xsr2 vdd 0 outp2 outn2 q2 saarl_srlatch
-xslice3 vdd 0 vin t3 nbias pbias en clks eqs outp3 outn3 saarl_slice
+xslice3 vdd 0 vin t3 nbias pbias en clks eqs vclamp outp3 outn3 saarl_slice
 xsr3 vdd 0 outp3 outn3 q3 saarl_srlatch
-xslice4 vdd 0 vin t4 nbias pbias en clks eqs outp4 outn4 saarl_slice
+xslice4 vdd 0 vin t4 nbias pbias en clks eqs vclamp outp4 outn4 saarl_slice
 xsr4 vdd 0 outp4 outn4 q4 saarl_srlatch
-xslice5 vdd 0 vin t5 nbias pbias en clks eqs outp5 outn5 saarl_slice
+xslice5 vdd 0 vin t5 nbias pbias en clks eqs vclamp outp5 outn5 saarl_slice
 xsr5 vdd 0 outp5 outn5 q5 saarl_srlatch
-xslice6 vdd 0 vin t6 nbias pbias en clks eqs outp6 outn6 saarl_slice
+xslice6 vdd 0 vin t6 nbias pbias en clks eqs vclamp outp6 outn6 saarl_slice
 xsr6 vdd 0 outp6 outn6 q6 saarl_srlatch
-xslice7 vdd 0 vin t7 nbias pbias en clks eqs outp7 outn7 saarl_slice
+xslice7 vdd 0 vin t7 nbias pbias en clks eqs vclamp outp7 outn7 saarl_slice
 xsr7 vdd 0 outp7 outn7 q7 saarl_srlatch
-xslice8 vdd 0 vin t8 nbias pbias en clks eqs outp8 outn8 saarl_slice
+xslice8 vdd 0 vin t8 nbias pbias en clks eqs vclamp outp8 outn8 saarl_slice
 xsr8 vdd 0 outp8 outn8 q8 saarl_srlatch
-xslice9 vdd 0 vin t9 nbias pbias en clks eqs outp9 outn9 saarl_slice
+xslice9 vdd 0 vin t9 nbias pbias en clks eqs vclamp outp9 outn9 saarl_slice
 xsr9 vdd 0 outp9 outn9 q9 saarl_srlatch
-xslice10 vdd 0 vin t10 nbias pbias en clks eqs outp10 outn10 saarl_slice
+xslice10 vdd 0 vin t10 nbias pbias en clks eqs vclamp outp10 outn10 saarl_slice
 xsr10 vdd 0 outp10 outn10 q10 saarl_srlatch
-xslice11 vdd 0 vin t11 nbias pbias en clks eqs outp11 outn11 saarl_slice
+xslice11 vdd 0 vin t11 nbias pbias en clks eqs vclamp outp11 outn11 saarl_slice
 xsr11 vdd 0 outp11 outn11 q11 saarl_srlatch
-xslice12 vdd 0 vin t12 nbias pbias en clks eqs outp12 outn12 saarl_slice
+xslice12 vdd 0 vin t12 nbias pbias en clks eqs vclamp outp12 outn12 saarl_slice
 xsr12 vdd 0 outp12 outn12 q12 saarl_srlatch
-xslice13 vdd 0 vin t13 nbias pbias en clks eqs outp13 outn13 saarl_slice
+xslice13 vdd 0 vin t13 nbias pbias en clks eqs vclamp outp13 outn13 saarl_slice
 xsr13 vdd 0 outp13 outn13 q13 saarl_srlatch
-xslice14 vdd 0 vin t14 nbias pbias en clks eqs outp14 outn14 saarl_slice
+xslice14 vdd 0 vin t14 nbias pbias en clks eqs vclamp outp14 outn14 saarl_slice
 xsr14 vdd 0 outp14 outn14 q14 saarl_srlatch
-xslice15 vdd 0 vin t15 nbias pbias en clks eqs outp15 outn15 saarl_slice
+xslice15 vdd 0 vin t15 nbias pbias en clks eqs vclamp outp15 outn15 saarl_slice
 xsr15 vdd 0 outp15 outn15 q15 saarl_srlatch
 
 * NEXT-STAGE LOADS

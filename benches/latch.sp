@@ -16,7 +16,7 @@ Saarl latch alone: trip point of the latch at the preamplifier output's common m
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS VCLAMP saarl_bias
 
 * COMMON-MODE REFERENCE
 vref ref_source 0 {vcm}
@@ -26,7 +26,7 @@ veq eq_source 0 0
 req eq_source EQ 50
 vhold hold_source 0 0
 rhold hold_source HOLD 50
-xpreamp VDD 0 REFP REFN NBIAS PBIAS EN EQ PREP PREN saarl_preamp
+xpreamp VDD 0 REFP REFN NBIAS PBIAS EN EQ VCLAMP PREP PREN saarl_preamp
 xload VDD 0 PREP PREN HOLD LOADP LOADN saarl_latch
 
 * LATCH UNDER TEST

@@ -21,12 +21,13 @@ Saarl offset, two slices at the end taps, trip points by binary search
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS VCLAMP saarl_bias
 * The other thirteen slices' gates on the bias lines: six tail units a slice on NBIAS (cgg 10.2 fF
-* each) and ten bleeders a slice on PBIAS (cgg 10.8 fF each), from the tt operating point of the
-* schematic preamplifier.
+* each), ten bleeders a slice on PBIAS (cgg 10.8 fF each) and three clamp fingers a slice on VCLAMP
+* (cgg 2.2 fF each), from the tt operating point of the schematic preamplifier.
 cslices_nbias NBIAS 0 797f
 cslices_pbias PBIAS 0 1409f
+cslices_vclamp VCLAMP 0 86f
 
 * CLOCK DRIVER
 * CLK falls 0.1 ns into the run and rises half a period later.
@@ -47,7 +48,7 @@ vinb vinb_source 0 {tapbottom+stepbottom}
 rinb vinb_source VINB 50
 vtapb tapb_source 0 {tapbottom}
 rtapb tapb_source TAPB 50
-xbottom VDD 0 VINB TAPB NBIAS PBIAS EN CLKS EQS OUTPB OUTNB saarl_slice
+xbottom VDD 0 VINB TAPB NBIAS PBIAS EN CLKS EQS VCLAMP OUTPB OUTNB saarl_slice
 xsrb VDD 0 OUTPB OUTNB QB saarl_srlatch
 
 * TOP SLICE
@@ -55,7 +56,7 @@ vint vint_source 0 {taptop+steptop}
 rint vint_source VINT 50
 vtapt tapt_source 0 {taptop}
 rtapt tapt_source TAPT 50
-xtop VDD 0 VINT TAPT NBIAS PBIAS EN CLKS EQS OUTPT OUTNT saarl_slice
+xtop VDD 0 VINT TAPT NBIAS PBIAS EN CLKS EQS VCLAMP OUTPT OUTNT saarl_slice
 xsrt VDD 0 OUTPT OUTNT QT saarl_srlatch
 
 * THERMOMETER LOADS

@@ -18,7 +18,7 @@ Saarl preamplifier gain, loop gain of the cross-coupled load and hysteresis
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS VCLAMP saarl_bias
 
 * INPUTS
 vin in_source 0 dc {vcm} pwl(0 {vcm-10m} 2u {vcm+10m} 4u {vcm-10m})
@@ -32,15 +32,15 @@ vclk clk_source 0 0
 rclk clk_source CLK 50
 veq eq_source 0 0
 req eq_source EQ 50
-xpreamp VDD 0 INP INN NBIAS PBIAS EN EQ PREP PREN saarl_preamp
+xpreamp VDD 0 INP INN NBIAS PBIAS EN EQ VCLAMP PREP PREN saarl_preamp
 xlatch VDD 0 PREP PREN CLK OUTP OUTN saarl_latch
 
 * WIRE LOADS
 * The preamplifier stays a schematic here, so its outputs carry the wiring that extraction of the
-* drawn slice finds on them: 53.2 fF on each, 12.0 fF of it between the two.
-cwire_prep PREP 0 41.2f
-cwire_pren PREN 0 41.2f
-cwire_between PREP PREN 12f
+* drawn slice finds on them: 57.0 fF on each, 14.0 fF of it between the two.
+cwire_prep PREP 0 43.0f
+cwire_pren PREN 0 43.0f
+cwire_between PREP PREN 14f
 
 * CURRENT INJECTION
 iinjp 0 PREP dc 0 ac 0

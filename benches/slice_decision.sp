@@ -1,6 +1,6 @@
 Saarl decision time of the drawn slice alone
 * Two slices at 2 mV of each sign against the tap, each loaded by its SR latch. The bias comes
-* from two mirror units and the bleeder reference as in the bias block, and CLK and EQ come from
+* from two mirror units, the bleeder reference and the clamp line as in the bias block, and CLK and EQ come from
 * sources with the corner's edge. The equalizing pulse is 0.5 ns wide, inside the 0.34 to 0.77 ns that the clock driver
 * makes over the corners. Cycle 1 is measured, as in the converter's decision bench, and the run
 * length is that of 250 MS/s.
@@ -25,6 +25,13 @@ xref REFERENCE NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 
 xhold PBIAS VDD REFERENCE 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbias1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the clamp line of the bias block
+xbal1 BALANCE BALANCE VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.16 nf=8 ad=0.928 as=1.16 pd=5.52 ps=6.9
+xbal2 BALANCE BALANCE VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.16 nf=8 ad=0.928 as=1.16 pd=5.52 ps=6.9
+xbalsink BALANCE NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xclampd VCLAMP VCLAMP BALANCE VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=50.32 ps=62.9
+xclampsink VCLAMP NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cclamp VCLAMP 0 2p
 
 * CLOCK AND EQUALIZING PULSE
 * CLK rises at half a period; EQ starts at each falling edge.
@@ -39,11 +46,11 @@ rtapplus tap_source TAPPLUS 50
 rtapminus tap_source TAPMINUS 50
 vinplus inplus_source 0 {vcm+2m}
 rinplus inplus_source INPLUS 50
-xplus VDD 0 INPLUS TAPPLUS NBIAS PBIAS EN CLK EQ OUTPPLUS OUTNPLUS saarl_slice
+xplus VDD 0 INPLUS TAPPLUS NBIAS PBIAS EN CLK EQ VCLAMP OUTPPLUS OUTNPLUS saarl_slice
 xsrplus VDD 0 OUTPPLUS OUTNPLUS QPLUS saarl_srlatch
 vinminus inminus_source 0 {vcm-2m}
 rinminus inminus_source INMINUS 50
-xminus VDD 0 INMINUS TAPMINUS NBIAS PBIAS EN CLK EQ OUTPMINUS OUTNMINUS saarl_slice
+xminus VDD 0 INMINUS TAPMINUS NBIAS PBIAS EN CLK EQ VCLAMP OUTPMINUS OUTNMINUS saarl_slice
 xsrminus VDD 0 OUTPMINUS OUTNMINUS QMINUS saarl_srlatch
 * encoder inputs and wire, as in the converter's decision bench
 cqplus QPLUS 0 24f

@@ -29,12 +29,13 @@ Saarl slice timing: decision, metastable level, equalizer and recovery of slices
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS VCLAMP saarl_bias
 * The other eight slices' gates on the bias lines: six tail units a slice on NBIAS (cgg 10.2 fF
-* each) and ten bleeders a slice on PBIAS (cgg 10.8 fF each), from the tt operating point of the
-* schematic preamplifier.
+* each), ten bleeders a slice on PBIAS (cgg 10.8 fF each) and three clamp fingers a slice on VCLAMP
+* (cgg 2.2 fF each), from the tt operating point of the schematic preamplifier.
 cslices_nbias NBIAS 0 490f
 cslices_pbias PBIAS 0 867f
+cslices_vclamp VCLAMP 0 53f
 
 * CLOCK DRIVER
 * CLK rises at half a period and every period after; EQS starts at each falling edge.
@@ -66,18 +67,18 @@ rtapaltminus tap_source TAPALTMINUS 50
 * PLUS AND MINUS
 vinplus inplus_source 0 {vcm+2m}
 rinplus inplus_source INPLUS 50
-xplus VDD 0 INPLUS TAPPLUS NBIAS PBIAS EN CLKS EQS OUTPPLUS OUTNPLUS saarl_slice
+xplus VDD 0 INPLUS TAPPLUS NBIAS PBIAS EN CLKS EQS VCLAMP OUTPPLUS OUTNPLUS saarl_slice
 xsrplus VDD 0 OUTPPLUS OUTNPLUS QPLUS saarl_srlatch
 vinminus inminus_source 0 {vcm-2m}
 rinminus inminus_source INMINUS 50
-xminus VDD 0 INMINUS TAPMINUS NBIAS PBIAS EN CLKS EQS OUTPMINUS OUTNMINUS saarl_slice
+xminus VDD 0 INMINUS TAPMINUS NBIAS PBIAS EN CLKS EQS VCLAMP OUTPMINUS OUTNMINUS saarl_slice
 xsrminus VDD 0 OUTPMINUS OUTNMINUS QMINUS saarl_srlatch
 
 * METASTABLE
 vmeta meta_source 0 {vcm}
 rinmeta meta_source INMETA 50
 rtapmeta meta_source TAPMETA 50
-xmeta VDD 0 INMETA TAPMETA NBIAS PBIAS EN CLKS EQS OUTPMETA OUTNMETA saarl_slice
+xmeta VDD 0 INMETA TAPMETA NBIAS PBIAS EN CLKS EQS VCLAMP OUTPMETA OUTNMETA saarl_slice
 xsrmeta1 VDD 0 OUTPMETA OUTNMETA QMETA1 saarl_srlatch
 xsrmeta2 VDD 0 OUTNMETA OUTPMETA QMETA2 saarl_srlatch
 .ic v(QMETA1)={vdd} v(xsrmeta1.QB)=0 v(QMETA2)={vdd} v(xsrmeta2.QB)=0
@@ -85,21 +86,21 @@ xsrmeta2 VDD 0 OUTNMETA OUTPMETA QMETA2 saarl_srlatch
 * RECOVERY FROM FULL SCALE
 vinfullhigh infullhigh_source 0 pwl(0 1.2 {tstep} 1.2 {tstep+tedge} {vcm-2m})
 rinfullhigh infullhigh_source INFULLHIGH 50
-xfullhigh VDD 0 INFULLHIGH TAPFULLHIGH NBIAS PBIAS EN CLKS EQS OUTPFULLHIGH OUTNFULLHIGH saarl_slice
+xfullhigh VDD 0 INFULLHIGH TAPFULLHIGH NBIAS PBIAS EN CLKS EQS VCLAMP OUTPFULLHIGH OUTNFULLHIGH saarl_slice
 xsrfullhigh VDD 0 OUTPFULLHIGH OUTNFULLHIGH QFULLHIGH saarl_srlatch
 vinfulllow infulllow_source 0 pwl(0 0.8 {tstep} 0.8 {tstep+tedge} {vcm+2m})
 rinfulllow infulllow_source INFULLLOW 50
-xfulllow VDD 0 INFULLLOW TAPFULLLOW NBIAS PBIAS EN CLKS EQS OUTPFULLLOW OUTNFULLLOW saarl_slice
+xfulllow VDD 0 INFULLLOW TAPFULLLOW NBIAS PBIAS EN CLKS EQS VCLAMP OUTPFULLLOW OUTNFULLLOW saarl_slice
 xsrfulllow VDD 0 OUTPFULLLOW OUTNFULLLOW QFULLLOW saarl_srlatch
 
 * ALTERNATING 2 MV
 vinaltplus inaltplus_source 0 pwl(0 {vcm-2m} {tstep} {vcm-2m} {tstep+tedge} {vcm+2m})
 rinaltplus inaltplus_source INALTPLUS 50
-xaltplus VDD 0 INALTPLUS TAPALTPLUS NBIAS PBIAS EN CLKS EQS OUTPALTPLUS OUTNALTPLUS saarl_slice
+xaltplus VDD 0 INALTPLUS TAPALTPLUS NBIAS PBIAS EN CLKS EQS VCLAMP OUTPALTPLUS OUTNALTPLUS saarl_slice
 xsraltplus VDD 0 OUTPALTPLUS OUTNALTPLUS QALTPLUS saarl_srlatch
 vinaltminus inaltminus_source 0 pwl(0 {vcm+2m} {tstep} {vcm+2m} {tstep+tedge} {vcm-2m})
 rinaltminus inaltminus_source INALTMINUS 50
-xaltminus VDD 0 INALTMINUS TAPALTMINUS NBIAS PBIAS EN CLKS EQS OUTPALTMINUS OUTNALTMINUS saarl_slice
+xaltminus VDD 0 INALTMINUS TAPALTMINUS NBIAS PBIAS EN CLKS EQS VCLAMP OUTPALTMINUS OUTNALTMINUS saarl_slice
 xsraltminus VDD 0 OUTPALTMINUS OUTNALTMINUS QALTMINUS saarl_srlatch
 
 * THERMOMETER LOADS

@@ -12,7 +12,7 @@ OUTPUT = Path(__file__).with_name("saarl_adc.spice")
 VIN_WIRE_FF = 60      # input line past 15 slices, about 300 um of met2
 TAP_WIRE_FF = 8       # tap to its slice, about 40 um
 THERMOMETER_WIRE_FF = 6
-CLOCK_WIRE_FF = 80    # CLKS, EQS and bias-line spines past 15 slices
+CLOCK_WIRE_FF = 80    # CLKS, EQS and the bias-line spines (IBIAS, PBIAS, EN, VCLAMP) past 15 slices
 
 
 def lines():
@@ -26,12 +26,12 @@ def lines():
     yield ""
     yield "* REFERENCE, BIAS AND CLOCKS"
     yield f"xladder VREFP VREFN VSS {' '.join(taps)} saarl_ladder"
-    yield "xbias VDD VSS IBIAS PD EN PBIAS saarl_bias"
+    yield "xbias VDD VSS IBIAS PD EN PBIAS VCLAMP saarl_bias"
     yield "xclock VDD VSS CLK PD CLKS CLKR EQS saarl_clkdrv"
     yield ""
     yield "* COMPARATOR SLICES"
     for k in range(1, SLICES + 1):
-        yield f"xslice{k} VDD VSS VIN T{k} IBIAS PBIAS EN CLKS EQS OUTP{k} OUTN{k} saarl_slice"
+        yield f"xslice{k} VDD VSS VIN T{k} IBIAS PBIAS EN CLKS EQS VCLAMP OUTP{k} OUTN{k} saarl_slice"
         yield f"xsr{k} VDD VSS OUTP{k} OUTN{k} Q{k} saarl_srlatch"
     yield ""
     yield "* ENCODER AND OUTPUT REGISTER"
@@ -44,6 +44,7 @@ def lines():
     yield f"cwire_ibias IBIAS VSS {CLOCK_WIRE_FF}f"
     yield f"cwire_pbias PBIAS VSS {CLOCK_WIRE_FF}f"
     yield f"cwire_en EN VSS {CLOCK_WIRE_FF}f"
+    yield f"cwire_vclamp VCLAMP VSS {CLOCK_WIRE_FF}f"
     for k in range(1, SLICES + 1):
         yield f"cwire_t{k} T{k} VSS {TAP_WIRE_FF}f"
         yield f"cwire_q{k} Q{k} VSS {THERMOMETER_WIRE_FF}f"

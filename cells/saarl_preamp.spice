@@ -1,4 +1,4 @@
-.subckt saarl_preamp VDD VSS INP INN NBIAS PBIAS EN EQ OUTP OUTN
+.subckt saarl_preamp VDD VSS INP INN NBIAS PBIAS EN EQ VCLAMP OUTP OUTN
 
 * TAIL
 xtail1 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, six units copy 60 uA, 30 uA a side for gm at the decision
@@ -87,8 +87,8 @@ xeqn3 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.
 xeqp1 OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7, three fingers, 24 um in all, conduct with an output near VDD and at the hot corners
 xeqp2 OUTN EQB OUTP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7
 xeqp3 OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; P7
-xdownp OUTP EQ DOWNP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8, about 150 uA while EQLATE is high
-xdownn OUTN EQ DOWNN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; P8
+xdownp OUTP EQ DOWNP VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; P8, W/L 1.0 against the first cut's 1.7: the clamp leaves less to pull down; at 0.63 a 1.2 V input at a 1.0 V tap outlived the pulse at ss_cold
+xdownn OUTN EQ DOWNN VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; P8
 xstopp DOWNP EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10, ends the pull-down, wide so P8 sets the current
 xstopn DOWNN EQLATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P10
 xeqinvp EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; P9, drives the 24 um of P7 gate, 3 um for the recovery case at ss_hot
@@ -97,4 +97,15 @@ xdelay1p EQDELAY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218
 xdelay1n EQDELAY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xdelay2p EQLATE EQDELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xdelay2n EQLATE EQDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+* OUTPUT CLAMP
+* A steered slice's high output loses its load current and climbed towards VDD through the whole
+* amplifying window. The fifteen slices share VIN, and that climb reached it through the pair's and
+* the dummies' overlap, which add for a common-mode move: the pin sat 1.5 to 5 mV off its 50 ohm
+* source when CLK rose. The clamp conducts from the high output to the low one once the high output
+* is about 0.2 to 0.3 V above the balance, so a steered slice settles early and its common mode
+* stays near the balance. VCLAMP sits one subthreshold PMOS Vsg below a replica of the balance (bias
+* block), which leaves about 12 nA through the clamp at the balance.
+xclamp1 OUTP VCLAMP OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P13, three fingers, 12 um in all, an eighth of the replica diode
+xclamp2 OUTN VCLAMP OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P13, drawn as one row PREP PREN PREP PREN, as the equalizer
+xclamp3 OUTP VCLAMP OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P13
 .ends saarl_preamp

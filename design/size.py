@@ -48,12 +48,14 @@ FIRST_CUT_M9 = {
 # DEVICE TABLE ENTRIES
 # Each entry names one instance of the cells that carries its size. Counts are instances.
 ENTRIES = [
-    ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 6 in each tail, 1 for the bleeder bias"),
+    ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 6 in each tail, 1 for the bleeder bias, 1 for the clamp line"),
     ("B3", "saarl_bias", "xinvn", 1, "power-down inverter (with a 1 um PMOS)"),
     ("B4", "saarl_bias", "xhold", 1, "series switch of the bleeder reference, held on"),
+    ("B7", "saarl_bias", "xclampd", 1, "clamp-line diode below the balance replica, eight 12 um fingers"),
+    ("B8", "saarl_bias", "xclampsink", 1, "clamp-line sink, about 0.1 uA"),
     ("P1", "saarl_preamp", "xinp1", 4, "input pair, a side"),
     ("P2", "saarl_preamp", "xdump1", 2, "neutralizing dummies, a side"),
-    ("P3", "saarl_preamp", "xdiodep1", 5, "diode load, a side"),
+    ("P3", "saarl_preamp", "xdiodep1", 5, "diode load, a side (16 more as the balance replica of the clamp line in the bias block)"),
     ("P4", "saarl_preamp", "xcrossp1", 3, "cross-coupled load, a side"),
     ("P5", "saarl_preamp", "xbleedp1", 5, "bleeder, a side (2 more as the PBIAS diode in the bias block)"),
     ("P6", "saarl_preamp", "xeqn1", 3, "equalizer, NMOS half"),
@@ -63,6 +65,7 @@ ENTRIES = [
     ("P10", "saarl_preamp", "xstopp", 1, "pull-down stop switch, a side"),
     ("P11", "saarl_preamp", "xdelay1p", 1, "pull-down stop delay, first PMOS (the other three devices 0.42/0.15 um)"),
     ("P12", "saarl_preamp", "xentail", 1, "tail power-down switch"),
+    ("P13", "saarl_preamp", "xclamp1", 3, "output clamp from the high output to the low one, gate on VCLAMP"),
     ("L1", "saarl_latch", "xm9_1", 16, "folded input M9, M10, a side"),
     ("L2", "saarl_latch", "xm11", 1, "cross-coupled PMOS M11, M12"),
     ("L3", "saarl_latch", "xm13", 1, "cross-coupled NMOS M13, M14"),
@@ -162,14 +165,14 @@ def preamp_nodes(runner, vdd):
 vdd VDD 0 {vdd}
 ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS VCLAMP saarl_bias
 vclk CLK 0 0
 veq EQ 0 0
 vbottom BOTTOM 0 {TAP_BOTTOM}
 vtop TOP 0 {TAP_TOP}
-xprebottom VDD 0 BOTTOM BOTTOM NBIAS PBIAS EN EQ PBOTTOM NBOTTOM saarl_preamp
+xprebottom VDD 0 BOTTOM BOTTOM NBIAS PBIAS EN EQ VCLAMP PBOTTOM NBOTTOM saarl_preamp
 xlatbottom VDD 0 PBOTTOM NBOTTOM CLK OPB ONB saarl_latch
-xpretop VDD 0 TOP TOP NBIAS PBIAS EN EQ PTOP NTOP saarl_preamp
+xpretop VDD 0 TOP TOP NBIAS PBIAS EN EQ VCLAMP PTOP NTOP saarl_preamp
 xlattop VDD 0 PTOP NTOP CLK OPT ONT saarl_latch
 .control
 set num_threads=1

@@ -301,10 +301,11 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
        crossings at both taps.
      - make crossings; listed in signoff/pending.
    * - DR32
-     - Fifteen slices share VIN through 50 ohm; equalizing moved it 1 to 7 mV at the CLK edge.
+     - Fifteen slices share VIN through 50 ohm; equalizing moved it 1 to 7 mV.
      - High.
-     - Not fixed: the latch needs the undershoot that kicks (design-failure note on the converter input kick).
-     - decision_time; listed in signoff/pending.
+     - Fixed: output clamp on a replica VCLAMP line, weaker pull-downs; worst 1.191 ns. Bottom-tap
+       offset pays.
+     - decision_time; offset rows in signoff/pending.
    * - DR33
      - Benches timed EQS on the kit's plain cell netlists; as laid out it is 30% wider.
      - High.

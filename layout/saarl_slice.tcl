@@ -9,7 +9,8 @@ array set size {
     bleed    {p  2    1}
     eqn      {nl 4    0.15}
     eqp      {p  8    0.15}
-    down     {n  0.84 0.5}
+    clamp    {p  4    0.15}
+    down     {n  0.6  0.6}
     stop     {n  2    0.15}
     eqinvp   {p  3    0.15}
     eqinvn   {n  1.5  0.15}
@@ -64,6 +65,7 @@ array set trunk {
     KP -4.4     KN 4.4
     YP -5.2     YN 5.2
     OUTP -6.0   OUTN 6.0
+    VCLAMP {-6.8 6.8}
 }
 
 # GEOMETRY
@@ -497,6 +499,12 @@ set y [expr {$top + 0.8 + [ringy p $w]}]
 row eqp [repeat {PREP EQB PREN} 3] 0 $y tracks {PREP 1.0 PREN -1.0} top EQB bottom EQB
 set y [expr {$y + [ringy p $w] + 0.5}]
 
+# output clamp, drawn as the equalizer, its gate on a VCLAMP trunk each side
+set w [lindex $size(clamp) 1]
+set y [expr {$y + 0.27 + [ringy p $w]}]
+row clamp [repeat {PREP VCLAMP PREN} 3] 0 $y tracks {PREP 1.0 PREN -1.0} top VCLAMP bottom VCLAMP
+set y [expr {$y + [ringy p $w] + 0.5}]
+
 # bleeders
 set w [lindex $size(bleed) 1]
 set side [repeat {PREP PBIAS VDD} $count(bleed)]
@@ -568,7 +576,7 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-foreach net {VDD VSS INP INN CLK OUTP OUTN} {
+foreach net {VDD VSS INP INN CLK OUTP OUTN VCLAMP} {
     set x [lindex $trunk($net) 0]
     set ys [lsort -real $hooks($net)]
     pin $net m3 $x [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]

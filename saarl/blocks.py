@@ -120,7 +120,7 @@ def supplies(setting):
 vdd VDD 0 {setting.vdd}
 {references(setting)}ibias VDD NBIAS 20u
 vpd PD 0 0
-xbias VDD 0 NBIAS PD EN PBIAS saarl_bias
+xbias VDD 0 NBIAS PD EN PBIAS VCLAMP saarl_bias
 cwire_nbias NBIAS 0 80f
 cwire_en EN 0 80f
 """
@@ -153,7 +153,7 @@ def search_deck(setting):
     for k in range(1, SLICES + 1):
         lines += [f"vin{k} in{k}_source 0 dc {setting.vrefn}",
                   f"rin{k} in{k}_source IN{k} 50",
-                  f"xslice{k} VDD 0 IN{k} T{k} NBIAS PBIAS EN CLKS EQS OUTP{k} OUTN{k} saarl_slice",
+                  f"xslice{k} VDD 0 IN{k} T{k} NBIAS PBIAS EN CLKS EQS VCLAMP OUTP{k} OUTN{k} saarl_slice",
                   f"xsr{k} VDD 0 OUTP{k} OUTN{k} Q{k} saarl_srlatch",
                   f"cq{k} Q{k} 0 24f",
                   f"cwire_t{k} T{k} 0 8f"]
@@ -292,7 +292,7 @@ def noise_deck(setting, bottom, top):
                   f"rin{name} in{name}_source IN{name} 50 noisy=0",
                   f"vtap{name} tap{name}_source 0 dc {tap}",
                   f"rtap{name} tap{name}_source TAP{name} 50 noisy=0",
-                  f"x{name} VDD 0 IN{name} TAP{name} NBIAS PBIAS EN CLK EQ OUTP{name} OUTN{name} saarl_slice",
+                  f"x{name} VDD 0 IN{name} TAP{name} NBIAS PBIAS EN CLK EQ VCLAMP OUTP{name} OUTN{name} saarl_slice",
                   f"xsr{name} VDD 0 OUTP{name} OUTN{name} Q{name} saarl_srlatch",
                   f"cq{name} Q{name} 0 24f", ""]
     lines += [".control", "set num_threads=1"]

@@ -19,17 +19,17 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. A second CI run on commit 27abc24, which changes only text and the pending reasons, ran alone and gave the same figures in 185 CPU-minutes (10929 s user and 191 s system), 29 minutes. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells); the decision, recovery, offset, kickback, tap settling and supply power rows below are from hand runs on 2026-12-27 on the cells as they are now (`signoff sim signoff/saarl.toml BENCH`), as the rows say. The CI run of commit 5b975c0 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, exit 0, SIGNOFF OPEN and SIGNOFF PASS as above) printed the same supply power, decision, recovery, offset, kickback and tap settling figures; it took 482 CPU-minutes and 73 minutes (signoff/pending, ci_cpu_time). The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (53.2 fF on each, 12.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 187 CPU-minutes (11031 s user and 191 s system), 33 minutes on 8 cores, while another run of about 50 CPU-minutes shared the machine for its first 11 minutes. A second CI run on commit 27abc24, which changes only text and the pending reasons, ran alone and gave the same figures in 185 CPU-minutes (10929 s user and 191 s system), 29 minutes. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas, the reset switches are 6 um (design-failure note on the clock driver's kit cells), and each preamplifier carries an output clamp on a VCLAMP line from the bias block, with weaker pull-downs (design-failure note on the converter input kick). The decision, recovery, offset, preamplifier, kickback, tap settling and supply power rows below are from hand runs on 2026-12-27 of the cells as they are now (`signoff sim signoff/saarl.toml BENCH`), as the rows say. The CI run of commit 5b975c0 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, exit 0, SIGNOFF OPEN and SIGNOFF PASS as above), before the clamp, took 482 CPU-minutes and 73 minutes (signoff/pending, ci_cpu_time). The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (57.0 fF on each, 14.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Codes in a 128-cycle ramp, tt and every corner | at least 16 | 16 | all five corners | extracted slice | met |
 | Code reversals in the ramp, tt and every corner | 0 | 0 | all five corners | extracted slice | met |
 | Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.95 mW | tt (hand run) | extracted slice | **not met** |
-| Decision time from the CLK pin, 2 mV, held and alternating, on the converter's shared 50 ohm input | at most 1.2 ns | no value | ff_hot (both taps) and ss_cold (top tap): a 2 mV input below the tap is decided as above; 1.253 ns at ss_hot (hand run) | extracted slice | **not met** |
-| Offset sigma, bottom tap (30 samples) | at most 5 mV | 6.16 mV | ss_cold (hand run) | extracted slice | **not met** (5.18 mV at ff_cold, 3.95 to 4.81 mV at the other corners) |
-| Offset sigma, top tap (30 samples) | at most 5 mV | 6.33 mV | ss_cold (hand run) | extracted slice | **not met** (3.66 to 4.96 mV at the other corners) |
-| Preamplifier DC gain | at least 20 dB | 23.4 dB | ss_cold, vcm 1.175 V | schematic | met |
+| Decision time from the CLK pin, 2 mV, held and alternating, on the converter's shared 50 ohm input | at most 1.2 ns | 1.191 ns | ss_hot, top tap, alternating (hand run) | extracted slice | met |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 7.09 mV | ss_cold (hand run) | extracted slice | **not met** (5.45 mV at ss_hot, 3.83 to 4.94 mV at the other corners) |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 5.48 mV | ss_cold (hand run) | extracted slice | **not met** (3.34 to 4.70 mV at the other corners) |
+| Preamplifier DC gain | at least 20 dB | 23.3 dB | ss_cold, vcm 1.175 V (hand run) | schematic | met |
 | Preamplifier hysteresis | at most 1 mV | 0.19 mV | ss_hot, vcm 0.825 V | schematic | met |
 | Loop gain of the cross-coupled load | below 1 | 0.41 | ss_cold, vcm 0.825 V | schematic | met |
 | Kickback at a ladder tap, full-scale steps included | at most 10 mV | 5.00 mV | ff_cold, vin 0.8125 V (hand run) | extracted slice | met |
@@ -41,18 +41,16 @@ Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run`
 | Routing violations of the encoder | 0 | 0 | | routed flow | met |
 | Setup slack, 5% derate | at least 0 ns | 1.573 ns | slow corner | routed flow | met |
 | Hold slack, 5% derate | at least 0 ns | 0.919 ns | fast corner | routed flow | met |
-| Recovery after full scale, on the converter's shared 50 ohm input (project row) | at most 1.2 ns | no value | ss_cold (top tap) and ff_hot (both taps); 1.26 to 1.32 ns at ss_hot (hand run) | extracted slice | **not met** |
+| Recovery after full scale, on the converter's shared 50 ohm input (project row) | at most 1.2 ns | 1.247 ns | ss_hot, bottom tap (hand run; 0.55 to 0.97 ns at the other corners) | extracted slice | **not met** |
 | Tap settling after a full-scale step (project row) | at most 2 mV | 1.58 mV | ss_cold (hand run) | extracted slice | met |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
 | Supply power of the power bench, all blocks (project row) | at most 6 mW | 8.92 mW | tt (hand run) | extracted slice | **not met** |
 
 All five planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain and by preamp_hysteresis, the bubble correction dropped on tap 1 by logic_bench, every slice wired one tap low by model_agreement, and the latch PMOS drawn with swapped connections by LVS.
 
-This step moved the bleeder reference of every slice into the bias block, where one reference on 10 uA sets PBIAS for all fifteen slices and stays on in power-down. With the preamplifier tails cut, the bleeders' charge lifted the shared line by about 0.1 V, so 55 bleeder units switched against EN cancel it, and PBIAS is back within 4.4 mV of its level four cycles after PD falls at every corner (converter bench pbias_wake_error_mv). The loads moved from 0.18 to 0.16 um, so the top-tap pair keeps 0.11 V at sf, 1.62 V, -40 C, where the kit's slow PMOS needs the most Vsg (20.0 dB there, 13.1 dB before). M9 and M10 went to 2.1 um fingers to keep their share of the latch current, and M13 and M14 to 10/0.5 um for the decision at ss_hot. With the kit's plain netlists of the clock driver's cells the bottom-tap offset was met at every corner and the top tap improved from 9.77 to 6.83 mV at ss_cold; with those cells as laid out they were 6.07 and 10.04 mV there, and with the present clock driver and reset switches 6.16 and 6.33 mV (table above). The recovery case now keeps the old sign at ss_cold (8 to 20 mV left when EQS ends), and the supply power rose to 8.48 mW (8.95 mW with the present clock driver and reset switches).
+This step mends the decision on the converter's shared input. Fifteen slices share the VIN pin through its 50 ohm source, and each equalizing pulse dragged every slice's output common mode below its balance; the steered slices' high outputs then climbed towards VDD through the amplifying window and reached VIN through the input pairs' and dummies' overlap, so the pin sat 1.5 to 5 mV off its source when CLK rose and a 2 mV input was decided wrongly at ss_cold and ff_hot. Each preamplifier now carries a clamp of three 4 um PMOS fingers from its high output to its low one, gated by VCLAMP, which the bias block sets one subthreshold PMOS Vsg below a replica of the loads' balance; a steered slice's high output stops 0.25 to 0.35 V above the balance. The pull-downs P8 went from 0.84/0.5 to 0.6/0.6 um, the weakest tried that still erases a 1.2 V input at a 1.0 V tap at ss_cold. Every 2 mV case is now decided right at the five corners, the worst in 1.191 ns (ss_hot), and the recovery case misses only at ss_hot (1.247 ns). The price is offset at the bottom tap: the common mode now sits nearer its balance when CLKS rises, M9 and M10 carry less, and the bottom tap misses at ss_hot on the project's 30 draws (5.45 mV; over 100 samples 5.34 mV, against 5.02 mV with the first cut's pull-downs) as well as at ss_cold (7.09 mV, one starved sample at 20.4 mV). The top tap improved at ss_cold (5.48 mV) and the bottom tap at ff_cold is now met (4.94 mV). The pull-downs of the first cut's strength bring ss_hot back to 4.84 mV on the same draws but decide a 2 mV input wrongly at ff_hot and ss_cold, so the decision row and the offset rows still pull on the same knob (design-failure note on the converter input kick). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-The equalizer is still the first cut's. Its pull-downs run for the whole equalizing pulse and drag a held input's common mode 0.22 to 0.31 V below its balance, and EQS ends 0.74 ns before CLKS at ss_cold, as soon as the equalizer can erase a full-scale input there; the 6 um reset switches bring the losing latch node back before that (design-failure note on the clock driver's kit cells). Three designs for a second cut, two gated on the outputs' difference and one on their mean against a balance replica, were built and run on the extracted slice, and none beat the first cut on the rows (design-failure note on the equalizer's second cut). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
-
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the same cells as the CI run; only the decision bench at ss, 1.98 V, -40 C was rerun with the present clock driver and reset switches, where both taps now decide and recover within 0.72 ns. The gain and the decision at sf, 1.62 V, -40 C are now met on the decision bench, with a separate input for each slice. On the whole converter, fed through its 50 ohm input, the end slices decide a 2 mV input below their tap wrongly at this crossing, and the upper transitions fall early. In that run the recovery case kept the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as did the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the same cells as the CI run; only the decision bench at ss, 1.98 V, -40 C was rerun with the present cells (`signoff sim design/crossings.toml decision --corner ss_1v98_cold`, hand run on 2026-12-27), where both taps decide within 0.64 ns and recover within 0.68 ns. The gain and the decision at sf, 1.62 V, -40 C are now met on the decision bench, with a separate input for each slice. On the whole converter, fed through its 50 ohm input, the end slices decide a 2 mV input below their tap wrongly at this crossing, and the upper transitions fall early. In that run the recovery case kept the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as did the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
 
 The datasheet is `doc/datasheet.md`, with its plots drawn from this CI run, and the design review table is `doc/design_review.rst`.
 
@@ -62,20 +60,20 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 
 - The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 8.4 um. The slice carries no bleeder reference of its own and takes PBIAS at a pin.
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
-- The equalizer's NMOS and PMOS halves are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks.
+- The equalizer's NMOS and PMOS halves, and the output clamp, are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks; VCLAMP reaches the clamp's gates on a met3 trunk at each side.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.
 
 | Check (`signoff run signoff/saarl_slice.toml`, hand run on 2026-12-27, SIGNOFF PASS) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
-| Area | 2743.5 um2 (at most 4000, a project budget) |
-| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.42 ns (ff_cold) to 0.85 ns (ss_hot), met |
+| Area | 2877.3 um2 (at most 4000, a project budget) |
+| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.42 ns (ff_cold) to 0.86 ns (ss_hot), met |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
 
-The plot is drawn from the GDS of the present layout script, with the 6 um reset switches, by `layout/plot_layout.py` (`make layout-png`).
+The plot is drawn from the GDS of the present layout script, with the output clamp, by `layout/plot_layout.py` (`make layout-png`).
 
 ## Encoder
 
@@ -176,7 +174,7 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | converter | whole converter with the encoder on kit cells; 128-cycle ramp of 0.8 to 1.2 V, 8 cycles at mid-code, 8 in power-down, 12 after wake-up | distinct_codes, code_reversals, supply_power_mw (VDD alone), pd_current_ua, wake_cycles, pbias_wake_v and pbias_wake_error_mv (PBIAS at the fourth rising edge after PD falls, against the last edge before PD rises) | 2 (250 and 300 MS/s) | 849 s |
 | decision | the whole converter as `cells/saarl_adc.spice` wires it, with its fifteen extracted slices on one VIN pin fed from a 50 ohm source and the ladder's decoupled taps, each D bit loaded by a kit inverter and 10 fF; VIN steps at falling CLK edges through 2 mV above and below the end tap under test (slice 1 for vcm 0.825 V, slice 15 for 1.175 V), held and alternating, and then full scale of each sign followed by 2 mV of the other sign; times from the CLK pin to the losing slice output at mid-supply | decision_time_ns (the worse of decision_held_ns and decision_alt_ns, none when any of the four 2 mV cycles is decided wrong), recovery_time_ns, vin_error_mv (VIN pin against its source at the CLK edge), preamp_held_mv, preamp_alt_mv | 4 (vcm 0.825 and 1.175 V, two rates) | about 110 s a run at ff_hot |
 | slice timing (outside CI) | `benches/slice_timing.sp`: seven slices with SR latches on one bias, clocked by the clock driver, each with an input of its own through 50 ohm: 2 mV of each sign held and alternating, input at the tap, full scale followed by 2 mV of the other sign | vm_v, eqs_start_ns, eqs_width_ns, eqs_to_clks_ns, latch_reset_ns and its margin, cm_held_error_mv, old_sign_full_mv, old_sign_alt_mv, preamp_held_mv, preamp_alt_mv, pair_vds_v, clk_to_clks_ns, clkr_lag_ns | no row reads it | 115 s (commit f02a311) |
-| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver, with the other thirteen slices' gates on NBIAS and PBIAS; trip point by an eight-step binary search over +-32 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine steps over +-16 mV; not measured since) |
+| offset | two slices with SR latches at the bottom and top taps, clocked by the clock driver, with the other thirteen slices' gates on NBIAS, PBIAS and VCLAMP; trip point by an eight-step binary search over +-32 mV, each step one decision after a falling clock edge and its equalizing pulse; 30 mismatch samples | offset_bottom_mv, offset_top_mv | 60 (30 samples, two rates) | 684 s (389 s user at commit d8a0fa0, nine steps over +-16 mV; not measured since) |
 | preamp | preamplifier loaded by a latch held in reset, with the extracted wiring of PREP and PREN; DC sweep, AC current injections at the balance and at equal inputs (the larger T kept), and a +-10 mV triangle of 2 us each way about the balance | gain_db, loop_gain, hysteresis_mv | 2 (vcm 0.825 and 1.175 V) | 15 s (commit 5784f68, before the AC injections) |
 | kickback | ladder with its tap decoupling, 15 slices with SR latches loaded as by the encoder, clock driver, input held at three levels; the run held at 0.8125 V then steps VIN from VREFN to VREFP and back at two falling and at two rising CLK edges | kickback_mv at the worst tap over every edge, steps included; tap_settling_mv, the worst tap error at the rising edge after each step | 6 (three inputs, two rates) | 294 s |
 | sizing | ngspice operating points of bias, preamplifier and latch | headroom terms and margins (DR1), with the top-tap pair Vds (DR19), gain with gds (DR2), beta and overdrive with the Vds of each threshold (DR6), Vm (DR7), the M9, M10 current at the balance against the first cut's (DR28) | 1 | 4 s |

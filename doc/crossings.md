@@ -121,7 +121,7 @@ Run of commit d462216 on 2026-12-26 (`make crossings JOBS=6`): the shared bleede
 - At fs_1v62_cold the recovery case still keeps the old sign at both taps (61 to 84 mV left when EQS ends), and the alternating case at the bottom tap gives no decision (8.5 mV of the old sign left). At ss_1v98_cold the recovery case keeps the old sign at both taps (23 to 27 mV left). Both belong to the equalizer, which is still the first cut's (design-failure note on the equalizer's second cut), and stand in `signoff/pending`.
 - The held common mode sits 0.17 to 0.28 V below its balance when EQS ends at every crossing, the case of design review DR18.
 
-The run above took the clock driver's kit cells from the kit's plain netlists and had 3 um latch reset switches. Only the converter-level decision bench was rerun at ss_1v98_cold, twice (`signoff sim design/crossings.toml decision --corner ss_1v98_cold`, 2026-12-27). With the clock driver's kit cells as laid out, the bottom tap decided 2 mV in 0.703 ns and recovered after full scale in 0.757 ns, and at the top tap a 2 mV input below the tap was decided as above and the recovery case kept the old sign. With the present clock driver of our own devices and 6 um reset switches (design-failure note on the clock driver's kit cells), both taps decide in 0.68 and 0.72 ns and recover in 0.70 and 0.72 ns, so the recovery row that this crossing missed above is met there on the decision bench. The other crossings and benches were not rerun with these cells.
+The run above took the clock driver's kit cells from the kit's plain netlists and had 3 um latch reset switches. Only the converter-level decision bench was rerun at ss_1v98_cold, three times (`signoff sim design/crossings.toml decision --corner ss_1v98_cold`, 2026-12-27). With the clock driver's kit cells as laid out, the bottom tap decided 2 mV in 0.703 ns and recovered after full scale in 0.757 ns, and at the top tap a 2 mV input below the tap was decided as above and the recovery case kept the old sign. With the present clock driver of our own devices and 6 um reset switches (design-failure note on the clock driver's kit cells), both taps decided in 0.68 and 0.72 ns and recovered in 0.70 and 0.72 ns. With the output clamp and the 0.6/0.6 um pull-downs of the design-failure note on the converter input kick (third rerun, 2026-12-27), both taps decide in 0.638 and 0.642 ns and recover in 0.641 and 0.680 ns, so the recovery row that this crossing missed above is met there on the decision bench. The other crossings and benches were not rerun with these cells.
 
 ## Mismatch
 

@@ -6,11 +6,11 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset, kickback, tap error and supply power rows, their stretch rows and the metastable level. Those rows say so; the other rows were not rerun by hand. The CI run of commit 5b975c0 on 2026-12-27 (`.ci/run` on a clean clone, exit 0) printed the same figures for the converter, decision, offset, kickback and power rows.
+Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset, kickback, tap error and supply power rows, their stretch rows and the metastable level. Those rows say so; the other rows were not rerun by hand. The CI run of commit 5b975c0 on 2026-12-27 (`.ci/run` on a clean clone, exit 0) printed the same figures for the converter, decision, offset, kickback and power rows. Each preamplifier then gained an output clamp on a VCLAMP line from the bias block, and its pull-downs went from 0.84/0.5 to 0.6/0.6 um (design-failure note on the converter input kick). The decision, recovery, offset, preamplifier, kickback and tap error rows, their stretch rows, the timing table, the metastable level and the power bench were rerun by hand on the cells with the clamp on 2026-12-27; the converter bench's rows (codes, supply power, wake-up, PBIAS, power-down current), the model rows and the plots were not, and are from the runs named above.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
-- A schematic figure comes from the cells with wire loads (in the preamp bench, the extracted 53.2 fF on each preamplifier output, 12.0 fF of it between the two).
+- A schematic figure comes from the cells with wire loads (in the preamp bench, the extracted 57.0 fF on each preamplifier output, 14.0 fF of it between the two).
 - Model, RTL, cell netlist and routed flow figures come from the parts so named.
 
 Note that signoff 1.6c prints every row of the converter configuration as "on the schematic", although it simulates the slice from its layout there.
@@ -50,30 +50,30 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
 | Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.95 | | | | | extracted slice | **not met** (hand run) |
-| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.771 / 0.791 | 1.009 / none | 1.208 / 1.253 | 0.560 / 0.593 | none / none | extracted slice | **not met** at ss_cold, ss_hot and ff_hot (hand run) |
-| Offset sigma, bottom tap (mV) | at most 5 | 4.81 | 6.16 | 4.65 | 5.18 | 3.95 | extracted slice | **not met** at ss_cold and ff_cold (hand run) |
-| Offset sigma, top tap (mV) | at most 5 | 4.60 | 6.33 | 4.57 | 4.96 | 3.66 | extracted slice | **not met** at ss_cold (hand run) |
-| Preamplifier DC gain (dB) | at least 20 | 27.1 / 25.1 | 26.0 / 23.4 | 26.4 / 24.9 | 27.2 / 24.8 | 25.8 / 24.7 | schematic | met |
-| Preamplifier hysteresis (mV) | at most 1 | 0.161 / 0.122 | 0.133 / 0.095 | 0.188 / 0.151 | 0.137 / 0.098 | 0.164 / 0.137 | schematic | met |
-| Loop gain of the cross-coupled load | below 1 | 0.39 / 0.41 | 0.41 / 0.39 | 0.40 / 0.41 | 0.37 / 0.40 | 0.35 / 0.38 | schematic | met |
-| Kickback at a ladder tap (mV) | at most 10 | 3.85 / 1.58 / 1.78 | 3.21 / 1.56 / 1.66 | 2.90 / 1.01 / 1.07 | 5.00 / 2.39 / 2.69 | 4.32 / 1.88 / 1.96 | extracted slice | met (hand run) |
+| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.747 / 0.751 | 0.942 / 0.945 | 1.177 / 1.191 | 0.535 / 0.546 | 0.853 / 0.904 | extracted slice | met (hand run) |
+| Offset sigma, bottom tap (mV) | at most 5 | 4.62 | 7.09 | 5.45 | 4.94 | 3.83 | extracted slice | **not met** at ss_cold and ss_hot (hand run) |
+| Offset sigma, top tap (mV) | at most 5 | 3.97 | 5.48 | 4.70 | 4.17 | 3.34 | extracted slice | **not met** at ss_cold (hand run) |
+| Preamplifier DC gain (dB) | at least 20 | 26.6 / 24.9 | 26.0 / 23.3 | 25.9 / 24.6 | 27.0 / 24.7 | 24.7 / 24.1 | schematic | met (hand run) |
+| Preamplifier hysteresis (mV) | at most 1 | 0.162 / 0.126 | 0.140 / 0.100 | 0.187 / 0.155 | 0.141 / 0.102 | 0.154 / 0.136 | schematic | met (hand run) |
+| Loop gain of the cross-coupled load | below 1 | 0.37 / 0.40 | 0.41 / 0.39 | 0.37 / 0.40 | 0.36 / 0.39 | 0.29 / 0.35 | schematic | met (hand run) |
+| Kickback at a ladder tap (mV) | at most 10 | 3.26 / 1.08 / 1.20 | 2.66 / 0.95 / 1.00 | 2.69 / 0.66 / 0.67 | 4.15 / 1.69 / 1.83 | 3.78 / 1.36 / 1.41 | extracted slice | met (hand run) |
 | Latch overdrive (V) | above 0, ss_cold | | 0.132 | | | | schematic | met |
 | Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.75 / 25.08 | 24.38 / 24.36 | 24.62 / 24.66 | 24.65 / 24.86 | 24.86 / 25.09 | model | met |
 | Model against transistors, transition levels (LSB) | at most 0.25, tt | 0 | | | | | model and extracted slice | met |
 
-- The decision time is the worse of two histories: a 2 mV input held from the previous cycle and one that had the other sign there. The alternating one is the slower at every corner.
-- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together. A change of the number of transistors in the clock driver or the slice gives other draws: with the present cells the bottom tap at ff_cold reads 5.18 mV, where the first cut with the clock driver's kit cells as laid out read 4.06 mV, and over 121 and 95 samples the two give 5.27 and 4.83 mV (design-failure note on the clock driver's kit cells).
+- The decision time is the worse of two histories: a 2 mV input held from the previous cycle and one that had the other sign there. The alternating one is the slower at every corner but ss_cold at the bottom tap, where the held +2 mV case takes 0.942 ns.
+- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together. A change of the number of transistors in the clock driver or the slice gives other draws. The output clamp and the weaker pull-downs cost the bottom tap at ss_hot: over 100 samples it reads 5.34 mV with them and 5.02 mV with the first cut's pull-downs, both over the limit (design-failure note on the converter input kick). One of the 30 bottom-tap samples at ss_cold trips at 20.4 mV, where its loads starve at the operating point.
 - The model's SNDR is 25.59 dB with ideal taps and no offsets, so the slices' offsets take 0.5 to 1.2 dB (README, Model).
 
 The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.838 / 0.793 | 1.065 / none | 1.319 / 1.263 | 0.594 / 0.593 | none / none | extracted slice | **not met** at ss_cold (top tap), ss_hot and ff_hot (hand run) |
-| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.29 | 1.58 | 1.46 | 1.18 | 1.19 | extracted slice | met (hand run) |
+| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.797 / 0.755 | 0.973 / 0.944 | 1.247 / 1.195 | 0.565 / 0.546 | 0.960 / 0.905 | extracted slice | **not met** at ss_hot, bottom tap (hand run) |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.27 | 1.50 | 1.37 | 1.15 | 1.11 | extracted slice | met (hand run) |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
 | PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 0.95 | -1.06 | 2.97 | -0.35 | 4.32 | extracted slice | met |
-| Metastable level above mid-supply (V) | at least 0.1, a target | 0.140 | 0.146 | 0.237 | 0.068 | 0.222 | extracted slice | **not met** at ff_cold (slice timing bench, hand run) |
+| Metastable level above mid-supply (V) | at least 0.1, a target | 0.133 | 0.131 | 0.210 | 0.067 | 0.207 | extracted slice | **not met** at ff_cold (slice timing bench, hand run) |
 | Supply power target at tt (mW) | at most 5.0, a target | 8.95 | | | | | extracted slice | **not met** (hand run) |
 
 The encoder rows have no corners:
@@ -91,14 +91,14 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 | Stretch row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Supply power against the 3 mW budget | at most 3 mW | 8.95 mW | tt, 250 MS/s (hand run) | not met |
-| Decision time | at most 0.8 ns | no value | ff_hot and ss_cold, top tap, 250 MS/s (1.253 ns at ss_hot; hand run) | not met |
+| Decision time | at most 0.8 ns | 1.191 ns | ss_hot, top tap, 250 MS/s (hand run) | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
 | Supply power | at most 6 mW | 10.79 mW | tt (hand run) | not met |
-| Decision time, all five corners | at most 1.2 ns | no value | ff_hot, both taps, and ss_cold, top tap (1.313 ns at ss_hot; hand run) | not met |
-| Offset sigma, bottom tap | at most 5 mV | 6.88 mV | ss_cold (hand run) | not met |
-| Offset sigma, top tap | at most 5 mV | 7.74 mV | ss_cold (hand run) | not met |
-| Kickback, all five corners | at most 10 mV | 4.83 mV | ff_cold (hand run) | met |
-| Tap error after a full-scale step, all five corners | at most 2 mV | 1.91 mV | ss_cold (hand run) | met |
+| Decision time, all five corners | at most 1.2 ns | 1.239 ns | ss_hot, top tap (hand run) | not met |
+| Offset sigma, bottom tap | at most 5 mV | 8.21 mV | ss_cold (hand run) | not met |
+| Offset sigma, top tap | at most 5 mV | 6.55 mV | ss_cold (hand run) | not met |
+| Kickback, all five corners | at most 10 mV | 4.11 mV | ff_cold (hand run) | met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 1.75 mV | ss_cold (hand run) | met |
 | Wake-up | at most 4 cycles | 3 | all three | met |
 | Model SNDR | at least 22 dB | 23.49 dB | ss_cold, sample 2 | met |
 | Model against transistors | at most 0.25 LSB | 0 LSB | tt | met |
@@ -114,28 +114,28 @@ A conversion starts at the rising CLK edge. The latches regenerate while CLK is 
 | Equalizing pulse EQS, start after the falling CLK pin edge (ns) | 0.34 | 0.50 | 0.45 | 0.26 | 0.28 |
 | Equalizing pulse EQS, width (ns) | 0.61 | 0.93 | 0.88 | 0.46 | 0.48 |
 | End of EQS to the rising CLKS edge (ns) | 1.17 | 0.74 | 0.85 | 1.38 | 1.35 |
-| Losing latch node back within 50 mV of VDD, before EQS ends (ns) | 0.30 | 0.51 | 0.47 | 0.19 | 0.21 |
-| Decision at 2 mV, decision bench (ns) | 0.791 | none | 1.253 | 0.593 | none |
-| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.596 | 0.698 | 0.848 | 0.423 | 0.642 |
+| Losing latch node back within 50 mV of VDD, before EQS ends (ns) | 0.30 | 0.52 | 0.48 | 0.20 | 0.21 |
+| Decision at 2 mV, decision bench (ns) | 0.751 | 0.945 | 1.191 | 0.546 | 0.904 |
+| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.591 | 0.688 | 0.861 | 0.425 | 0.640 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
 | Current in power-down (uA) | 11.9 | 10.4 | 13.6 | 11.3 | 46.8 |
 
-The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs on the cells as they are now (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input; none means that a 2 mV input below the tap was decided as above. The drawn slice alone (`signoff run signoff/saarl_slice.toml`, hand run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.17 to 0.41 ns sooner where the decision bench has a value; the 6 um reset switches add drain capacitance to the latch nodes and cost it 0.01 to 0.09 ns against the 3 um ones (0.557 to 0.754 ns). The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
+The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs on the cells as they are now (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input. The drawn slice alone (`signoff run signoff/saarl_slice.toml`, hand run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.12 to 0.33 ns sooner; the 6 um reset switches add drain capacitance to the latch nodes and cost it 0.01 to 0.09 ns against the 3 um ones (0.557 to 0.754 ns). The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
 ## Power
 
-The converter draws 8.95 mW at tt and 250 MS/s, and 10.79 mW at 300 MS/s (converter bench, hand run on the present cells). The ladder current comes from the bench and is not counted. The power bench (hand run, same cells) puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
+The converter draws 8.95 mW at tt and 250 MS/s, and 10.79 mW at 300 MS/s (converter bench, hand run on the present cells). The ladder current comes from the bench and is not counted. The power bench (hand run on 2026-12-27 of the cells with the output clamp) puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
 
 | Block | Power (mW) |
 |---|---|
-| Fifteen slices | 7.39 (0.493 a slice) |
-| Clock driver | 1.47 |
-| Bias | 0.018 |
+| Fifteen slices | 7.06 (0.471 a slice) |
+| Clock driver | 1.46 |
+| Bias, with the clamp line's replica | 0.037 |
 | Encoder and register | 0.029 |
 | SR latches | 0.008 |
-| Whole converter | 8.92 |
+| Whole converter | 8.59 |
 
-With the clock driver's kit cells as laid out and 3 um reset switches the slices took 7.81 mW and the clock driver 1.35 mW (9.22 mW), and with the kit's plain netlists of those cells (CI run) 7.08 and 1.32 mW (8.45 mW): the longer EQS keeps each slice's pull-downs on longer, and the present driver's own devices and the wider reset switches draw more in the clock driver.
+Before the output clamp, with the first cut's pull-downs, the slices took 7.39 mW and the clock driver 1.47 mW (8.92 mW): the weaker pull-downs and the clamped swing of the steered slices take 0.33 mW off the slices, and the clamp line's replica adds 0.018 mW to the bias. With the clock driver's kit cells as laid out and 3 um reset switches the slices took 7.81 mW and the clock driver 1.35 mW (9.22 mW), and with the kit's plain netlists of those cells (CI run) 7.08 and 1.32 mW (8.45 mW): the longer EQS keeps each slice's pull-downs on longer, and the present driver's own devices and the wider reset switches draw more in the clock driver.
 
 One bleeder reference in the bias block now serves all fifteen slices (0.25 mW less than a reference in every slice), and the load and latch sizes of this step added 0.56 mW over the fifteen slices. Within one schematic slice of an earlier cut (0.298 mW at tt, 100 mV overdrive, cells of commit 9c1eea0) the preamplifier took 0.173 mW (0.126 mW of it static), the latch reset switches 0.054 mW, the keepers 0.040 mW and M9, M10 0.022 mW (design-failure note on the supply power). The drawn wiring of the slices and of their CLK and EQ pins is the largest share of the rest, so the 6 mW limit is missed on the extracted slice.
 
@@ -177,6 +177,7 @@ The overdrive is positive at every corner (0.132 V at ss_cold in the CI run, 0.1
 | Preamplifier | telescopic pair with a cascode and a cross-coupled load (Section 2.4) | plain nfet_01v8_lvt pair at 30 uA a side, diode loads with a cross-coupled pair at k = 0.6, and long PMOS bleeders that carry most of the current | the pair keeps only 0.15 V of margin at the top tap at ss_cold and 1.62 V (sizing bench) and 0.11 V at sf, 1.62 V, -40 C, too little for a cascode, and the bleeders lower the load gm so that the gain stays above 20 dB with gds |
 | Kickback devices | half the pair width (Section 2.5) | half the pair width on nfet_01v8 beside the nfet_01v8_lvt pair, and five 1 pF MIM units on every ladder tap | the standard-threshold device has no channel at the top tap, and the taps must absorb the common-mode kick of fifteen slices on one edge |
 | Output equalizer | none | a pulse (EQS) at the start of CLK low shorts the preamplifier outputs, with short pull-downs | the cross-coupled load keeps a full-scale decision into the next cycle without it |
+| Output clamp | none | a PMOS from the high preamplifier output to the low one, gate on VCLAMP, one subthreshold Vsg below a replica of the loads' balance | fifteen slices share VIN through 50 ohm, and a steered slice's high output climbing towards VDD reached VIN through the pair's overlap and moved the input at the decision |
 | Latch current ratio | beta 0.25, vov13 0.25 V | beta 0.045, vov13 0.143 V | the thresholds at ss_cold and 1.62 V leave little overdrive, and M13 and M14 are wide for offset |
 | Metastable level | not treated | gated PMOS keepers hold the latch nodes above mid-supply | otherwise both outputs cross mid-supply during the common-mode fall at the slow corners |
 | Folded input M9, M10 | carries (1 - beta) of the latch current | sixteen units of 4.2/0.15 um a side | the short devices take a larger share of the latch current, which lowers the latch's share of the offset; they widened with the 0.16 um loads, whose lower Vsg they share |
@@ -219,13 +220,12 @@ The spurs at odd multiples of the input frequency are quantization error. In a c
 
 ![Drawn slice](img/saarl_slice_layout.png)
 
-The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2743.5 um2, and `signoff run signoff/saarl_slice.toml` (hand run, 2026-12-27) reports zero DRC errors and an LVS match.
+The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2877.3 um2 with the output clamp, and `signoff run signoff/saarl_slice.toml` (hand run, 2026-12-27) reports zero DRC errors and an LVS match.
 
 ## Rows not met
 
-- Supply power, 8.95 mW against 6 mW at tt (hand run). The slices take 7.39 mW and the clock driver 1.47 mW (power bench), and the drawn wiring costs most of the excess (design-failure note on the supply power).
-- Offset sigma, 6.16 mV at the bottom tap and 6.33 mV at the top tap at ss_cold, and 5.18 mV at the bottom tap at ff_cold, on 30 samples (hand run). EQS ends 0.74 ns before CLKS at ss_cold, and the first cut's pull-downs drag the preamplifier's common mode about 0.24 V below its balance, so the preamplifier hands the latch 3.7 mV for 2 mV there (design-failure notes on the clock driver's kit cells, on the drawn slice's margins and on the equalizer's second cut).
-- Decision time on the converter's shared 50 ohm input: a 2 mV input below the tap is decided as above at ff_hot at both end taps and at ss_cold at the top tap, and ss_hot takes 1.208 and 1.253 ns (hand run; design-failure note on the converter input kick).
-- Recovery after full scale on the converter's shared input: the old sign is kept at ss_cold (top tap) and ff_hot, and ss_hot takes 1.26 to 1.32 ns, against 1.2 ns (hand run).
-- Metastable level, 0.068 V above mid-supply at ff_cold (hand run), against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
-- The crossings outside CI (design note Crossings and mismatch runs, commit d462216, with the clock driver's kit cells from the kit's plain netlists and 3 um reset switches) miss the recovery case at fs, 1.62 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C. The recovery case at ss, 1.98 V, -40 C, missed there, is met on the decision bench with the present cells (0.70 and 0.72 ns, hand run); fs, 1.62 V, -40 C was not rerun.
+- Supply power, 8.95 mW against 6 mW at tt (hand run before the output clamp). The slices take 7.06 mW and the clock driver 1.46 mW (power bench, 8.59 mW in all, hand run with the clamp), and the drawn wiring costs most of the excess (design-failure note on the supply power).
+- Offset sigma, 7.09 mV at the bottom tap and 5.48 mV at the top tap at ss_cold, and 5.45 mV at the bottom tap at ss_hot, on 30 samples (hand run). The pull-downs that the decision row allows leave the common mode nearer its balance when CLKS rises, so M9 and M10 carry less and the latch's own offset counts more; one ss_cold sample starves its loads (design-failure notes on the converter input kick and on the clock driver's kit cells).
+- Recovery after full scale on the converter's shared input: ss_hot takes 1.247 ns at the bottom tap, against 1.2 ns (hand run).
+- Metastable level, 0.067 V above mid-supply at ff_cold (hand run), against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
+- The crossings outside CI (design note Crossings and mismatch runs, commit d462216, with the clock driver's kit cells from the kit's plain netlists and 3 um reset switches) miss the recovery case at fs, 1.62 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C. The recovery case at ss, 1.98 V, -40 C, missed there, is met on the decision bench with the present cells (0.64 and 0.68 ns, hand run); fs, 1.62 V, -40 C was not rerun.

@@ -1,10 +1,10 @@
 # Converter: 2 mV decided wrong with all fifteen slices on the shared input
 
-This limit is not reached. The decision row reads the whole converter, and there the first cut's equalizer decides a 2 mV input wrongly at two corners and takes over 1.2 ns at a third. A trial design that mends it was built and run, and was set aside on a comparison of offsets against the first cut's figures from the kit's plain cell netlists, which do not hold for the cells as laid out (below). The trial is not in the cells.
+The decision limit is now reached on the whole converter: an output clamp on a replica VCLAMP line and weaker pull-downs decide every 2 mV case right at the five corners, the worst in 1.191 ns (ss_hot, tap 15, alternating). It costs offset at the bottom tap, which misses at ss_cold and now also at ss_hot on the project's 30 draws (below, What it costs).
 
 ## What failed
 
-With the whole converter as the top level wires it (fifteen extracted slices on the one VIN pin fed through 50 ohm, the ladder's decoupled taps as their references), a 2 mV input below the tap is decided as above at ff_hot at both end taps and at ss_cold at tap 15, so the decision row has no value there, and ss_hot takes 1.208 ns (tap 1) and 1.253 ns (tap 15); ss, 1.98 V, -40 C decides in 0.68 and 0.72 ns. The VIN pin sits 1.5 to 2.5 mV above its source at the CLK edge, 5.1 mV at ss_cold at tap 15 (`signoff sim signoff/saarl.toml decision`, and `signoff sim design/crossings.toml decision --corner ss_1v98_cold`, with the clock driver of our own devices and the 6 um reset switches of the design-failure note on the clock driver's kit cells). With the clock driver's kit cells taken from the kit's plain netlists the row failed only at ff_hot and at ss_cold at tap 15; with those cells as laid out also at ss_hot (1.207 and 1.274 ns) and at ss, 1.98 V, -40 C. The earlier decision bench gave every slice its own 50 ohm input and every tap its own 50 ohm feed, so the disturbance landed on both inputs alike and cancelled.
+With the whole converter as the top level wires it (fifteen extracted slices on the one VIN pin fed through 50 ohm, the ladder's decoupled taps as their references), the first cut's equalizer decided a 2 mV input below the tap as above at ff_hot at both end taps and at ss_cold at tap 15, so the decision row had no value there, and ss_hot took 1.208 ns (tap 1) and 1.253 ns (tap 15); ss, 1.98 V, -40 C decided in 0.68 and 0.72 ns. The VIN pin sat 1.5 to 2.5 mV above its source at the CLK edge, 5.1 mV at ss_cold at tap 15 (`signoff sim signoff/saarl.toml decision`, and `signoff sim design/crossings.toml decision --corner ss_1v98_cold`, with the clock driver of our own devices and the 6 um reset switches of the design-failure note on the clock driver's kit cells). With the clock driver's kit cells taken from the kit's plain netlists the row failed only at ff_hot and at ss_cold at tap 15; with those cells as laid out also at ss_hot (1.207 and 1.274 ns) and at ss, 1.98 V, -40 C. The earlier decision bench gave every slice its own 50 ohm input and every tap its own 50 ohm feed, so the disturbance landed on both inputs alike and cancelled.
 
 ## Cause
 
@@ -31,19 +31,52 @@ All were runs of copies of the decision or offset bench's run folders with the e
 | The first cut's pull-downs with the early EQ and 9 um switches | VIN +2.0 to 2.5 mV at tt and the fast corners, 2 mV below the tap decided wrong |
 | PMOS common-mode detector against a balance line, by current subtraction (schematic slice) | the pull-down gate needs 0.7 ns to reach the NMOS threshold at ss_cold, because the detector runs at the loads' density, 0.1 uA a square: no effect within the pulse |
 | Output clamp between the outputs (12 um PMOS on an ideal VCLAMP), no pull-down, early EQ, 9 um | VIN about -0.2 mV at tt, the fast corners and ss_hot; 1.22 to 1.24 ns at ss_hot, and a 2 mV input after full scale keeps the old sign (common mode 0.13 V above its balance) |
-| The trial design below with its pull-downs replaced by the ideal pull-down to the balance | offset sigma at tt 5.98 (bottom) and 3.33 mV (top) |
-| The trial design with a constant pull-down current through the whole pulse instead (50 or 100 uA a side, ideal) | offset sigma at tt 4.71 / 3.22 and 4.09 / 3.79 mV, but VIN 1.0 to 1.75 mV, 1.25 ns at ss_hot, and at 100 uA the top-tap pair at ss_cold leaves its operating region |
-| The trial design below, with P8 at 0.42/0.7, 0.6/0.6, 0.84/0.5 and 1.2/0.5 um, with the clamp at 24 um, and with the pulse 0.1 ns longer or shorter at ss_cold | bottom-tap offset sigma at ss_cold 5.1 to 7.7 mV, one sample without a trip point in most; 0.84/0.5 um pull-downs give VIN 1.3 to 1.7 mV and -2 mV cases with under 1.5 mV at the preamplifier |
+| A trial design of an earlier step (the clamp below on its VCLAMP line, P8 at 0.6/0.6 um, 7 um reset switches and an EQS of its own that started 0.31 ns after the falling CLK pin edge at ss_cold; not kept) with its pull-downs replaced by the ideal pull-down to the balance | offset sigma at tt 5.98 (bottom) and 3.33 mV (top) |
+| That trial design with a constant pull-down current through the whole pulse instead (50 or 100 uA a side, ideal) | offset sigma at tt 4.71 / 3.22 and 4.09 / 3.79 mV, but VIN 1.0 to 1.75 mV, 1.25 ns at ss_hot, and at 100 uA the top-tap pair at ss_cold leaves its operating region |
+| That trial design, with P8 at 0.42/0.7, 0.6/0.6, 0.84/0.5 and 1.2/0.5 um, with the clamp at 24 um, and with the pulse 0.1 ns longer or shorter at ss_cold | bottom-tap offset sigma at ss_cold 5.1 to 7.7 mV, one sample without a trip point in most; 0.84/0.5 um pull-downs give VIN 1.3 to 1.7 mV and -2 mV cases with under 1.5 mV at the preamplifier |
+| That trial design as a whole (drawn, 2878 um2) | every 2 mV case right at the five corners, worst 1.175 ns (ss_hot, tap 15), recovery met but at ss_hot, tap 1 (1.24 ns); offset sigma 4.15 / 4.03 mV at tt, 4.60 / 4.17 at ss_hot, 4.40 / 4.44 at ff_cold, 3.37 / 3.10 at ff_hot and 5.14 (29 samples, one without a trip point) / 5.98 at ss_cold, bottom / top. Its branch was lost; the fix below takes its clamp, VCLAMP line and P8 into the present cells |
+| Output clamp on the VCLAMP line of the bias block, with P8 at 0.5/0.8 um (the drawn slice, `signoff sim signoff/saarl.toml decision`) | every 2 mV case right at the five corners, worst 1.188 ns (ss_hot, tap 1); but on the slice timing bench a 1.2 V input at a 1.0 V tap leaves 5.9 mV of the old sign when EQS ends at ss_cold, and the next 2 mV input keeps it |
+| The same with P8 at 0.55/0.7 and 0.5/0.7 um (slice timing bench, ss_cold) | 1.96 and 2.67 mV of the old sign, the next 2 mV input keeps it |
+| The same with P8 at 0.7/0.6 and 0.84/0.5 um (slice timing bench, ss_cold) | the old sign erased (0.58 and 0.59 mV left), recovery in 0.97 and 0.93 ns |
+| The clamp with P8 at 0.84/0.5 um (decision bench, ss_hot, ss_cold and ff_hot) | 2 mV below tap 15 decided as above at ff_hot and ss_cold, VIN 1.5 and 5.6 mV off its source; 1.248 ns at ss_hot |
 
-## The trial design
+A first set of variants (no pull-downs, P8 at 0.42/1.5, 0.5/0.8 and 0.6/0.6 um, a fourth clamp finger) was run in copies of the run folders without the folder's `.spiceinit`, so ngspice read the decks in another compatibility mode than signoff does, and the same deck gave other figures (5.9 against -0.3 mV of old sign in one case). Those runs only pointed the way and are not quoted; every figure above and below is from runs with signoff's settings.
 
-- The clock driver makes EQS through a gating NAND, a NAND3 and an inverter of its own devices, so it starts 0.31 ns after the falling CLK pin edge at ss_cold (0.72 ns with the kit cells) and is 0.84 ns wide there, 0.41 ns at ff_cold. A long-PMOS delay stage sets the width, as the PMOS reset switches set the latch reset.
-- M15 and M16 are two 3.5 um devices a side.
-- The pull-downs P8 are 0.6/0.6 um.
-- A clamp of three 4 um PMOS fingers between PREP and PREN, gate on a new line VCLAMP, limits a steered slice's high output to about 0.2 V (cold) to 0.3 V (hot) above the balance. VCLAMP comes from the bias block: one B1 unit in sixteen load units gives the balance, and a 96 um PMOS diode on 0.1 uA below it leaves about 12 nA through each clamp at the balance (at most 0.6 dB of gain, ff_hot). Two MIM units hold the line within 11 mV.
+## The fix
 
-The drawn slice passed DRC and LVS at 2878 um2. On the decision bench every 2 mV case is decided right at the five corners at both end taps, the worst in 1.175 ns (ss_hot, tap 15, alternating), VIN stays within 0.34 to 1.48 mV of its source, and the recovery case is met everywhere except ss_hot, tap 1 (1.24 ns). The offset sigmas (30 samples, offset bench) are 4.15 / 4.03 mV at tt, 4.60 / 4.17 at ss_hot, 4.40 / 4.44 at ff_cold and 3.37 / 3.10 at ff_hot, bottom / top, but 5.14 mV over 29 samples at the bottom tap at ss_cold, one sample giving no trip point (the starved slice above), and 5.98 mV at the top tap. The trial's clock driver was of its own devices. The first cut's figures that it was set aside against, 4.76 and 6.83 mV at ss_cold, came from the clock driver's kit cells in the kit's plain netlists; with those cells as laid out the first cut gives 6.07 mV at the bottom tap and 10.04 mV at the top tap at ss_cold, and 3.12 to 4.13 and 4.74 to 5.84 mV at the other corners (offset bench, 30 samples, design-failure note on the clock driver's kit cells). The two designs hold different numbers of transistors, so their 30 fixed-seed draws differ. The trial has not been run on the benches with the kit cells as laid out, and it is not in the cells.
+- A clamp of three 4 um PMOS fingers (P13) joins PREP and PREN, gate on VCLAMP, body on VDD. It conducts from the high output to the low one once the high output is about 0.25 to 0.35 V above the balance, so a steered slice's high output stops there instead of climbing towards VDD through the amplifying window, and its common mode before the next pulse is 0.1 to 0.4 V above the balance instead of up to 0.9 V.
+- The bias block makes VCLAMP: sixteen load units on one B1 unit (BALANCE) replicate the loads at the balance, and a 96 um PMOS diode on about 0.1 uA (a 0.42/5 um NMOS on IBIAS) sets VCLAMP below it, so each clamp carries about 12 nA at the balance. Two MIM units hold the line: on the slice timing bench it sits at 0.02, 0.80, 0.56 and 1.44 V at ss_cold, ss_hot, ff_cold and ff_hot, within 4 mV through the cycle. At ss, -40 C the diode cannot conduct below the replica's 0.67 V and VCLAMP rests near VSS, where the clamp still stops a high output about 0.4 V above the balance.
+- The pull-downs P8 go from 0.84/0.5 to 0.6/0.6 um, the weakest that still erases a full-scale input at a 1.0 V tap at ss_cold (attempts above).
+- The drawn slice has the clamp as a row of its own beside the PMOS equalizer half, with VCLAMP on a met3 trunk at each side; DRC and LVS pass at 2877.3 um2 (2743.5 before). PREP and PREN now carry 57.0 fF of wiring each, 14.0 fF between them (53.2 and 12.0 before).
+
+## Figures
+
+The decision bench on the drawn slice (`signoff sim signoff/saarl.toml decision`, hand run on 2026-12-27), worst of the held and alternating cases at 2 mV of each sign, tap 1 / tap 15:
+
+| Corner | Decision (ns) | Recovery after full scale (ns) | VIN off its source at the edge (mV) |
+|---|---|---|---|
+| tt | 0.747 / 0.751 | 0.797 / 0.755 | 1.13 / 1.23 |
+| ss_cold | 0.942 / 0.945 | 0.973 / 0.944 | 1.55 / 2.29 |
+| ss_hot | 1.177 / 1.191 | 1.247 / 1.195 | 0.76 / 0.91 |
+| ff_cold | 0.535 / 0.546 | 0.565 / 0.546 | 1.51 / 1.62 |
+| ff_hot | 0.853 / 0.904 | 0.960 / 0.905 | 0.97 / 1.08 |
+
+The pin still sits 0.8 to 2.3 mV above its source, because the pull-downs still drag every slice's common mode 0.15 to 0.23 V below its balance (slice timing bench, cm_held_error_mv) and it climbs back through the window. At ff_hot, tap 15, the -2 mV case reaches the latch with -0.06 mV at the CLKS edge and is decided right in 0.899 ns by what the preamplifier adds during regeneration, so the sign margin there is thin. At 300 MS/s ss_hot takes 1.239 ns (tap 15). The recovery case misses only at ss_hot (1.247 ns, tap 1).
+
+## What it costs
+
+The common mode at the decision now sits nearer its balance, so M9 and M10 carry less and the latch's own offset counts more (above). Offset sigma on the offset bench (`signoff sim signoff/saarl.toml offset`, 30 samples, hand run), bottom / top tap:
+
+| Corner | With the fix (mV) | First cut's equalizer, same clock driver (mV) |
+|---|---|---|
+| tt | 4.62 / 3.97 | 4.81 / 4.60 |
+| ss_cold | 7.09 / 5.48 | 6.16 / 6.33 |
+| ss_hot | 5.45 / 4.70 | 4.65 / 4.57 |
+| ff_cold | 4.94 / 4.17 | 5.18 / 4.96 |
+| ff_hot | 3.83 / 3.34 | 3.95 / 3.66 |
+
+The fix adds transistors, so its 30 fixed-seed draws are not those of the column beside it. The bottom tap at ss_hot, met before on 30 draws, misses now. Over 100 samples (`--corner ss_hot --samples 100`) the two designs give 5.34 and 5.02 mV there, both over the limit, and 4.68 and 4.44 mV at the top tap; at 300 MS/s 7.34 and 5.92 mV (bottom). On the fix's first 30 draws at ss_hot the bottom tap gives 5.64 mV with the clamp held off (VCLAMP at VDD) and 4.84 mV with P8 at 0.84/0.5 um, so the loss comes from the weaker pull-downs, not from the clamp; and P8 at 0.84/0.5 um loses the decision row (attempts). At ss_cold one of the 30 bottom-tap samples trips at 20.4 mV, the starved slice above. The bias block draws 10.1 uA more for the replica, about 18 uW at tt.
 
 ## Next step
 
-The decision row and the offset rows both depend on the preamplifier's common mode when CLKS rises. Breaking that tie needs one of: M9 and M10 biased apart from the loads' Vsg, a latch with less own offset at the balance, more gain at the decision (less output capacitance), or tail and bleeders with more margin at the bottom tap at ss_cold so that no sample starves its loads.
+The decision row and the offset rows still share one knob, the preamplifier's common mode when CLKS rises. What would separate them: M9 and M10 biased apart from the loads' Vsg; an EQS that ends sooner at the slow corners, where the latch nodes are back 0.52 ns (ss_cold) and 0.48 ns (ss_hot) before EQS ends, if the full-scale erase fits in the shorter pulse; or more tail margin at the bottom tap at ss_cold, so that no sample starves its loads.
