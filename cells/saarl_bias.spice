@@ -22,9 +22,9 @@ xpbias2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58
 * slice loads' current density at the balance (five diode and three cross-coupled units a side on
 * 5 uA), so BALANCE sits at the preamplifier outputs' common mode. A PMOS diode in the same well as
 * the clamps, on about 0.1 uA, sets VCLAMP below it, so a clamp of an eighth of its width carries
-* about 12 nA at the balance and turns on over the next 0.2 to 0.3 V. At ss, -40 C the diode cannot
-* conduct below the balance and VCLAMP rests near VSS, where the clamp still holds a high output
-* about 0.3 V above the balance. The line stays on in power-down with the mirror; two MIM units
+* about 12 nA at the balance and holds a full-scale high output 0.3 to 0.4 V above it. At ss, -40 C
+* the diode cannot conduct below the balance and VCLAMP rests near VSS, where the clamp still holds
+* that output 0.38 V above the balance. The line stays on in power-down with the mirror; two MIM units
 * hold it against the clamps' gate charge.
 xbal1 BALANCE BALANCE VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.16 nf=8 ad=0.928 as=1.16 pd=5.52 ps=6.9 ; P3 units, eight fingers
 xbal2 BALANCE BALANCE VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.16 nf=8 ad=0.928 as=1.16 pd=5.52 ps=6.9 ; P3 units, sixteen in all

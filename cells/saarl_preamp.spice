@@ -101,9 +101,9 @@ xdelay2n EQLATE EQDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 * A steered slice's high output loses its load current and climbed towards VDD through the whole
 * amplifying window. The fifteen slices share VIN, and that climb reached it through the pair's and
 * the dummies' overlap, which add for a common-mode move: the pin sat 1.5 to 5 mV off its 50 ohm
-* source when CLK rose. The clamp conducts from the high output to the low one once the high output
-* is about 0.2 to 0.3 V above the balance, so a steered slice settles early and its common mode
-* stays near the balance. VCLAMP sits one subthreshold PMOS Vsg below a replica of the balance (bias
+* source when CLK rose. The clamp conducts from the high output to the low one and holds a full-scale
+* high output 0.3 to 0.4 V above the balance (slice timing bench), so a steered slice settles early
+* and its common mode stays near the balance. VCLAMP sits one subthreshold PMOS Vsg below a replica of the balance (bias
 * block), which leaves about 12 nA through the clamp at the balance.
 xclamp1 OUTP VCLAMP OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P13, three fingers, 12 um in all, an eighth of the replica diode
 xclamp2 OUTN VCLAMP OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; P13, drawn as one row PREP PREN PREP PREN, as the equalizer

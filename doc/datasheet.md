@@ -6,7 +6,7 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit ca4fa17 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. That run took the clock driver's four kit cells from the kit's plain netlists, which time EQS about 30% narrower than the cells as laid out, and had 3 um latch reset switches. The clock driver is now of our own devices with their junction areas and the reset switches are 6 um (design-failure note on the clock driver's kit cells), and the rows that this moves were rerun by hand on 2026-12-27 with `signoff sim signoff/saarl.toml BENCH` on the cells as they are now: the timing table, the decision, recovery, offset, kickback, tap error and supply power rows, their stretch rows and the metastable level. Those rows say so; the other rows were not rerun by hand. The CI run of commit 5b975c0 on 2026-12-27 (`.ci/run` on a clean clone, exit 0) printed the same figures for the converter, decision, offset, kickback and power rows. Each preamplifier then gained an output clamp on a VCLAMP line from the bias block, and its pull-downs went from 0.84/0.5 to 0.6/0.6 um (design-failure note on the converter input kick). The decision, recovery, offset, preamplifier, kickback and tap error rows, their stretch rows, the timing table, the metastable level and the power bench were rerun by hand on the cells with the clamp on 2026-12-27; the converter bench's rows (codes, supply power, wake-up, PBIAS, power-down current), the model rows and the plots were not, and are from the runs named above.
+Every figure below is from the CI run of commit de6e979 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. Its cells carry the clock driver of our own devices with their junction areas, 6 um latch reset switches, and the output clamp on a VCLAMP line from the bias block with 0.6/0.6 um pull-downs (design-failure notes on the clock driver's kit cells and on the converter input kick). Hand runs of the same cells before that commit (`signoff sim signoff/saarl.toml BENCH`, 2026-12-27) gave the same decision, recovery, offset, preamplifier, kickback, tap error and power bench figures, and the slice timing bench, which no row reads, was run by hand.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
@@ -49,16 +49,16 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 |---|---|---|---|---|---|---|---|---|
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.95 | | | | | extracted slice | **not met** (hand run) |
-| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.747 / 0.751 | 0.942 / 0.945 | 1.177 / 1.191 | 0.535 / 0.546 | 0.853 / 0.904 | extracted slice | met (hand run) |
-| Offset sigma, bottom tap (mV) | at most 5 | 4.62 | 7.09 | 5.45 | 4.94 | 3.83 | extracted slice | **not met** at ss_cold and ss_hot (hand run) |
-| Offset sigma, top tap (mV) | at most 5 | 3.97 | 5.48 | 4.70 | 4.17 | 3.34 | extracted slice | **not met** at ss_cold (hand run) |
-| Preamplifier DC gain (dB) | at least 20 | 26.6 / 24.9 | 26.0 / 23.3 | 25.9 / 24.6 | 27.0 / 24.7 | 24.7 / 24.1 | schematic | met (hand run) |
-| Preamplifier hysteresis (mV) | at most 1 | 0.162 / 0.126 | 0.140 / 0.100 | 0.187 / 0.155 | 0.141 / 0.102 | 0.154 / 0.136 | schematic | met (hand run) |
-| Loop gain of the cross-coupled load | below 1 | 0.37 / 0.40 | 0.41 / 0.39 | 0.37 / 0.40 | 0.36 / 0.39 | 0.29 / 0.35 | schematic | met (hand run) |
-| Kickback at a ladder tap (mV) | at most 10 | 3.26 / 1.08 / 1.20 | 2.66 / 0.95 / 1.00 | 2.69 / 0.66 / 0.67 | 4.15 / 1.69 / 1.83 | 3.78 / 1.36 / 1.41 | extracted slice | met (hand run) |
+| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.57 | | | | | extracted slice | **not met** |
+| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.747 / 0.751 | 0.942 / 0.945 | 1.177 / 1.191 | 0.535 / 0.546 | 0.853 / 0.904 | extracted slice | met |
+| Offset sigma, bottom tap (mV) | at most 5 | 4.62 | 7.09 | 5.45 | 4.94 | 3.83 | extracted slice | **not met** at ss_cold and ss_hot |
+| Offset sigma, top tap (mV) | at most 5 | 3.97 | 5.48 | 4.70 | 4.17 | 3.34 | extracted slice | **not met** at ss_cold |
+| Preamplifier DC gain (dB) | at least 20 | 26.6 / 24.9 | 26.0 / 23.3 | 25.9 / 24.6 | 27.0 / 24.7 | 24.7 / 24.1 | schematic | met |
+| Preamplifier hysteresis (mV) | at most 1 | 0.162 / 0.126 | 0.140 / 0.100 | 0.187 / 0.155 | 0.141 / 0.102 | 0.154 / 0.136 | schematic | met |
+| Loop gain of the cross-coupled load | below 1 | 0.37 / 0.40 | 0.41 / 0.39 | 0.37 / 0.40 | 0.36 / 0.39 | 0.29 / 0.35 | schematic | met |
+| Kickback at a ladder tap (mV) | at most 10 | 3.26 / 1.08 / 1.20 | 2.66 / 0.95 / 1.00 | 2.69 / 0.66 / 0.67 | 4.15 / 1.69 / 1.83 | 3.78 / 1.36 / 1.41 | extracted slice | met |
 | Latch overdrive (V) | above 0, ss_cold | | 0.132 | | | | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.75 / 25.08 | 24.38 / 24.36 | 24.62 / 24.66 | 24.65 / 24.86 | 24.86 / 25.09 | model | met |
+| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.57 / 25.00 | 23.94 / 24.40 | 24.66 / 24.86 | 24.38 / 24.88 | 24.89 / 25.15 | model | met |
 | Model against transistors, transition levels (LSB) | at most 0.25, tt | 0 | | | | | model and extracted slice | met |
 
 - The decision time is the worse of two histories: a 2 mV input held from the previous cycle and one that had the other sign there. The alternating one is the slower at every corner but ss_cold at the bottom tap, where the held +2 mV case takes 0.942 ns.
@@ -69,12 +69,12 @@ The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.797 / 0.755 | 0.973 / 0.944 | 1.247 / 1.195 | 0.565 / 0.546 | 0.960 / 0.905 | extracted slice | **not met** at ss_hot, bottom tap (hand run) |
-| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.27 | 1.50 | 1.37 | 1.15 | 1.11 | extracted slice | met (hand run) |
+| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.797 / 0.755 | 0.973 / 0.944 | 1.247 / 1.195 | 0.565 / 0.546 | 0.960 / 0.905 | extracted slice | **not met** at ss_hot, bottom tap |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.27 | 1.50 | 1.37 | 1.15 | 1.11 | extracted slice | met |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
-| PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 0.95 | -1.06 | 2.97 | -0.35 | 4.32 | extracted slice | met |
+| PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 1.19 | -0.47 | 3.05 | 0.00 | 4.24 | extracted slice | met |
 | Metastable level above mid-supply (V) | at least 0.1, a target | 0.133 | 0.131 | 0.210 | 0.067 | 0.207 | extracted slice | **not met** at ff_cold (slice timing bench, hand run) |
-| Supply power target at tt (mW) | at most 5.0, a target | 8.95 | | | | | extracted slice | **not met** (hand run) |
+| Supply power target at tt (mW) | at most 5.0, a target | 8.57 | | | | | extracted slice | **not met** |
 
 The encoder rows have no corners:
 
@@ -90,17 +90,17 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 
 | Stretch row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Supply power against the 3 mW budget | at most 3 mW | 8.95 mW | tt, 250 MS/s (hand run) | not met |
-| Decision time | at most 0.8 ns | 1.191 ns | ss_hot, top tap, 250 MS/s (hand run) | not met |
+| Supply power against the 3 mW budget | at most 3 mW | 8.57 mW | tt, 250 MS/s | not met |
+| Decision time | at most 0.8 ns | 1.191 ns | ss_hot, top tap, 250 MS/s | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
-| Supply power | at most 6 mW | 10.79 mW | tt (hand run) | not met |
-| Decision time, all five corners | at most 1.2 ns | 1.239 ns | ss_hot, top tap (hand run) | not met |
-| Offset sigma, bottom tap | at most 5 mV | 8.21 mV | ss_cold (hand run) | not met |
-| Offset sigma, top tap | at most 5 mV | 6.55 mV | ss_cold (hand run) | not met |
-| Kickback, all five corners | at most 10 mV | 4.11 mV | ff_cold (hand run) | met |
-| Tap error after a full-scale step, all five corners | at most 2 mV | 1.75 mV | ss_cold (hand run) | met |
-| Wake-up | at most 4 cycles | 3 | all three | met |
-| Model SNDR | at least 22 dB | 23.49 dB | ss_cold, sample 2 | met |
+| Supply power | at most 6 mW | 10.25 mW | tt | not met |
+| Decision time, all five corners | at most 1.2 ns | 1.239 ns | ss_hot, top tap | not met |
+| Offset sigma, bottom tap | at most 5 mV | 8.21 mV | ss_cold | not met |
+| Offset sigma, top tap | at most 5 mV | 6.55 mV | ss_cold | not met |
+| Kickback, all five corners | at most 10 mV | 4.11 mV | ff_cold | met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 1.75 mV | ss_cold | met |
+| Wake-up | at most 4 cycles | 4 | ss_cold | met |
+| Model SNDR | at least 22 dB | 23.62 dB | ss_cold, sample 1 | met |
 | Model against transistors | at most 0.25 LSB | 0 LSB | tt | met |
 
 ## Timing
@@ -118,13 +118,13 @@ A conversion starts at the rising CLK edge. The latches regenerate while CLK is 
 | Decision at 2 mV, decision bench (ns) | 0.751 | 0.945 | 1.191 | 0.546 | 0.904 |
 | Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.591 | 0.688 | 0.861 | 0.425 | 0.640 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
-| Current in power-down (uA) | 11.9 | 10.4 | 13.6 | 11.3 | 46.8 |
+| Current in power-down (uA) | 22.3 | 20.4 | 23.8 | 21.9 | 58.2 |
 
-The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs on the cells as they are now (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input. The drawn slice alone (`signoff run signoff/saarl_slice.toml`, hand run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.12 to 0.33 ns sooner; the 6 um reset switches add drain capacitance to the latch nodes and cost it 0.01 to 0.09 ns against the 3 um ones (0.557 to 0.754 ns). The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
+The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs on the cells as they are now (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The power-down current holds the clamp line's replica (10.1 uA), which stays on with the mirror. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input. The drawn slice alone (`signoff run signoff/saarl_slice.toml`, hand run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.12 to 0.33 ns sooner; the 6 um reset switches add drain capacitance to the latch nodes and cost it 0.01 to 0.09 ns against the 3 um ones (0.557 to 0.754 ns). The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
 ## Power
 
-The converter draws 8.95 mW at tt and 250 MS/s, and 10.79 mW at 300 MS/s (converter bench, hand run on the present cells). The ladder current comes from the bench and is not counted. The power bench (hand run on 2026-12-27 of the cells with the output clamp) puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
+The converter draws 8.57 mW at tt and 250 MS/s, and 10.25 mW at 300 MS/s (converter bench). The ladder current comes from the bench and is not counted. The power bench puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
 
 | Block | Power (mW) |
 |---|---|
@@ -194,17 +194,17 @@ The model bench runs .noise on two extracted slices held in reset, at the bottom
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Input-referred noise, estimate (uV rms) | 74 | 64 | 82 | 71 | 90 |
+| Input-referred noise, estimate (uV rms) | 71 | 61 | 80 | 66 | 88 |
 
 It leaves out the latch's own noise and is under 0.004 LSB, so the offsets set the SNDR.
 
 ## Plots
 
-The plots are drawn from the run folder of the CI run of commit ca4fa17 by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
+The plots are drawn from the run folder of the CI run of commit de6e979 by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
 
 ![Code against sampled input, tt, 250 MS/s](img/datasheet_transfer_tt.png)
 
-The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.8242 and 0.8275 V and the last between 1.1754 and 1.1787 V. The ramp rises 3.3 mV a conversion, so each transition is placed within that step.
+The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.8239 and 0.8272 V and the last between 1.1751 and 1.1784 V. The ramp rises 3.3 mV a conversion, so each transition is placed within that step.
 
 ![Offset histograms at both taps, 30 samples a corner](img/datasheet_offset.png)
 
@@ -220,12 +220,12 @@ The spurs at odd multiples of the input frequency are quantization error. In a c
 
 ![Drawn slice](img/saarl_slice_layout.png)
 
-The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2877.3 um2 with the output clamp, and `signoff run signoff/saarl_slice.toml` (hand run, 2026-12-27) reports zero DRC errors and an LVS match.
+The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2877.3 um2 with the output clamp, and `signoff run signoff/saarl_slice.toml` (hand run, 2026-12-27, and the CI run of commit de6e979) reports zero DRC errors and an LVS match.
 
 ## Rows not met
 
-- Supply power, 8.95 mW against 6 mW at tt (hand run before the output clamp). The slices take 7.06 mW and the clock driver 1.46 mW (power bench, 8.59 mW in all, hand run with the clamp), and the drawn wiring costs most of the excess (design-failure note on the supply power).
-- Offset sigma, 7.09 mV at the bottom tap and 5.48 mV at the top tap at ss_cold, and 5.45 mV at the bottom tap at ss_hot, on 30 samples (hand run). The pull-downs that the decision row allows leave the common mode nearer its balance when CLKS rises, so M9 and M10 carry less and the latch's own offset counts more; one ss_cold sample starves its loads (design-failure notes on the converter input kick and on the clock driver's kit cells).
-- Recovery after full scale on the converter's shared input: ss_hot takes 1.247 ns at the bottom tap, against 1.2 ns (hand run).
+- Supply power, 8.57 mW against 6 mW at tt. The slices take 7.06 mW and the clock driver 1.46 mW (power bench, 8.59 mW in all), and the drawn wiring costs most of the excess (design-failure note on the supply power).
+- Offset sigma, 7.09 mV at the bottom tap and 5.48 mV at the top tap at ss_cold, and 5.45 mV at the bottom tap at ss_hot, on 30 samples. The pull-downs that the decision row allows leave the common mode nearer its balance when CLKS rises, so M9 and M10 carry less and the latch's own offset counts more; one ss_cold sample starves its loads (design-failure notes on the converter input kick and on the clock driver's kit cells).
+- Recovery after full scale on the converter's shared input: ss_hot takes 1.247 ns at the bottom tap, against 1.2 ns.
 - Metastable level, 0.067 V above mid-supply at ff_cold (hand run), against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
 - The crossings outside CI (design note Crossings and mismatch runs, commit d462216, with the clock driver's kit cells from the kit's plain netlists and 3 um reset switches) miss the recovery case at fs, 1.62 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C. The recovery case at ss, 1.98 V, -40 C, missed there, is met on the decision bench with the present cells (0.64 and 0.68 ns, hand run); fs, 1.62 V, -40 C was not rerun.

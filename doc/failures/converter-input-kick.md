@@ -44,8 +44,8 @@ A first set of variants (no pull-downs, P8 at 0.42/1.5, 0.5/0.8 and 0.6/0.6 um, 
 
 ## The fix
 
-- A clamp of three 4 um PMOS fingers (P13) joins PREP and PREN, gate on VCLAMP, body on VDD. It conducts from the high output to the low one once the high output is about 0.25 to 0.35 V above the balance, so a steered slice's high output stops there instead of climbing towards VDD through the amplifying window, and its common mode before the next pulse is 0.1 to 0.4 V above the balance instead of up to 0.9 V.
-- The bias block makes VCLAMP: sixteen load units on one B1 unit (BALANCE) replicate the loads at the balance, and a 96 um PMOS diode on about 0.1 uA (a 0.42/5 um NMOS on IBIAS) sets VCLAMP below it, so each clamp carries about 12 nA at the balance. Two MIM units hold the line: on the slice timing bench it sits at 0.02, 0.80, 0.56 and 1.44 V at ss_cold, ss_hot, ff_cold and ff_hot, within 4 mV through the cycle. At ss, -40 C the diode cannot conduct below the replica's 0.67 V and VCLAMP rests near VSS, where the clamp still stops a high output about 0.4 V above the balance.
+- A clamp of three 4 um PMOS fingers (P13) joins PREP and PREN, gate on VCLAMP, body on VDD. It conducts from the high output to the low one and holds a full-scale input's high output 0.32 to 0.39 V above the balance at the four outer corners (slice timing bench), instead of letting it climb towards VDD through the amplifying window.
+- The bias block makes VCLAMP: sixteen load units on one B1 unit (BALANCE) replicate the loads at the balance, and a 96 um PMOS diode on about 0.1 uA (a 0.42/5 um NMOS on IBIAS) sets VCLAMP below it, so each clamp carries about 12 nA at the balance. Two MIM units hold the line: on the slice timing bench it sits at 0.02, 0.80, 0.56 and 1.44 V at ss_cold, ss_hot, ff_cold and ff_hot, within 4 mV through the cycle. At ss, -40 C the diode cannot conduct below the replica's balance and VCLAMP rests near VSS, where the clamp still holds the high output 0.38 V above the balance.
 - The pull-downs P8 go from 0.84/0.5 to 0.6/0.6 um, the weakest that still erases a full-scale input at a 1.0 V tap at ss_cold (attempts above).
 - The drawn slice has the clamp as a row of its own beside the PMOS equalizer half, with VCLAMP on a met3 trunk at each side; DRC and LVS pass at 2877.3 um2 (2743.5 before). PREP and PREN now carry 57.0 fF of wiring each, 14.0 fF between them (53.2 and 12.0 before).
 
@@ -79,4 +79,4 @@ The fix adds transistors, so its 30 fixed-seed draws are not those of the column
 
 ## Next step
 
-The decision row and the offset rows still share one knob, the preamplifier's common mode when CLKS rises. What would separate them: M9 and M10 biased apart from the loads' Vsg; an EQS that ends sooner at the slow corners, where the latch nodes are back 0.52 ns (ss_cold) and 0.48 ns (ss_hot) before EQS ends, if the full-scale erase fits in the shorter pulse; or more tail margin at the bottom tap at ss_cold, so that no sample starves its loads.
+The decision row and the offset rows still share one knob, the preamplifier's common mode when CLKS rises. What would separate them: M9 and M10 biased apart from the loads' Vsg, so that their current at the decision no longer falls as the common mode nears its balance; or more tail margin at the bottom tap at ss_cold, so that no sample starves its loads. More amplifying time is not the lever at ss_hot: with the pulse-widening PMOS of the clock driver at 0.15 um instead of 0.3 um, EQS ends sooner and the same 30 draws give 5.57 mV at the bottom tap there (offset bench run folders with the clock driver edited).
