@@ -61,4 +61,4 @@ The fix changes the transistor count of the clock driver and of the slice, so it
 
 ## What is still open
 
-The offset at ss_cold misses at both taps. There EQS ends 0.74 ns before CLKS, and the first cut's pull-downs still drag the common mode 0.24 V below its balance, so the preamplifier hands the latch 3.7 mV for 2 mV. Ending EQS sooner at ss_cold left a full-scale input's old sign on the outputs (41 mV with either delay PMOS at 0.15 um), because the equalizer needs about 0.9 ns there to erase it. The next step is the equalizer, as the design-failure note on the converter input kick says: less undershoot of the common mode, or a pull-down that stops with the difference of the outputs.
+The offset at ss_cold misses at both taps. There EQS ends 0.74 ns before CLKS, and the first cut's pull-downs still drag the common mode 0.24 V below its balance, so the preamplifier hands the latch 3.7 mV for 2 mV. Ending EQS sooner at ss_cold left a full-scale input's old sign on the outputs (41 mV with either delay PMOS at 0.15 um), because the equalizer needs about 0.9 ns there to erase it. The equalizer step that followed (an output clamp on a VCLAMP line and pull-downs at 0.6/0.6 um, design-failure note on the converter input kick) met the decision row; it moved the offsets at ss_cold to 7.09 mV (bottom) and 5.48 mV (top), and the figures of this note's tables are those of the cells before it.
