@@ -50,7 +50,7 @@ All five planted faults are caught: the cross-coupled load of 8 units against 5 
 
 This step mends the decision on the converter's shared input. Fifteen slices share the VIN pin through its 50 ohm source, and each equalizing pulse dragged every slice's output common mode below its balance; the steered slices' high outputs then climbed towards VDD through the amplifying window and reached VIN through the input pairs' and dummies' overlap, so the pin sat 1.5 to 5 mV off its source when CLK rose and a 2 mV input was decided wrongly at ss_cold and ff_hot. Each preamplifier now carries a clamp of three 4 um PMOS fingers from its high output to its low one, gated by VCLAMP, which the bias block sets one subthreshold PMOS Vsg below a replica of the loads' balance; a full-scale input's high output now stops 0.3 to 0.4 V above the balance. The pull-downs P8 went from 0.84/0.5 to 0.6/0.6 um, the weakest tried that still erases a 1.2 V input at a 1.0 V tap at ss_cold. Every 2 mV case is now decided right at the five corners, the worst in 1.191 ns (ss_hot), and the recovery case misses only at ss_hot (1.247 ns). The price is offset at the bottom tap: the common mode now sits nearer its balance when CLKS rises, M9 and M10 carry less, and the bottom tap misses at ss_hot on the project's 30 draws (5.45 mV; over 100 samples 5.34 mV, against 5.02 mV with the first cut's pull-downs) as well as at ss_cold (7.09 mV, one starved sample at 20.4 mV). The top tap improved at ss_cold (5.48 mV) and the bottom tap at ff_cold is now met (4.94 mV). The pull-downs of the first cut's strength bring ss_hot back to 4.84 mV on the same draws but decide a 2 mV input wrongly at ff_hot and ss_cold, so the decision row and the offset rows still pull on the same knob (design-failure note on the converter input kick). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run on commit d462216, with the cells of that commit (the clock driver's kit cells from the kit's plain netlists, 3 um reset switches, no output clamp); only the decision bench at ss, 1.98 V, -40 C was rerun with the present cells (`signoff sim design/crossings.toml decision --corner ss_1v98_cold`, hand run on 2026-12-27), where both taps decide within 0.64 ns and recover within 0.68 ns. The gain and the decision at sf, 1.62 V, -40 C are now met on the decision bench, with a separate input for each slice. In that run, on the whole converter fed through its 50 ohm input, the end slices decided a 2 mV input below their tap wrongly at this crossing, and the upper transitions fell early; it was not rerun with the output clamp. In that run the recovery case kept the old sign at fs, 1.62 V, -40 C and at ss, 1.98 V, -40 C, as did the alternating 2 mV case at the bottom tap at fs. The 30-sample mismatch runs of the same commit meet every row.
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run in full on commit d462216, with the cells of that commit (the clock driver's kit cells from the kit's plain netlists, 3 um reset switches, no output clamp). The decision bench, the whole converter fed through its 50 ohm input, was rerun at all eight crossings on the present cells (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27): the top-tap slice still decides a 2 mV input below its tap wrongly at sf, 1.62 V, -40 C (VIN 3.9 mV off its source at the edge), and the recovery case still keeps the old sign at fs, 1.62 V, -40 C; every other case decides within 1.14 ns and recovers within 1.16 ns, and ss, 1.98 V, -40 C within 0.64 and 0.68 ns (crossing rows in `signoff/pending`). The 30-sample mismatch runs of commit d462216 meet every row.
 
 The datasheet is `doc/datasheet.md`, with its plots drawn from the CI run of commit de6e979, and the design review table is `doc/design_review.rst`.
 

@@ -228,4 +228,4 @@ The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-
 - Offset sigma, 7.09 mV at the bottom tap and 5.48 mV at the top tap at ss_cold, and 5.45 mV at the bottom tap at ss_hot, on 30 samples. The pull-downs that the decision row allows leave the common mode nearer its balance when CLKS rises, so M9 and M10 carry less and the latch's own offset counts more; one ss_cold sample starves its loads (design-failure notes on the converter input kick and on the clock driver's kit cells).
 - Recovery after full scale on the converter's shared input: ss_hot takes 1.247 ns at the bottom tap, against 1.2 ns.
 - Metastable level, 0.067 V above mid-supply at ff_cold (hand run), against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
-- The crossings outside CI (design note Crossings and mismatch runs, commit d462216, with the clock driver's kit cells from the kit's plain netlists and 3 um reset switches) miss the recovery case at fs, 1.62 V, -40 C, and the alternating 2 mV case at the bottom tap at fs, 1.62 V, -40 C. The recovery case at ss, 1.98 V, -40 C, missed there, is met on the decision bench with the present cells (0.64 and 0.68 ns, hand run); fs, 1.62 V, -40 C was not rerun.
+- The crossings outside CI (design note Crossings and mismatch runs): on the decision bench with the present cells (hand run on 2026-12-27) the top-tap slice decides a 2 mV input below its tap wrongly at sf, 1.62 V, -40 C, with VIN 3.9 mV off its source at the edge, and the recovery case keeps the old sign at fs, 1.62 V, -40 C. Every other crossing decides within 1.14 ns and recovers within 1.16 ns. The other crossing benches were last run on commit d462216, before the clock driver of our own devices, the 6 um reset switches and the output clamp.

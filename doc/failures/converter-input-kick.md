@@ -1,6 +1,6 @@
 # Converter: 2 mV decided wrong with all fifteen slices on the shared input
 
-The decision limit is now reached on the whole converter: an output clamp on a replica VCLAMP line and weaker pull-downs decide every 2 mV case right at the five corners, the worst in 1.191 ns (ss_hot, tap 15, alternating). It costs offset at the bottom tap, which misses at ss_cold and now also at ss_hot on the project's 30 draws (below, What it costs).
+The decision limit is now reached on the whole converter at the five corners: an output clamp on a replica VCLAMP line and weaker pull-downs decide every 2 mV case right, the worst in 1.191 ns (ss_hot, tap 15, alternating). Of the eight crossings, sf, 1.62 V, -40 C still decides a 2 mV input below tap 15 as above. It costs offset at the bottom tap, which misses at ss_cold and now also at ss_hot on the project's 30 draws (below, What it costs).
 
 ## What failed
 
@@ -62,6 +62,8 @@ The decision bench on the drawn slice (`signoff sim signoff/saarl.toml decision`
 | ff_hot | 0.853 / 0.904 | 0.960 / 0.905 | 0.97 / 1.08 |
 
 The pin still sits 0.8 to 2.3 mV above its source, because the pull-downs still drag every slice's common mode 0.15 to 0.23 V below its balance (slice timing bench, cm_held_error_mv) and it climbs back through the window. At ff_hot, tap 15, the -2 mV case reaches the latch with -0.06 mV at the CLKS edge and is decided right in 0.899 ns by what the preamplifier adds during regeneration, so the sign margin there is thin. At 300 MS/s ss_hot takes 1.239 ns (tap 15). The recovery case misses only at ss_hot (1.247 ns, tap 1).
+
+At the crossings (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27) every case decides within 1.14 ns but at sf, 1.62 V, -40 C, tap 15, where -2 mV is decided as above with VIN 3.9 mV above its source: the steered slices' high outputs there still climb from the pulled-down common mode towards the clamp, which holds them 0.45 V above the balance, and the preamplifier has 20.0 dB. Four and ten times the clamp line's sink current gave the same 3.94 mV. The recovery case keeps the old sign at fs, 1.62 V, -40 C, as before the clamp (design note Crossings and mismatch runs).
 
 ## What it costs
 
