@@ -65,6 +65,8 @@ The pin still sits 0.8 to 2.3 mV above its source, because the pull-downs still 
 
 At the crossings (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27) every case decides within 1.14 ns but at sf, 1.62 V, -40 C, tap 15, where -2 mV is decided as above with VIN 3.9 mV above its source: the steered slices' high outputs there still climb from the pulled-down common mode towards the clamp, which holds them 0.45 V above the balance, and the preamplifier has 20.0 dB. Four and ten times the clamp line's sink current gave the same 3.94 mV. The recovery case keeps the old sign at fs, 1.62 V, -40 C, as before the clamp (design note Crossings and mismatch runs).
 
+The slice's internal nets were read on the slice timing bench at ss_cold, ss_hot, ff_cold and ff_hot (copies of its run folders with the nodes saved). The losing latch node is back at VDD 0.2 to 0.5 ns before EQS ends, and the latch tail rises to 1.0 to 1.5 V in reset as before. EQLATE dips only to 1.45 to 1.75 V during the pulse at the four corners, so the pull-downs still run for the whole pulse, as design review DR18 found on the drawn slice; their source nodes stay within 50 mV of VSS throughout. The full-scale slice's outputs merge 0.8 ns after EQS starts at ss_cold and 0.3 ns at ff_hot, and the held slice's common mode is back within 40 mV of its balance at the CLKS edge at ss_cold and 50 mV at ff_hot. VCLAMP sits at 0.02, 0.80, 0.56 and 1.44 V and moves less than 7 mV through the cycle.
+
 ## What it costs
 
 The common mode at the decision now sits nearer its balance, so M9 and M10 carry less and the latch's own offset counts more (above). Offset sigma on the offset bench (`signoff sim signoff/saarl.toml offset`, 30 samples, hand run), bottom / top tap:
