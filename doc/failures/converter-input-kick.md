@@ -39,6 +39,7 @@ All were runs of copies of the decision or offset bench's run folders with the e
 | The same with P8 at 0.55/0.7 and 0.5/0.7 um (slice timing bench, ss_cold) | 1.96 and 2.67 mV of the old sign, the next 2 mV input keeps it |
 | The same with P8 at 0.7/0.6 and 0.84/0.5 um (slice timing bench, ss_cold) | the old sign erased (0.58 and 0.59 mV left), recovery in 0.97 and 0.93 ns |
 | The clamp with P8 at 0.84/0.5 um (decision bench, ss_hot, ss_cold and ff_hot) | 2 mV below tap 15 decided as above at ff_hot and ss_cold, VIN 1.5 and 5.6 mV off its source; 1.248 ns at ss_hot |
+| The clamp with P8 at 0.7/0.6 um (decision bench, five corners; offset bench at ss_hot on the fix's first 30 draws) | every case right but ss_hot, tap 15, takes 1.204 ns, and ss_cold, tap 15, reaches the latch with -0.02 mV at the CLKS edge; bottom-tap offset at ss_hot 5.02 mV, against 5.45 mV with 0.6/0.6 um and 4.84 mV with 0.84/0.5 um |
 
 A first set of variants (no pull-downs, P8 at 0.42/1.5, 0.5/0.8 and 0.6/0.6 um, a fourth clamp finger) was run in copies of the run folders without the folder's `.spiceinit`, so ngspice read the decks in another compatibility mode than signoff does, and the same deck gave other figures (5.9 against -0.3 mV of old sign in one case). Those runs only pointed the way and are not quoted; every figure above and below is from runs with signoff's settings.
 
