@@ -37,10 +37,10 @@ xlatch VDD 0 PREP PREN CLK OUTP OUTN saarl_latch
 
 * WIRE LOADS
 * The preamplifier stays a schematic here, so its outputs carry the wiring that extraction of the
-* drawn slice finds on them: 57.0 fF on each, 14.0 fF of it between the two.
-cwire_prep PREP 0 43.0f
-cwire_pren PREN 0 43.0f
-cwire_between PREP PREN 14f
+* drawn slice finds on them: 55.3 fF on each, 13.6 fF of it between the two.
+cwire_prep PREP 0 41.7f
+cwire_pren PREN 0 41.7f
+cwire_between PREP PREN 13.6f
 
 * CURRENT INJECTION
 iinjp 0 PREP dc 0 ac 0

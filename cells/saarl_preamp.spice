@@ -28,11 +28,14 @@ xinn4 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2
 * Half the pair width from each input to the opposite output (Zheng and Fan, A novel method of
 * optimizing latch comparators, Section 2.5), so a differential kick on the outputs cancels at the input.
 * They are standard-threshold devices, because lvt dummies were partly inverted at the top tap at
-* ss_cold and loaded the outputs with their channel.
-xdump1 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2, half of P1, same overlap, no channel at the top tap
-xdump2 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
-xdumn1 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
-xdumn2 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+* ss_cold and loaded the outputs with their channel. They are also of minimum length: only their overlap
+* neutralizes, and at the top tap with a low common mode (sf, 1.62 V, -40 C: Vgs about 0.6 V after the
+* pull-down) even these invert, and a channel of 0.5 um carried the common-mode climb of all fifteen
+* slices onto VIN (3.9 mV at the CLK edge against 2.6 mV at 0.15 um).
+xdump1 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2, half of P1, same overlap, 0.15 um for the least channel
+xdump2 OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+xdumn1 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
+xdumn2 OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; P2
 
 * DIODE LOADS
 * The slow PMOS of the kit's sf section needs the most Vsg (1.00 V at 0.18 um, -40 C, 1.62 V), which left

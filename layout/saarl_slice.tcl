@@ -4,7 +4,7 @@ array set size {
     mirror   {n  2    0.5}
     switch   {n  2    0.15}
     pair     {nl 5    0.5}
-    neutral  {n  5    0.5}
+    neutral  {n  5    0.15}
     load     {p  0.8  0.16}
     bleed    {p  2    1}
     eqn      {nl 4    0.15}
@@ -176,7 +176,7 @@ proc columns {fingers} {
 # pads on met1 stubs for a met2 track 0.8 um further out, spaced to keep the coupling between
 # the two gate nets low.
 proc row {group fingers cx cy args} {
-    set opt [dict merge {tracks {} top {} bottom {} tie {} rail {} corners {}} $args]
+    set opt [dict merge {tracks {} top {} bottom {} tie {} rail {} corners {} inline 0} $args]
     lassign $::size($group) key w l
     set k [kind $group]
     set nf [llength $fingers]
@@ -236,7 +236,10 @@ proc row {group fingers cx cy args} {
             }
             incr j
         }
-        if {$first ne {}} { track [lindex $nets 0] $y1 $first }
+        # inline: a split nfet gate's track stays on the line of an unsplit row's beside it, and only
+        # the vias move out onto the pads, so that the track's via to its trunk keeps its space to the ring
+        set yt [expr {[dict get $opt inline] && $k eq "n" && $split ? $y1 - $sign * 0.03 : $y1}]
+        if {$first ne {}} { track [lindex $nets 0] $yt $first }
         if {$second ne {}} { track [lindex $nets 1] $y2 $second }
     }
 
@@ -444,7 +447,9 @@ set y [expr {$top + 0.5}]
 
 # input pair rows
 # Each row is the pair between two shorted dummies, whose terminals are on li filled to their ring,
-# with a neutralizing device of each side beyond them, swapped in the second row.
+# with a neutralizing device beyond them on the side of its own input's trunk. At 0.15 um their gate
+# pads alternate above and below the fingers, so each gate leaves on both sides; on its own side a
+# neutralizing device crosses no track of the other input, which a swap in the second row would.
 set w [lindex $size(pair) 1]
 set yr [ringy n $w]
 set l [lindex $size(pair) 2]
@@ -453,18 +458,18 @@ set xd [expr {[pitch $l 1] / 2.0 + 0.57}]
 set n [expr {$count(neutral) / 2}]
 set xn [expr {$n * [pitch [lindex $size(neutral) 2] $n] / 2.0 + 0.57}]
 set pairtracks {PREN -1.5 TAIL 0 PREP 1.5}
-foreach first {A B} edge {bottom top} sides {{{PREP INP PREP} {PREN INN PREN}} {{PREN INN PREN} {PREP INP PREP}}} {
+foreach first {A B} edge {bottom top} {
     set y [expr {$y + ($first eq "A" ? $yr + 0.6 : $yr)}]
     set fingers [pairrow $first]
     set nf [llength $fingers]
     set xr [expr {$nf * [pitch $l $nf] / 2.0 + 0.57}]
     set corners [list [expr {-$xr - 2 * $xd}] [expr {-$xr}] $xr [expr {$xr + 2 * $xd}]]
     row pair $fingers 0 $y tracks $pairtracks top INP bottom INN tie $edge corners $corners
-    foreach side {-1 1} neutral $sides {
+    foreach side {-1 1} neutral {{PREP INP PREP} {PREN INN PREN}} gate {INP INN} {
         set x [expr {$side * ($xr + $xd)}]
         place $dummy $x $y
         rect li [expr {$x - $xd + 0.085}] [expr {$y - $yr + 0.085}] [expr {$x + $xd - 0.085}] [expr {$y + $yr - 0.085}]
-        row neutral [repeat $neutral $n] [expr {$side * ($xr + 2 * $xd + $xn)}] $y tracks $pairtracks top INP bottom INN tie $edge
+        row neutral [repeat $neutral $n] [expr {$side * ($xr + 2 * $xd + $xn)}] $y tracks $pairtracks top $gate bottom $gate tie $edge inline 1
     }
     set y [expr {$y + $yr}]
 }

@@ -48,9 +48,9 @@ Every figure below is from the CI run of commit de6e979 on 2026-12-27 (`.ci/run`
 
 All five planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain and by preamp_hysteresis, the bubble correction dropped on tap 1 by logic_bench, every slice wired one tap low by model_agreement, and the latch PMOS drawn with swapped connections by LVS.
 
-This step mends the decision on the converter's shared input. Fifteen slices share the VIN pin through its 50 ohm source, and each equalizing pulse dragged every slice's output common mode below its balance; the steered slices' high outputs then climbed towards VDD through the amplifying window and reached VIN through the input pairs' and dummies' overlap, so the pin sat 1.5 to 5 mV off its source when CLK rose and a 2 mV input was decided wrongly at ss_cold and ff_hot. Each preamplifier now carries a clamp of three 4 um PMOS fingers from its high output to its low one, gated by VCLAMP, which the bias block sets one subthreshold PMOS Vsg below a replica of the loads' balance; a full-scale input's high output now stops 0.3 to 0.4 V above the balance. The pull-downs P8 went from 0.84/0.5 to 0.6/0.6 um, the weakest tried that still erases a 1.2 V input at a 1.0 V tap at ss_cold. Every 2 mV case is now decided right at the five corners, the worst in 1.191 ns (ss_hot), and the recovery case misses only at ss_hot (1.247 ns). The price is offset at the bottom tap: the common mode now sits nearer its balance when CLKS rises, M9 and M10 carry less, and the bottom tap misses at ss_hot on the project's 30 draws (5.45 mV; over 100 samples 5.34 mV, against 5.02 mV with the first cut's pull-downs) as well as at ss_cold (7.09 mV, one starved sample at 20.4 mV). The top tap improved at ss_cold (5.48 mV) and the bottom tap at ff_cold is now met (4.94 mV). The pull-downs of the first cut's strength bring ss_hot back to 4.84 mV on the same draws but decide a 2 mV input wrongly at ff_hot and ss_cold, so the decision row and the offset rows still pull on the same knob (design-failure note on the converter input kick). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
+Fifteen slices share the VIN pin through its 50 ohm source, and each equalizing pulse drags every slice's output common mode below its balance; as it climbs back through the amplifying window it reaches VIN through the input pairs' and dummies' overlap. Three parts of each preamplifier hold that error down: a clamp of three 4 um PMOS fingers from the high output to the low one, gated by VCLAMP, which the bias block sets one subthreshold PMOS Vsg below a replica of the loads' balance, so a full-scale input's high output stops 0.3 to 0.4 V above the balance; pull-downs P8 of 0.6/0.6 um, the weakest tried that still erases a 1.2 V input at a 1.0 V tap at ss_cold; and neutralizing dummies of 0.15 um, whose channel no longer couples the common mode onto VIN at the top tap when they invert there. On the decision bench (hand run on 2026-12-27) the pin sits 0.8 to 1.7 mV off its source at the CLK edge, every 2 mV case is decided right at the five corners, the worst in 1.179 ns (ss_hot), and the recovery case misses only at ss_hot (1.246 ns). The offset rows pay: M9 and M10 carry less with the common mode nearer its balance, and the 30-sample sigma of this slice lies near 5 mV at tt, ss_hot and ff_cold and above it at ss_cold, so which of those corners a set of fixed-seed draws meets depends on the draws, which move whenever the drawn slice's extracted devices are reordered (design-failure note on the converter input kick). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run in full on commit d462216, with the cells of that commit (the clock driver's kit cells from the kit's plain netlists, 3 um reset switches, no output clamp). The decision bench, the whole converter fed through its 50 ohm input, was rerun at all eight crossings on the present cells (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27): the top-tap slice still decides a 2 mV input below its tap wrongly at sf, 1.62 V, -40 C (VIN 3.9 mV off its source at the edge), and the recovery case still keeps the old sign at fs, 1.62 V, -40 C; every other case decides within 1.14 ns and recovers within 1.16 ns, and ss, 1.98 V, -40 C within 0.64 and 0.68 ns (crossing rows in `signoff/pending`). The 30-sample mismatch runs of commit d462216 meet every row.
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run in full on commit d462216, with the cells of that commit (the clock driver's kit cells from the kit's plain netlists, 3 um reset switches, no output clamp). The decision bench, the whole converter fed through its 50 ohm input, was rerun at all eight crossings on the present cells (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27): every 2 mV case is decided right within 1.13 ns, and ss, 1.98 V, -40 C within 0.64 ns. At sf, 1.62 V, -40 C, top tap, the preamplifier still hands the latch 0.77 mV of the wrong sign at the CLKS edge (VIN 2.5 mV off its source) and the case is won by the latches' kick after the edge, so the margin there is thin (preamp_output_at_decision in `signoff/pending`). The recovery case still keeps the old sign at fs, 1.62 V, -40 C (crossing_fs_cold_recovery). The 30-sample mismatch runs of commit d462216 meet every row.
 
 The datasheet is `doc/datasheet.md`, with its plots drawn from the CI run of commit de6e979, and the design review table is `doc/design_review.rst`.
 
@@ -58,7 +58,7 @@ The datasheet is `doc/datasheet.md`, with its plots drawn from the CI run of com
 
 One comparator slice is drawn in Magic from the kit's device generators by `layout/saarl_slice.tcl`, which `make layout` runs into `build/layout/saarl_slice.gds`. Its sign-off configuration, `signoff/saarl_slice.toml`, checks it alone at the five corners, and `signoff/saarl.toml` simulates its extracted netlist in every converter bench that holds the slice.
 
-- The input pair is two rows of ABBA fingers between shorted dummies, with a neutralizing device of each side beyond the dummies, swapped between the rows. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 8.4 um. The slice carries no bleeder reference of its own and takes PBIAS at a pin.
+- The input pair is two rows of ABBA fingers between shorted dummies, with each neutralizing device beyond the dummies on the side of its own input's trunk, so that its gate pads, which alternate above and below its 0.15 um fingers, reach that trunk on both sides without crossing the other input's track. The diode and cross-coupled loads share one row, with the cross fingers spread evenly and the PREN side a mirror of the PREP side, and the latch input devices alternate in two rows of eight fingers of 8.4 um. The slice carries no bleeder reference of its own and takes PBIAS at a pin.
 - PREP, PREN, XP and XN have their own vertical trunks, mirrored about the slice axis, and CLK runs on the axis.
 - The equalizer's NMOS and PMOS halves, and the output clamp, are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks; VCLAMP reaches the clamp's gates on a met3 trunk at each side.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.

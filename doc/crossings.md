@@ -123,21 +123,22 @@ Run of commit d462216 on 2026-12-26 (`make crossings JOBS=6`): the shared bleede
 
 The run above took the clock driver's kit cells from the kit's plain netlists and had 3 um latch reset switches. Only the converter-level decision bench was rerun at ss_1v98_cold, three times (`signoff sim design/crossings.toml decision --corner ss_1v98_cold`, 2026-12-27). With the clock driver's kit cells as laid out, the bottom tap decided 2 mV in 0.703 ns and recovered after full scale in 0.757 ns, and at the top tap a 2 mV input below the tap was decided as above and the recovery case kept the old sign. With the present clock driver of our own devices and 6 um reset switches (design-failure note on the clock driver's kit cells), both taps decided in 0.68 and 0.72 ns and recovered in 0.70 and 0.72 ns. With the output clamp and the 0.6/0.6 um pull-downs of the design-failure note on the converter input kick (third rerun, 2026-12-27), both taps decide in 0.638 and 0.642 ns and recover in 0.641 and 0.680 ns, so the recovery row that this crossing missed above is met there on the decision bench. The other crossings and benches were not rerun with these cells.
 
-### Decision bench on the cells with the output clamp
+### Decision bench on the present cells
 
-Run of the converter-level decision bench alone at all eight crossings (`signoff sim design/crossings.toml decision`, 2026-12-27) on the cells of commit de6e979: the clock driver of our own devices, 6 um reset switches, the output clamp on its VCLAMP line and 0.6/0.6 um pull-downs (design-failure note on the converter input kick). The bench is the whole converter with its fifteen extracted slices on one VIN pin through 50 ohm. Worst of the held and alternating 2 mV cases at each tap; none means a 2 mV input decided with the wrong sign, or a recovery case that kept the old sign.
+Run of the converter-level decision bench alone at all eight crossings (`signoff sim design/crossings.toml decision`, 2026-12-27) on the present cells: the clock driver of our own devices, 6 um reset switches, the output clamp on its VCLAMP line, 0.6/0.6 um pull-downs and neutralizing dummies of 0.15 um (design-failure note on the converter input kick). The bench is the whole converter with its fifteen extracted slices on one VIN pin through 50 ohm. Worst of the held and alternating 2 mV cases at each tap; none means a 2 mV input decided with the wrong sign, or a recovery case that kept the old sign.
 
 | Row | Limit | ss_1v98_cold | ff_1v62_hot | sf_1v62_cold | sf_1v62_hot | fs_1v62_cold | fs_1v62_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|---|---|---|---|---|
-| Decision, vcm 0.825 V (ns) | at most 1.2 | 0.638 | 0.986 | 0.885 | 1.014 | 0.898 | 1.114 | 0.747 | 0.747 |
-| Decision, vcm 1.175 V (ns) | at most 1.2 | 0.642 | 1.018 | **none** | 1.036 | 0.851 | 1.137 | 0.751 | 0.752 |
-| Recovery, vcm 0.825 V (ns) | at most 1.2 | 0.680 | 1.044 | 0.948 | 1.082 | **none** | 1.155 | 0.795 | 0.798 |
-| Recovery, vcm 1.175 V (ns) | at most 1.2 | 0.641 | 1.020 | **none** | 1.039 | **none** | 1.138 | 0.754 | 0.756 |
-| VIN against its source at the CLK edge, worse case (mV) | | 1.49 | 0.91 | 3.94 | 1.01 | 1.51 | 0.80 | 1.23 | 1.23 |
+| Decision, vcm 0.825 V (ns) | at most 1.2 | 0.638 | 0.982 | 0.885 | 1.014 | 0.897 | 1.109 | 0.747 | 0.747 |
+| Decision, vcm 1.175 V (ns) | at most 1.2 | 0.640 | 1.001 | 1.110 | 1.020 | 0.852 | 1.122 | 0.748 | 0.749 |
+| Recovery, vcm 0.825 V (ns) | at most 1.2 | 0.682 | 1.038 | 0.946 | 1.084 | **none** | 1.149 | 0.795 | 0.798 |
+| Recovery, vcm 1.175 V (ns) | at most 1.2 | 0.639 | 1.003 | 1.150 | 1.024 | **none** | 1.123 | 0.751 | 0.753 |
+| VIN against its source at the CLK edge, worse case (mV) | | 1.40 | 0.81 | 2.52 | 0.82 | 1.40 | 0.72 | 1.14 | 1.14 |
+| Preamplifier output at the CLKS edge, held case, vcm 1.175 V (mV) | | 3.52 | 1.37 | -0.77 | 3.27 | 4.29 | 0.89 | 4.17 | 4.12 |
 
-- At sf_1v62_cold the top-tap slice decides -2 mV as above: VIN sits 3.9 mV above its source at the edge. The fourteen steered slices' high outputs rise from the pulled-down common mode (about 0.55 V, 0.08 V under the balance) towards the clamp, which holds them 0.45 V above the balance at this crossing, and they still climb 0.08 V in the last 0.4 ns before CLK. The preamplifier has 20.0 dB there. A clamp line on four and ten times the sink current (B8 at 0.42/1.25 and 0.42/0.5 um, run folders edited) gave the same 3.94 mV, so the clamp's level is not set by its line at this crossing. In `signoff/pending` as crossing_sf_cold_decision.
-- At fs_1v62_cold the alternating case at the bottom tap now decides (0.898 ns), and the recovery case still keeps the old sign after full scale low at both taps and after full scale high at the bottom tap (crossing_fs_cold_recovery).
-- The other crossings decide and recover within 1.16 ns.
+- At sf_1v62_cold the top-tap slice now decides -2 mV right in 1.110 ns, where the dummies of 0.5 um let VIN sit 3.94 mV off its source and the case was decided as above. The pin still sits 2.5 mV off, the preamplifier hands the latch 0.77 mV of the wrong sign at the CLKS edge, and the latches' own kick after the edge turns it (design-failure note on the converter input kick), so the margin there is thin.
+- At fs_1v62_cold the recovery case still keeps the old sign after full scale low at both taps and after full scale high at the bottom tap (crossing_fs_cold_recovery).
+- The other crossings decide and recover within 1.15 ns.
 
 ## Mismatch
 

@@ -1,6 +1,6 @@
 # Converter: 2 mV decided wrong with all fifteen slices on the shared input
 
-The decision limit is now reached on the whole converter at the five corners: an output clamp on a replica VCLAMP line and weaker pull-downs decide every 2 mV case right, the worst in 1.191 ns (ss_hot, tap 15, alternating). Of the eight crossings, sf, 1.62 V, -40 C still decides a 2 mV input below tap 15 as above. It costs offset at the bottom tap, which misses at ss_cold and now also at ss_hot on the project's 30 draws (below, What it costs).
+The decision limit is now reached on the whole converter at the five corners and at the eight crossings: an output clamp on a replica VCLAMP line, weaker pull-downs and neutralizing dummies of minimum length decide every 2 mV case right, the worst in 1.179 ns (ss_hot, tap 15, alternating). At sf, 1.62 V, -40 C, tap 15, the -2 mV case is decided right in 1.110 ns although the preamplifier still hands the latch -0.77 mV at the CLKS edge, so the sign there is won by the latches' own kick after the edge and the margin is thin (Figures). The offset rows still miss at ss_cold, and on the fixed-seed draws of the present netlist also at tt, ss_hot and ff_cold (below, What it costs).
 
 ## What failed
 
@@ -40,6 +40,10 @@ All were runs of copies of the decision or offset bench's run folders with the e
 | The same with P8 at 0.7/0.6 and 0.84/0.5 um (slice timing bench, ss_cold) | the old sign erased (0.58 and 0.59 mV left), recovery in 0.97 and 0.93 ns |
 | The clamp with P8 at 0.84/0.5 um (decision bench, ss_hot, ss_cold and ff_hot) | 2 mV below tap 15 decided as above at ff_hot and ss_cold, VIN 1.5 and 5.6 mV off its source; 1.248 ns at ss_hot |
 | The clamp with P8 at 0.7/0.6 um (decision bench, five corners; offset bench at ss_hot on the fix's first 30 draws) | every case right but ss_hot, tap 15, takes 1.204 ns, and ss_cold, tap 15, reaches the latch with -0.02 mV at the CLKS edge; bottom-tap offset at ss_hot 5.02 mV, against 5.45 mV with 0.6/0.6 um and 4.84 mV with 0.84/0.5 um |
+| The clamp, P8 at 0.6/0.6 um, the dummies at 0.15 instead of 0.5 um (the extracted slice edited; sf, 1.62 V, -40 C, tap 15, and the five corners) | VIN 2.63 mV at sf, 1.62 V, -40 C, against 3.94 mV, and -2 mV decided right in 1.178 ns; 1.81 against 2.29 mV at ss_cold, tap 15; at the other corners within 0.1 mV of before. At 0.26 um, the shortest that keeps a gate pad on both sides of every finger, 2.86 mV and -2 mV still decided as above |
+| The same with the dummies removed (a diagnosis only, the specification asks for them) | VIN 1.38 mV at sf, 1.62 V, -40 C: the dummies of 0.15 um still carry about half of the pin's error there |
+| The same with P8 at 0.6/0.8 um | VIN 1.47 mV at sf, 1.62 V, -40 C and every case right in 0.95 ns, but P8 of that strength leaves the old sign after a full-scale input at ss_cold (the rows above) |
+| The same with the stop devices P10 gated by NBIAS instead of EQLATE, so that the pull-down current is a copy of the tail's bias (2 and 6 um at 0.15 um) | VIN 0.1 to 0.6 mV at ss_cold, ff_cold and ff_hot and -0.9 to -1.2 mV at sf, 1.62 V, -40 C, but the recovery case keeps the old sign at ss_cold and at sf, 1.62 V, -40 C, and at 2 um a 2 mV case at the bottom tap at ss_cold too: the erasing of a full-scale input needs the full pull-down |
 
 A first set of variants (no pull-downs, P8 at 0.42/1.5, 0.5/0.8 and 0.6/0.6 um, a fourth clamp finger) was run in copies of the run folders without the folder's `.spiceinit`, so ngspice read the decks in another compatibility mode than signoff does, and the same deck gave other figures (5.9 against -0.3 mV of old sign in one case). Those runs only pointed the way and are not quoted; every figure above and below is from runs with signoff's settings.
 
@@ -48,40 +52,45 @@ A first set of variants (no pull-downs, P8 at 0.42/1.5, 0.5/0.8 and 0.6/0.6 um, 
 - A clamp of three 4 um PMOS fingers (P13) joins PREP and PREN, gate on VCLAMP, body on VDD. It conducts from the high output to the low one and holds a full-scale input's high output 0.32 to 0.39 V above the balance at the four outer corners (slice timing bench), instead of letting it climb towards VDD through the amplifying window.
 - The bias block makes VCLAMP: sixteen load units on one B1 unit (BALANCE) replicate the loads at the balance, and a 96 um PMOS diode on about 0.1 uA (a 0.42/5 um NMOS on IBIAS) sets VCLAMP below it, so each clamp carries about 12 nA at the balance. Two MIM units hold the line: on the slice timing bench it sits at 0.02, 0.80, 0.56 and 1.44 V at ss_cold, ss_hot, ff_cold and ff_hot, within 4 mV through the cycle. At ss, -40 C the diode cannot conduct below the replica's balance and VCLAMP rests near VSS, where the clamp still holds the high output 0.38 V above the balance.
 - The pull-downs P8 go from 0.84/0.5 to 0.6/0.6 um, the weakest that still erases a full-scale input at a 1.0 V tap at ss_cold (attempts above).
-- The drawn slice has the clamp as a row of its own beside the PMOS equalizer half, with VCLAMP on a met3 trunk at each side; DRC and LVS pass at 2877.3 um2 (2743.5 before). PREP and PREN now carry 57.0 fF of wiring each, 14.0 fF between them (53.2 and 12.0 before).
+- The neutralizing dummies P2 go from 0.5 to 0.15 um at the same width. Only their overlap neutralizes, and at the top tap with a low common mode they invert: at sf, 1.62 V, -40 C the pull-down leaves the outputs near 0.55 V under gates at 1.175 V, and a channel of 0.5 um carried the common-mode climb of every slice onto VIN. At 0.15 um the kit's generator puts the gate pads of the two fingers on alternate sides, so each dummy's gate leaves on both sides; the drawn slice now keeps each dummy beside its own input's trunk in both pair rows (before, they swapped sides in the second row, and an INN gate would have crossed the INP track).
+- The drawn slice has the clamp as a row of its own beside the PMOS equalizer half, with VCLAMP on a met3 trunk at each side; DRC and LVS pass at 2877.3 um2 (2743.5 before the clamp; the shorter dummies leave the outline as it was). PREP and PREN carry 55.5 and 55.1 fF of wiring, 13.6 fF between them (53.2 and 12.0 before the clamp, 57.0 and 14.0 with the clamp and the long dummies), and VIN's pins 13.9 fF each (16.0 and 15.5).
 
 ## Figures
 
-The decision bench on the drawn slice (`signoff sim signoff/saarl.toml decision`, hand run on 2026-12-27), worst of the held and alternating cases at 2 mV of each sign, tap 1 / tap 15:
+The decision bench on the drawn slice (`signoff sim signoff/saarl.toml decision`, hand run on 2026-12-27 of the cells with the 0.15 um dummies), worst of the held and alternating cases at 2 mV of each sign, tap 1 / tap 15:
 
-| Corner | Decision (ns) | Recovery after full scale (ns) | VIN off its source at the edge (mV) |
-|---|---|---|---|
-| tt | 0.747 / 0.751 | 0.797 / 0.755 | 1.13 / 1.23 |
-| ss_cold | 0.942 / 0.945 | 0.973 / 0.944 | 1.55 / 2.29 |
-| ss_hot | 1.177 / 1.191 | 1.247 / 1.195 | 0.76 / 0.91 |
-| ff_cold | 0.535 / 0.546 | 0.565 / 0.546 | 1.51 / 1.62 |
-| ff_hot | 0.853 / 0.904 | 0.960 / 0.905 | 0.97 / 1.08 |
+| Corner | Decision (ns) | Recovery after full scale (ns) | VIN off its source at the edge (mV) | Preamplifier output at the CLKS edge, held case (mV) |
+|---|---|---|---|---|
+| tt | 0.747 / 0.748 | 0.797 / 0.752 | 1.11 / 1.14 | 4.48 / 4.15 |
+| ss_cold | 0.940 / 0.928 | 0.975 / 0.939 | 1.50 / 1.70 | 2.86 / 2.66 |
+| ss_hot | 1.176 / 1.179 | 1.246 / 1.182 | 0.76 / 0.76 | 2.22 / 2.09 |
+| ff_cold | 0.534 / 0.543 | 0.564 / 0.543 | 1.48 / 1.53 | 3.44 / 2.74 |
+| ff_hot | 0.845 / 0.880 | 0.938 / 0.882 | 0.96 / 1.01 | 0.79 / 0.25 |
 
-The pin still sits 0.8 to 2.3 mV above its source, because the pull-downs still drag every slice's common mode 0.15 to 0.23 V below its balance (slice timing bench, cm_held_error_mv) and it climbs back through the window. At ff_hot, tap 15, the -2 mV case reaches the latch with -0.06 mV at the CLKS edge and is decided right in 0.899 ns by what the preamplifier adds during regeneration, so the sign margin there is thin. At 300 MS/s ss_hot takes 1.239 ns (tap 15). The recovery case misses only at ss_hot (1.247 ns, tap 1).
+With the dummies at 0.5 um the same bench gave 0.942 / 0.945 ns and 2.29 mV at tap 15 at ss_cold, 1.191 ns at ss_hot and -0.06 mV at the CLKS edge at ff_hot, tap 15. The pin still sits 0.8 to 1.7 mV above its source, because the pull-downs still drag every slice's common mode 0.15 to 0.23 V below its balance (slice timing bench, cm_held_error_mv) and it climbs back through the window. At ff_hot, tap 15, the -2 mV case reaches the latch with 0.25 mV at the CLKS edge and is decided right in 0.880 ns, so the sign margin there is still thin. At 300 MS/s ss_hot takes 1.225 ns (tap 15), and at ff_hot, tap 1, the recovery case keeps the old sign (as it did with the long dummies). The recovery case misses only at ss_hot (1.246 ns, tap 1).
 
-At the crossings (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27) every case decides within 1.14 ns but at sf, 1.62 V, -40 C, tap 15, where -2 mV is decided as above with VIN 3.9 mV above its source: the steered slices' high outputs there still climb from the pulled-down common mode towards the clamp, which holds them 0.45 V above the balance, and the preamplifier has 20.0 dB. Four and ten times the clamp line's sink current gave the same 3.94 mV. The recovery case keeps the old sign at fs, 1.62 V, -40 C, as before the clamp (design note Crossings and mismatch runs).
+At the crossings (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27 of the same cells) every case decides within 1.13 ns. At sf, 1.62 V, -40 C, tap 15, where -2 mV was decided as above with the long dummies (VIN 3.94 mV), VIN sits 2.52 mV above its source at the edge and the preamplifier hands the latch -0.77 mV at the CLKS edge, yet the case is decided right in 1.110 ns and recovers in 1.150 ns. The waveforms of the edited run folder of the attempts (dummies at 0.15 um by hand, 1.178 ns) show how: when CLKS rises, the common-mode fall of all fifteen latches kicks the pin 3.4 mV below its source for about 0.2 ns, the top-tap preamplifier's output turns from 0.83 mV of the wrong sign to 1.15 mV of the right one, and the latch follows. The sign there is won by that transient, not by the preamplifier's output at the edge, so the margin is thin (second-cut target preamp_output_at_decision in `signoff/pending`). There the slices near the tap and the steered slices' high outputs all climb from the pulled-down common mode, about 0.08 V under the balance at the edge, and the pairs of the slices near the tap sit with their drains 0.6 V under their gates, so the channel couples as well as the overlap. The recovery case still keeps the old sign at fs, 1.62 V, -40 C, as before the clamp (design note Crossings and mismatch runs).
 
-The slice's internal nets were read on the slice timing bench at ss_cold, ss_hot, ff_cold and ff_hot (copies of its run folders with the nodes saved). The losing latch node is back at VDD 0.2 to 0.5 ns before EQS ends, and the latch tail rises to 1.0 to 1.5 V in reset as before. EQLATE dips only to 1.45 to 1.75 V during the pulse at the four corners, so the pull-downs still run for the whole pulse, as design review DR18 found on the drawn slice; their source nodes stay within 50 mV of VSS throughout. The full-scale slice's outputs merge 0.8 ns after EQS starts at ss_cold and 0.3 ns at ff_hot, and the held slice's common mode is back within 40 mV of its balance at the CLKS edge at ss_cold and 50 mV at ff_hot. VCLAMP sits at 0.02, 0.80, 0.56 and 1.44 V and moves less than 7 mV through the cycle.
+The slice's internal nets were read on the slice timing bench at ss_cold and ff_hot after the dummies changed (copies of its run folders with the nodes saved; ss_hot and ff_cold were read with the long dummies). The losing latch node is back within 50 mV of VDD 0.52 ns before EQS ends at ss_cold and 0.20 to 0.25 ns at ff_hot, and the latch tail rises to 1.0 and 1.42 V in reset. EQLATE dips only to 1.52 V at ss_cold and 1.91 V at ff_hot during the pulse, so the pull-downs still run for the whole pulse, as design review DR18 found on the drawn slice; their source nodes stay within 31 and 49 mV of VSS. The full-scale slice's outputs have merged when EQS ends (0.645 / 0.645 V at ss_cold, 1.427 / 1.427 V at ff_hot). VCLAMP sits at 0.016 to 0.020 V at ss_cold and 1.435 to 1.440 V at ff_hot through the cycle. Old sign left when EQS ends: at most 0.63 mV (ss_cold, slice timing bench).
 
 ## What it costs
 
-The common mode at the decision now sits nearer its balance, so M9 and M10 carry less and the latch's own offset counts more (above). Offset sigma on the offset bench (`signoff sim signoff/saarl.toml offset`, 30 samples, hand run), bottom / top tap:
+The common mode at the decision sits nearer its balance than with the first cut's pull-downs, so M9 and M10 carry less and the latch's own offset counts more (above). Offset sigma on the offset bench (`signoff sim signoff/saarl.toml offset`, 30 samples, hand runs on 2026-12-27), bottom / top tap:
 
-| Corner | With the fix (mV) | First cut's equalizer, same clock driver (mV) |
-|---|---|---|
-| tt | 4.62 / 3.97 | 4.81 / 4.60 |
-| ss_cold | 7.09 / 5.48 | 6.16 / 6.33 |
-| ss_hot | 5.45 / 4.70 | 4.65 / 4.57 |
-| ff_cold | 4.94 / 4.17 | 5.18 / 4.96 |
-| ff_hot | 3.83 / 3.34 | 3.95 / 3.66 |
+| Corner | Present cells (mV) | Dummies at 0.5 um (mV) | First cut's equalizer, same clock driver (mV) |
+|---|---|---|---|
+| tt | 5.35 / 4.81 | 4.62 / 3.97 | 4.81 / 4.60 |
+| ss_cold | 7.23 (29 samples, one without a trip point) / 6.50 | 7.09 / 5.48 | 6.16 / 6.33 |
+| ss_hot | 6.14 / 5.26 | 5.45 / 4.70 | 4.65 / 4.57 |
+| ff_cold | 5.89 / 5.20 | 4.94 / 4.17 | 5.18 / 4.96 |
+| ff_hot | 4.32 / 3.88 | 3.83 / 3.34 | 3.95 / 3.66 |
 
-The fix adds transistors, so its 30 fixed-seed draws are not those of the column beside it. The bottom tap at ss_hot, met before on 30 draws, misses now. Over 100 samples (`--corner ss_hot --samples 100`) the two designs give 5.34 and 5.02 mV there, both over the limit, and 4.68 and 4.44 mV at the top tap; at 300 MS/s 7.34 and 5.92 mV (bottom). On the fix's first 30 draws at ss_hot the bottom tap gives 5.64 mV with the clamp held off (VCLAMP at VDD) and 4.84 mV with P8 at 0.84/0.5 um, so the loss comes from the weaker pull-downs, not from the clamp; and P8 at 0.84/0.5 um loses the decision row (attempts). At ss_cold one of the 30 bottom-tap samples trips at 20.4 mV, the starved slice above. The bias block draws 10.1 uA more for the replica, about 18 uW at tt.
+The three columns are three sets of draws. The kit draws each device's mismatch in the order of the netlist, and each change of the drawn slice reorders its extracted devices, so the project's fixed seeds give other samples. On the same draws the dummies' length does not move the offset: the present netlist with only the dummies put back to 0.5 um gives 5.35 / 4.81 mV at tt (the same) and 6.18 / 5.34 mV at ss_hot (run folders edited). So the rise in the first column is the change of draws, and the 30-sample sigma of this slice lies near 5 mV at tt, ss_hot and ff_cold, where one set of draws meets the row and another does not. Over 100 samples at ss_hot (`--corner ss_hot --samples 100`, three sets of draws again) the present cells give 5.58 / 4.72 mV, the dummies at 0.5 um gave 5.34 / 4.68 mV and the first cut's equalizer 5.02 / 4.44 mV; at 300 MS/s 7.58, 7.34 and 5.92 mV at the bottom tap.
+
+What the offset is made of, from the present netlist's 30 draws at tt with the mismatch of one group of devices kept and every other device of the slice given the kit's model without mismatch (a copy of the kit's models in the run folders), bottom / top tap: the input pair 1.81 / 1.44 mV, the diode and cross-coupled loads with the bleeders 3.08 / 3.16 mV (the bleeders alone 0.71 / 0.88), M9 and M10 0.85 / 0.86 mV, the rest of the latch 3.48 / 3.03 mV (from the latch with M9 and M10, 3.58 / 3.15 mV), and everything else (tail, equalizer, clamp, pull-downs, dummies) 0.24 / 0.21 mV. Their sum in quadrature is 5.1 / 4.7 mV against 5.35 / 4.81 mV with all mismatch on. The loads at 0.16 um, 1 um2 a side, and the latch's own devices behind a preamplifier gain of about 2 at the CLKS edge carry almost all of it; the pair is a third of the budget.
+
+On the first 30 draws of the clamp's netlist at ss_hot the bottom tap gave 5.64 mV with the clamp held off (VCLAMP at VDD) and 4.84 mV with P8 at 0.84/0.5 um, so the loss against the first cut comes from the weaker pull-downs, not from the clamp; and P8 at 0.84/0.5 um loses the decision row (attempts). At ss_cold one of the 30 bottom-tap samples has no trip point within the bench's range on the present draws, and one tripped at 20.4 mV on the clamp's first draws: a starved slice as above. The bias block draws 10.1 uA more for the replica, about 18 uW at tt.
 
 ## Next step
 
-The decision row and the offset rows still share one knob, the preamplifier's common mode when CLKS rises. What would separate them: M9 and M10 biased apart from the loads' Vsg, so that their current at the decision no longer falls as the common mode nears its balance; or more tail margin at the bottom tap at ss_cold, so that no sample starves its loads. More amplifying time is not the lever at ss_hot: with the pulse-widening PMOS of the clock driver at 0.15 um instead of 0.3 um, EQS ends sooner and the same 30 draws give 5.57 mV at the bottom tap there (offset bench run folders with the clock driver edited).
+The decision row and the offset rows still share one knob, the preamplifier's common mode when CLKS rises, and the offset breakdown above says where the margin must come from: the loads and the latch behind a gain of about 2 at the edge. What would separate them: M9 and M10 biased apart from the loads' Vsg, so that their current at the decision no longer falls as the common mode nears its balance; more gain at the CLKS edge from less capacitance on PREP and PREN (55 fF of wiring and the 67 um of M9 gate a side); wider loads at the same length, whose area cuts their mismatch at the price of a higher balance; or more tail margin at the bottom tap at ss_cold, so that no sample starves its loads. More amplifying time is not the lever at ss_hot: with the pulse-widening PMOS of the clock driver at 0.15 um instead of 0.3 um, EQS ends sooner and the same 30 draws give 5.57 mV at the bottom tap there (offset bench run folders with the clock driver edited). For the pin's error the lever left is the pull-down charge: a copy of the tail's bias as its limit took the error under 1 mV but lost the erasing of a full-scale input at ss_cold (attempts), so a pull-down that stops on the outputs' difference (design review DR26) remains the way.
