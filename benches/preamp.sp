@@ -37,9 +37,9 @@ xlatch VDD 0 PREP PREN CLK OUTP OUTN saarl_latch
 
 * WIRE LOADS
 * The preamplifier stays a schematic here, so its outputs carry the wiring that extraction of the
-* drawn slice finds on them: 55.3 fF on each, 13.6 fF of it between the two.
-cwire_prep PREP 0 41.7f
-cwire_pren PREN 0 41.7f
+* drawn slice finds on them: 56.4 fF on each, 13.6 fF of it between the two.
+cwire_prep PREP 0 42.8f
+cwire_pren PREN 0 42.8f
 cwire_between PREP PREN 13.6f
 
 * CURRENT INJECTION

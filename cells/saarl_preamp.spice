@@ -1,12 +1,14 @@
 .subckt saarl_preamp VDD VSS INP INN NBIAS PBIAS EN EQ VCLAMP OUTP OUTN
 
 * TAIL
-xtail1 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1, six units copy 60 uA, 30 uA a side for gm at the decision
-xtail2 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
-xtail3 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
-xtail4 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
-xtail5 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
-xtail6 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; unit B1
+xtail1 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1, eight units copy 80 uA, 40 uA a side: at 30 uA the loads' and the latch's mismatch behind a gain of about 2 at the CLKS edge left 5.4 mV at tt
+xtail2 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1
+xtail3 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1
+xtail4 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1
+xtail5 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1
+xtail6 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1
+xtail7 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1
+xtail8 MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit B1
 
 * POWER-DOWN SWITCHES
 * NBIAS stays biased in power-down, so these cut the tail and the bleeder reference instead, and the
@@ -62,19 +64,26 @@ xcrossn2 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as
 xcrossn3 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.16 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; P4
 
 * BLEEDERS
-* Each side takes 25 of its 30 uA from a long PMOS source, so the loads carry about 5 uA and
-* their lower gm keeps the gain above 23 dB at every corner with k = 0.6. PBIAS comes from the one
-* bleeder reference in the bias block, two of these units on 10 uA.
-xbleedp1 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, 25 uA a side, low gm keeps its offset share small
+* Each side takes 35 of its 40 uA from a long PMOS source, so the loads carry about 5 uA and
+* their lower gm keeps the gain above 20 dB at every corner with k = 0.6. PBIAS comes from the one
+* bleeder reference in the bias block, two of these units on 10 uA. Seven units of the reference's
+* own size copy it at every corner: five wider units (2.8 um) took 1.31 times their old current at
+* sf, 1.62 V, -40 C instead of 1.4, the loads' extra current pulled the balance 18 mV down, and the
+* top-tap pair there, 0.11 V from its drain to its source, fell to 18.8 dB.
+xbleedp1 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5, seven units, 35 uA a side, low gm keeps its offset share small
 xbleedp2 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedp3 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedp4 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedp5 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedp6 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedp7 OUTP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn1 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn2 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn3 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn4 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 xbleedn5 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedn6 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
+xbleedn7 OUTN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; P5
 
 * EQUALIZER
 * A full-scale input leaves one output near VDD and the common mode of both far above its

@@ -48,7 +48,7 @@ FIRST_CUT_M9 = {
 # DEVICE TABLE ENTRIES
 # Each entry names one instance of the cells that carries its size. Counts are instances.
 ENTRIES = [
-    ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 6 in each tail, 1 for the bleeder bias, 1 for the clamp line"),
+    ("B1", "saarl_bias", "xdiode1", 2, "mirror unit, 10 uA: 2 in the bias, 8 in each tail, 1 for the bleeder bias, 1 for the clamp line"),
     ("B3", "saarl_bias", "xinvn", 1, "power-down inverter (with a 1 um PMOS)"),
     ("B4", "saarl_bias", "xhold", 1, "series switch of the bleeder reference, held on"),
     ("B7", "saarl_bias", "xclampd", 1, "clamp-line diode below the balance replica, eight 12 um fingers"),
@@ -57,7 +57,7 @@ ENTRIES = [
     ("P2", "saarl_preamp", "xdump1", 2, "neutralizing dummies, a side"),
     ("P3", "saarl_preamp", "xdiodep1", 5, "diode load, a side (16 more as the balance replica of the clamp line in the bias block)"),
     ("P4", "saarl_preamp", "xcrossp1", 3, "cross-coupled load, a side"),
-    ("P5", "saarl_preamp", "xbleedp1", 5, "bleeder, a side (2 more as the PBIAS diode in the bias block)"),
+    ("P5", "saarl_preamp", "xbleedp1", 7, "bleeder, a side (2 more as the PBIAS diode in the bias block)"),
     ("P6", "saarl_preamp", "xeqn1", 3, "equalizer, NMOS half"),
     ("P7", "saarl_preamp", "xeqp1", 3, "equalizer, PMOS half"),
     ("P8", "saarl_preamp", "xdownp", 1, "equalizer pull-down, a side, for the start of EQ"),

@@ -303,8 +303,8 @@ not built yet, the row stands in ``signoff/pending`` and the table says so.
    * - DR32
      - Fifteen slices share VIN through 50 ohm; equalizing moved it 1 to 7 mV.
      - High.
-     - Fixed: output clamp on a replica VCLAMP line, weaker pull-downs, 0.15 um dummies; worst
-       1.179 ns, every crossing right, sf cold top tap thin. Offsets pay.
+     - Fixed: output clamp on a replica VCLAMP line, weaker pull-downs, 0.15 um dummies; 80 uA
+       tails on 8/1 um units restore the offsets. Worst 1.147 ns; thin sign at ff_hot top tap.
      - decision_time; offset rows in signoff/pending.
    * - DR33
      - Benches timed EQS on the kit's plain cell netlists; as laid out it is 30% wider.

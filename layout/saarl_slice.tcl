@@ -1,7 +1,7 @@
 # DEVICE SIZES
 # Finger width and length in um of each group. Group names follow the device table of the cells.
 array set size {
-    mirror   {n  2    0.5}
+    mirror   {n  8    1}
     switch   {n  2    0.15}
     pair     {nl 5    0.5}
     neutral  {n  5    0.15}
@@ -33,13 +33,13 @@ array set size {
 
 # FINGER COUNTS
 # Fingers of the sizes above.
-set count(mirror)   12 ;# tail mirror, all units
+set count(mirror)   8  ;# tail mirror, all units
 set count(switch)   2  ;# tail switch
 set count(pair)     8  ;# input pair, each side
 set count(neutral)  4  ;# neutralizing dummies, each side
 set count(diode)    5  ;# diode loads, each side
 set count(cross)    3  ;# cross-coupled loads, each side
-set count(bleed)    5  ;# bleeders, each side
+set count(bleed)    7  ;# bleeders, each side
 set count(m9)       8  ;# latch input, each side
 set count(m13)      2  ;# latch NMOS, each side
 set count(m17)      3  ;# latch tail switch

@@ -48,7 +48,7 @@ Every figure below is from the CI run of commit de6e979 on 2026-12-27 (`.ci/run`
 
 All five planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain and by preamp_hysteresis, the bubble correction dropped on tap 1 by logic_bench, every slice wired one tap low by model_agreement, and the latch PMOS drawn with swapped connections by LVS.
 
-Fifteen slices share the VIN pin through its 50 ohm source, and each equalizing pulse drags every slice's output common mode below its balance; as it climbs back through the amplifying window it reaches VIN through the input pairs' and dummies' overlap. Three parts of each preamplifier hold that error down: a clamp of three 4 um PMOS fingers from the high output to the low one, gated by VCLAMP, which the bias block sets one subthreshold PMOS Vsg below a replica of the loads' balance, so a full-scale input's high output stops 0.3 to 0.4 V above the balance; pull-downs P8 of 0.6/0.6 um, the weakest tried that still erases a 1.2 V input at a 1.0 V tap at ss_cold; and neutralizing dummies of 0.15 um, whose channel no longer couples the common mode onto VIN at the top tap when they invert there. On the decision bench (hand run on 2026-12-27) the pin sits 0.8 to 1.7 mV off its source at the CLK edge, every 2 mV case is decided right at the five corners, the worst in 1.179 ns (ss_hot), and the recovery case misses only at ss_hot (1.246 ns). The offset rows pay: M9 and M10 carry less with the common mode nearer its balance, and the 30-sample sigma of this slice lies near 5 mV at tt, ss_hot and ff_cold and above it at ss_cold, so which of those corners a set of fixed-seed draws meets depends on the draws, which move whenever the drawn slice's extracted devices are reordered (design-failure note on the converter input kick). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
+Fifteen slices share the VIN pin through its 50 ohm source, and each equalizing pulse drags every slice's output common mode below its balance; as it climbs back through the amplifying window it reaches VIN through the input pairs' and dummies' overlap. Three parts of each preamplifier hold that error down: a clamp of three 4 um PMOS fingers from the high output to the low one, gated by VCLAMP, which the bias block sets one subthreshold PMOS Vsg below a replica of the loads' balance, so a full-scale input's high output stops 0.3 to 0.4 V above the balance; pull-downs P8 of 0.6/0.6 um, the weakest tried that still erases a 1.2 V input at a 1.0 V tap at ss_cold; and neutralizing dummies of 0.15 um, whose channel no longer couples the common mode onto VIN at the top tap when they invert there. Each tail carries 80 uA (40 uA a side) from eight mirror units of 8/1 um, against the same 5 uA of load current, because the weaker pull-downs leave M9 and M10 less current at the decision and the offset needed more preamplifier gm; the longer unit keeps the bottom-tap tails from losing their current to channel-length modulation. On the decision bench (hand run on 2026-12-27) the pin sits 0.8 to 1.9 mV off its source at the CLK edge, every 2 mV case is decided right at the five corners, the worst in 1.147 ns (ss_hot), and the recovery case misses only at ss_hot (1.228 ns). At ff_hot, top tap, the preamplifier hands the latch almost nothing at the CLKS edge and the sign is won after it, so the margin there is thin (design-failure notes on the converter input kick and on the preamplifier's tail current). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
 The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run in full on commit d462216, with the cells of that commit (the clock driver's kit cells from the kit's plain netlists, 3 um reset switches, no output clamp). The decision bench, the whole converter fed through its 50 ohm input, was rerun at all eight crossings on the present cells (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27): every 2 mV case is decided right within 1.13 ns, and ss, 1.98 V, -40 C within 0.64 ns. At sf, 1.62 V, -40 C, top tap, the preamplifier still hands the latch 0.77 mV of the wrong sign at the CLKS edge (VIN 2.5 mV off its source) and the case is won by the latches' kick after the edge, so the margin there is thin (preamp_output_at_decision in `signoff/pending`). The recovery case still keeps the old sign at fs, 1.62 V, -40 C (crossing_fs_cold_recovery). The 30-sample mismatch runs of commit d462216 meet every row.
 

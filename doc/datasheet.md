@@ -174,7 +174,7 @@ The overdrive is positive at every corner (0.132 V at ss_cold in the CI run, 0.1
 
 | Part | Paper | Saarl | Why |
 |---|---|---|---|
-| Preamplifier | telescopic pair with a cascode and a cross-coupled load (Section 2.4) | plain nfet_01v8_lvt pair at 30 uA a side, diode loads with a cross-coupled pair at k = 0.6, and long PMOS bleeders that carry most of the current | the pair keeps only 0.15 V of margin at the top tap at ss_cold and 1.62 V (sizing bench) and 0.11 V at sf, 1.62 V, -40 C, too little for a cascode, and the bleeders lower the load gm so that the gain stays above 20 dB with gds |
+| Preamplifier | telescopic pair with a cascode and a cross-coupled load (Section 2.4) | plain nfet_01v8_lvt pair at 40 uA a side, diode loads with a cross-coupled pair at k = 0.6, and long PMOS bleeders that carry most of the current | the pair keeps only 0.15 V of margin at the top tap at ss_cold and 1.62 V (sizing bench) and 0.11 V at sf, 1.62 V, -40 C, too little for a cascode, and the bleeders lower the load gm so that the gain stays above 20 dB with gds |
 | Kickback devices | half the pair width (Section 2.5) | half the pair width on nfet_01v8 beside the nfet_01v8_lvt pair, and five 1 pF MIM units on every ladder tap | the standard-threshold device has no channel at the top tap, and the taps must absorb the common-mode kick of fifteen slices on one edge |
 | Output equalizer | none | a pulse (EQS) at the start of CLK low shorts the preamplifier outputs, with short pull-downs | the cross-coupled load keeps a full-scale decision into the next cycle without it |
 | Output clamp | none | a PMOS from the high preamplifier output to the low one, gate on VCLAMP, one subthreshold Vsg below a replica of the loads' balance | fifteen slices share VIN through 50 ohm, and a steered slice's high output climbing towards VDD reached VIN through the pair's overlap and moved the input at the decision |

@@ -1,6 +1,6 @@
 # Converter: 2 mV decided wrong with all fifteen slices on the shared input
 
-The decision limit is now reached on the whole converter at the five corners and at the eight crossings: an output clamp on a replica VCLAMP line, weaker pull-downs and neutralizing dummies of minimum length decide every 2 mV case right, the worst in 1.179 ns (ss_hot, tap 15, alternating). At sf, 1.62 V, -40 C, tap 15, the -2 mV case is decided right in 1.110 ns although the preamplifier still hands the latch -0.77 mV at the CLKS edge, so the sign there is won by the latches' own kick after the edge and the margin is thin (Figures). The offset rows still miss at ss_cold, and on the fixed-seed draws of the present netlist also at tt, ss_hot and ff_cold (below, What it costs).
+The decision limit is now reached on the whole converter at the five corners and at the eight crossings: an output clamp on a replica VCLAMP line, weaker pull-downs and neutralizing dummies of minimum length decide every 2 mV case right, and the larger tail of the design-failure note on the preamplifier's tail current brought the worst to 1.147 ns (ss_hot, tap 15). At ff_hot, tap 15, and at sf, 1.62 V, -40 C, tap 15, the preamplifier's output at the CLKS edge is still near zero or of the wrong sign, and the sign there is won after the edge, so the margin is thin (Figures).
 
 ## What failed
 
@@ -57,27 +57,27 @@ A first set of variants (no pull-downs, P8 at 0.42/1.5, 0.5/0.8 and 0.6/0.6 um, 
 
 ## Figures
 
-The decision bench on the drawn slice (`signoff sim signoff/saarl.toml decision`, hand run on 2026-12-27 of the cells with the 0.15 um dummies), worst of the held and alternating cases at 2 mV of each sign, tap 1 / tap 15:
+The decision bench on the drawn slice (`signoff sim signoff/saarl.toml decision`, hand run on 2026-12-27 of the present cells: clamp, 0.6/0.6 um pull-downs, 0.15 um dummies, 80 uA tails), worst of the held and alternating cases at 2 mV of each sign, tap 1 / tap 15:
 
 | Corner | Decision (ns) | Recovery after full scale (ns) | VIN off its source at the edge (mV) | Preamplifier output at the CLKS edge, held case (mV) |
 |---|---|---|---|---|
-| tt | 0.747 / 0.748 | 0.797 / 0.752 | 1.11 / 1.14 | 4.48 / 4.15 |
-| ss_cold | 0.940 / 0.928 | 0.975 / 0.939 | 1.50 / 1.70 | 2.86 / 2.66 |
-| ss_hot | 1.176 / 1.179 | 1.246 / 1.182 | 0.76 / 0.76 | 2.22 / 2.09 |
-| ff_cold | 0.534 / 0.543 | 0.564 / 0.543 | 1.48 / 1.53 | 3.44 / 2.74 |
-| ff_hot | 0.845 / 0.880 | 0.938 / 0.882 | 0.96 / 1.01 | 0.79 / 0.25 |
+| tt | 0.727 / 0.730 | 0.786 / 0.734 | 1.27 / 1.32 | 5.77 / 5.28 |
+| ss_cold | 0.902 / 0.907 | 0.958 / 0.978 | 1.52 / 1.27 | 4.09 / 4.31 |
+| ss_hot | 1.144 / 1.147 | 1.228 / 1.149 | 0.75 / 0.75 | 2.96 / 2.76 |
+| ff_cold | 0.529 / 0.540 | 0.573 / 0.540 | 1.81 / 1.89 | 3.83 / 2.82 |
+| ff_hot | 0.833 / 0.877 | 0.997 / 0.879 | 1.09 / 1.15 | 0.72 / -0.01 |
 
-With the dummies at 0.5 um the same bench gave 0.942 / 0.945 ns and 2.29 mV at tap 15 at ss_cold, 1.191 ns at ss_hot and -0.06 mV at the CLKS edge at ff_hot, tap 15. The pin still sits 0.8 to 1.7 mV above its source, because the pull-downs still drag every slice's common mode 0.15 to 0.23 V below its balance (slice timing bench, cm_held_error_mv) and it climbs back through the window. At ff_hot, tap 15, the -2 mV case reaches the latch with 0.25 mV at the CLKS edge and is decided right in 0.880 ns, so the sign margin there is still thin. At 300 MS/s ss_hot takes 1.225 ns (tap 15), and at ff_hot, tap 1, the recovery case keeps the old sign (as it did with the long dummies). The recovery case misses only at ss_hot (1.246 ns, tap 1).
+With the dummies at 0.15 um and the 60 uA tails the same bench gave 1.179 ns at ss_hot and 0.25 mV at the CLKS edge at ff_hot, tap 15; with the dummies at 0.5 um, 1.191 ns and -0.06 mV, and 2.29 mV on the pin at ss_cold, tap 15. The pin still sits 0.8 to 1.9 mV above its source, because the pull-downs still drag every slice's common mode 0.14 to 0.23 V below its balance (slice timing bench, cm_held_error_mv) and it climbs back through the window. At ff_hot, tap 15, the -2 mV case reaches the latch with -0.01 mV at the CLKS edge and is decided right in 0.877 ns, so the sign there is won after the edge. At 300 MS/s ss_hot takes 1.188 ns (tap 15), and at ff_hot, tap 1, the recovery case keeps the old sign (as it did before these changes). The recovery case misses only at ss_hot (1.228 ns, tap 1).
 
 At the crossings (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27 of the same cells) every case decides within 1.13 ns. At sf, 1.62 V, -40 C, tap 15, where -2 mV was decided as above with the long dummies (VIN 3.94 mV), VIN sits 2.52 mV above its source at the edge and the preamplifier hands the latch -0.77 mV at the CLKS edge, yet the case is decided right in 1.110 ns and recovers in 1.150 ns. The waveforms of the edited run folder of the attempts (dummies at 0.15 um by hand, 1.178 ns) show how: when CLKS rises, the common-mode fall of all fifteen latches kicks the pin 3.4 mV below its source for about 0.2 ns, the top-tap preamplifier's output turns from 0.83 mV of the wrong sign to 1.15 mV of the right one, and the latch follows. The sign there is won by that transient, not by the preamplifier's output at the edge, so the margin is thin (second-cut target preamp_output_at_decision in `signoff/pending`). There the slices near the tap and the steered slices' high outputs all climb from the pulled-down common mode, about 0.08 V under the balance at the edge, and the pairs of the slices near the tap sit with their drains 0.6 V under their gates, so the channel couples as well as the overlap. The recovery case still keeps the old sign at fs, 1.62 V, -40 C, as before the clamp (design note Crossings and mismatch runs).
 
-The slice's internal nets were read on the slice timing bench at ss_cold and ff_hot after the dummies changed (copies of its run folders with the nodes saved; ss_hot and ff_cold were read with the long dummies). The losing latch node is back within 50 mV of VDD 0.52 ns before EQS ends at ss_cold and 0.20 to 0.25 ns at ff_hot, and the latch tail rises to 1.0 and 1.42 V in reset. EQLATE dips only to 1.52 V at ss_cold and 1.91 V at ff_hot during the pulse, so the pull-downs still run for the whole pulse, as design review DR18 found on the drawn slice; their source nodes stay within 31 and 49 mV of VSS. The full-scale slice's outputs have merged when EQS ends (0.645 / 0.645 V at ss_cold, 1.427 / 1.427 V at ff_hot). VCLAMP sits at 0.016 to 0.020 V at ss_cold and 1.435 to 1.440 V at ff_hot through the cycle. Old sign left when EQS ends: at most 0.63 mV (ss_cold, slice timing bench).
+The slice's internal nets were read on the slice timing bench at ss_cold and ff_hot on the present cells (copies of its run folders with the nodes saved). The losing latch node is back within 50 mV of VDD 0.52 ns before EQS ends at ss_cold and 0.20 to 0.25 ns at ff_hot, and the latch tail rises to 1.0 and 1.42 V in reset. EQLATE dips only to 1.52 V at ss_cold and 1.91 V at ff_hot during the pulse, so the pull-downs still run for the whole pulse, as design review DR18 found on the drawn slice; their source nodes stay within 31 and 49 mV of VSS. The preamplifier's tail node sits at 0.34 and 0.47 V and moves less than 5 mV through the cycle in the held slice. The full-scale slice's outputs have merged when EQS ends (0.654 / 0.655 V at ss_cold, 1.432 / 1.432 V at ff_hot). VCLAMP sits at 0.023 to 0.027 V at ss_cold and 1.461 to 1.467 V at ff_hot through the cycle. Old sign left when EQS ends: at most 0.83 mV (ss_cold, slice timing bench).
 
 ## What it costs
 
 The common mode at the decision sits nearer its balance than with the first cut's pull-downs, so M9 and M10 carry less and the latch's own offset counts more (above). Offset sigma on the offset bench (`signoff sim signoff/saarl.toml offset`, 30 samples, hand runs on 2026-12-27), bottom / top tap:
 
-| Corner | Present cells (mV) | Dummies at 0.5 um (mV) | First cut's equalizer, same clock driver (mV) |
+| Corner | Clamp, P8 0.6/0.6, dummies 0.15 um, 60 uA tails (mV) | The same with dummies at 0.5 um (mV) | First cut's equalizer, same clock driver (mV) |
 |---|---|---|---|
 | tt | 5.35 / 4.81 | 4.62 / 3.97 | 4.81 / 4.60 |
 | ss_cold | 7.23 (29 samples, one without a trip point) / 6.50 | 7.09 / 5.48 | 6.16 / 6.33 |
@@ -85,12 +85,10 @@ The common mode at the decision sits nearer its balance than with the first cut'
 | ff_cold | 5.89 / 5.20 | 4.94 / 4.17 | 5.18 / 4.96 |
 | ff_hot | 4.32 / 3.88 | 3.83 / 3.34 | 3.95 / 3.66 |
 
-The three columns are three sets of draws. The kit draws each device's mismatch in the order of the netlist, and each change of the drawn slice reorders its extracted devices, so the project's fixed seeds give other samples. On the same draws the dummies' length does not move the offset: the present netlist with only the dummies put back to 0.5 um gives 5.35 / 4.81 mV at tt (the same) and 6.18 / 5.34 mV at ss_hot (run folders edited). So the rise in the first column is the change of draws, and the 30-sample sigma of this slice lies near 5 mV at tt, ss_hot and ff_cold, where one set of draws meets the row and another does not. Over 100 samples at ss_hot (`--corner ss_hot --samples 100`, three sets of draws again) the present cells give 5.58 / 4.72 mV, the dummies at 0.5 um gave 5.34 / 4.68 mV and the first cut's equalizer 5.02 / 4.44 mV; at 300 MS/s 7.58, 7.34 and 5.92 mV at the bottom tap.
+The three columns are three sets of draws. The kit draws each device's mismatch in the order of the netlist, and each change of the drawn slice reorders its extracted devices, so the project's fixed seeds give other samples. On the same draws the dummies' length does not move the offset: the first column's netlist with only the dummies put back to 0.5 um gives 5.35 / 4.81 mV at tt (the same) and 6.18 / 5.34 mV at ss_hot (run folders edited). Over 100 samples at ss_hot (`--corner ss_hot --samples 100`) the three designs gave 5.58 / 4.72, 5.34 / 4.68 and 5.02 / 4.44 mV. On the first 30 draws of the clamp's netlist at ss_hot the bottom tap gave 5.64 mV with the clamp held off (VCLAMP at VDD) and 4.84 mV with P8 at 0.84/0.5 um, so the loss against the first cut came from the weaker pull-downs, not from the clamp; and P8 at 0.84/0.5 um loses the decision row (attempts).
 
-What the offset is made of, from the present netlist's 30 draws at tt with the mismatch of one group of devices kept and every other device of the slice given the kit's model without mismatch (a copy of the kit's models in the run folders), bottom / top tap: the input pair 1.81 / 1.44 mV, the diode and cross-coupled loads with the bleeders 3.08 / 3.16 mV (the bleeders alone 0.71 / 0.88), M9 and M10 0.85 / 0.86 mV, the rest of the latch 3.48 / 3.03 mV (from the latch with M9 and M10, 3.58 / 3.15 mV), and everything else (tail, equalizer, clamp, pull-downs, dummies) 0.24 / 0.21 mV. Their sum in quadrature is 5.1 / 4.7 mV against 5.35 / 4.81 mV with all mismatch on. The loads at 0.16 um, 1 um2 a side, and the latch's own devices behind a preamplifier gain of about 2 at the CLKS edge carry almost all of it; the pair is a third of the budget.
-
-On the first 30 draws of the clamp's netlist at ss_hot the bottom tap gave 5.64 mV with the clamp held off (VCLAMP at VDD) and 4.84 mV with P8 at 0.84/0.5 um, so the loss against the first cut comes from the weaker pull-downs, not from the clamp; and P8 at 0.84/0.5 um loses the decision row (attempts). At ss_cold one of the 30 bottom-tap samples has no trip point within the bench's range on the present draws, and one tripped at 20.4 mV on the clamp's first draws: a starved slice as above. The bias block draws 10.1 uA more for the replica, about 18 uW at tt.
+That loss is now repaid elsewhere: tails of 80 uA against the same loads raise the pair's gm, and with the mirror unit at 8/1 um the offset rows are met at every corner, 2.52 to 4.13 mV at the bottom tap and 3.16 to 4.68 mV at the top tap (design-failure note on the preamplifier's tail current, which also gives the offset's make-up by device group). The bias block draws 10.1 uA more for the clamp line's replica, about 18 uW at tt.
 
 ## Next step
 
-The decision row and the offset rows still share one knob, the preamplifier's common mode when CLKS rises, and the offset breakdown above says where the margin must come from: the loads and the latch behind a gain of about 2 at the edge. What would separate them: M9 and M10 biased apart from the loads' Vsg, so that their current at the decision no longer falls as the common mode nears its balance; more gain at the CLKS edge from less capacitance on PREP and PREN (55 fF of wiring and the 67 um of M9 gate a side); wider loads at the same length, whose area cuts their mismatch at the price of a higher balance; or more tail margin at the bottom tap at ss_cold, so that no sample starves its loads. More amplifying time is not the lever at ss_hot: with the pulse-widening PMOS of the clock driver at 0.15 um instead of 0.3 um, EQS ends sooner and the same 30 draws give 5.57 mV at the bottom tap there (offset bench run folders with the clock driver edited). For the pin's error the lever left is the pull-down charge: a copy of the tail's bias as its limit took the error under 1 mV but lost the erasing of a full-scale input at ss_cold (attempts), so a pull-down that stops on the outputs' difference (design review DR26) remains the way.
+The decision row and the offset rows still share one knob, the preamplifier's common mode when CLKS rises; the larger tail bought the offset margin, not the pin's error. For the pin the lever left is the pull-down charge: a copy of the tail's bias as its limit took the error under 1 mV but lost the erasing of a full-scale input at ss_cold (attempts), so a pull-down that stops on the outputs' difference (design review DR26) remains the way, and with it the thin signs at ff_hot and at sf, 1.62 V, -40 C, top tap. The recovery case at ss_hot (1.228 ns) needs about 30 ps more from the equalizer or the latch there.
