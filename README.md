@@ -19,40 +19,40 @@ Saarl is a 4-bit, 250 MS/s flash ADC in SKY130 for the PAM4 slicer of an optical
 
 ## Results
 
-Every figure below is from the CI run of commit de6e979 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 253 CPU-minutes (14905 s user and 253 s system), 44 minutes on 8 cores, while a two-job scratch offset run shared the machine for about 6 of its first 15 minutes. Hand runs of the same cells before that commit (`signoff sim signoff/saarl.toml BENCH`, 2026-12-27) gave the same decision, recovery, offset, preamplifier, kickback, tap settling and power bench figures. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (57.0 fF on each, 14.0 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
+Every figure below is from the CI run of commit 1b53c94 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, exit 0). Its `make test` ends SIGNOFF OPEN for `signoff/saarl.toml`, with every failed row on the pending list, and SIGNOFF PASS for `signoff/saarl_slice.toml`. It took 325 CPU-minutes (19160 s user and 325 s system), 51 minutes on 8 cores. Hand runs of the same cells before that commit (`signoff sim signoff/saarl.toml BENCH`, 2026-12-27) gave the same decision, recovery, offset, preamplifier and converter figures. The slice is simulated from its extracted layout (capacitance-only extraction by Magic) in the converter, decision, offset, kickback, model, agreement and power benches. The preamplifier bench and the sizing bench stay on the schematic, and the preamplifier bench carries the extracted wiring of PREP and PREN (56.4 fF on each, 13.6 fF of it between them). Worst means the worst value over the corners and conditions that the row names. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high passives) and ff_cold and ff_hot (1.98 V, -40 and 125 C, low passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Codes in a 128-cycle ramp, tt and every corner | at least 16 | 16 | all five corners | extracted slice | met |
 | Code reversals in the ramp, tt and every corner | 0 | 0 | all five corners | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.57 mW | tt | extracted slice | **not met** |
-| Decision time from the CLK pin, 2 mV, held and alternating, on the converter's shared 50 ohm input | at most 1.2 ns | 1.191 ns | ss_hot, top tap, alternating | extracted slice | met |
-| Offset sigma, bottom tap (30 samples) | at most 5 mV | 7.09 mV | ss_cold | extracted slice | **not met** (5.45 mV at ss_hot, 3.83 to 4.94 mV at the other corners) |
-| Offset sigma, top tap (30 samples) | at most 5 mV | 5.48 mV | ss_cold | extracted slice | **not met** (3.34 to 4.70 mV at the other corners) |
-| Preamplifier DC gain | at least 20 dB | 23.3 dB | ss_cold, vcm 1.175 V | schematic | met |
-| Preamplifier hysteresis | at most 1 mV | 0.19 mV | ss_hot, vcm 0.825 V | schematic | met |
-| Loop gain of the cross-coupled load | below 1 | 0.41 | ss_cold, vcm 0.825 V | schematic | met |
-| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 4.15 mV | ff_cold, vin 0.8125 V | extracted slice | met |
+| Supply power, 250 MS/s, ladder excluded | at most 6 mW | 8.83 mW | tt | extracted slice | **not met** |
+| Decision time from the CLK pin, 2 mV, held and alternating, on the converter's shared 50 ohm input | at most 1.2 ns | 1.147 ns | ss_hot, top tap, alternating | extracted slice | met |
+| Offset sigma, bottom tap (30 samples) | at most 5 mV | 4.13 mV | ss_cold | extracted slice | met (2.52 to 3.46 mV at the other corners) |
+| Offset sigma, top tap (30 samples) | at most 5 mV | 4.68 mV | ss_cold | extracted slice | met (3.16 to 4.03 mV at the other corners) |
+| Preamplifier DC gain | at least 20 dB | 24.8 dB | ss_cold, vcm 1.175 V | schematic | met |
+| Preamplifier hysteresis | at most 1 mV | 0.17 mV | ss_hot, vcm 0.825 V | schematic | met |
+| Loop gain of the cross-coupled load | below 1 | 0.38 | ss_cold, vcm 0.825 V | schematic | met |
+| Kickback at a ladder tap, full-scale steps included | at most 10 mV | 4.21 mV | ff_cold, vin 0.8125 V | extracted slice | met |
 | Latch overdrive, ss_cold | above 0 V | 0.132 V | ss_cold | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 23.94 dB | ss_cold, sample 1 | model | met |
+| Model SNDR, 10.01 MHz full-scale sine, two mismatch samples at each corner | at least 22 dB | 24.82 dB | ss_cold, sample 1 | model | met |
 | Model transition levels against the transistors | at most 0.25 LSB | 0 LSB | tt | model and extracted slice | met |
 | Encoder bench, failed checks | 0 | 0 of 3076 | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL and cell netlist | met |
 | Routing violations of the encoder | 0 | 0 | | routed flow | met |
 | Setup slack, 5% derate | at least 0 ns | 1.573 ns | slow corner | routed flow | met |
 | Hold slack, 5% derate | at least 0 ns | 0.919 ns | fast corner | routed flow | met |
-| Recovery after full scale, on the converter's shared 50 ohm input (project row) | at most 1.2 ns | 1.247 ns | ss_hot, bottom tap (0.55 to 0.97 ns at the other corners) | extracted slice | **not met** |
-| Tap settling after a full-scale step (project row) | at most 2 mV | 1.50 mV | ss_cold | extracted slice | met |
+| Recovery after full scale, on the converter's shared 50 ohm input (project row) | at most 1.2 ns | 1.228 ns | ss_hot, bottom tap (0.54 to 1.00 ns at the other corners) | extracted slice | **not met** |
+| Tap settling after a full-scale step (project row) | at most 2 mV | 1.62 mV | ss_cold | extracted slice | met |
 | Wake-up after power-down (project row) | at most 4 cycles | 3 | every corner | extracted slice | met |
-| Supply power of the power bench, all blocks (project row) | at most 6 mW | 8.59 mW | tt | extracted slice | **not met** |
+| Supply power of the power bench, all blocks (project row) | at most 6 mW | 8.87 mW | tt | extracted slice | **not met** |
 
 All five planted faults are caught: the cross-coupled load of 8 units against 5 diode units by preamp_loop_gain and by preamp_hysteresis, the bubble correction dropped on tap 1 by logic_bench, every slice wired one tap low by model_agreement, and the latch PMOS drawn with swapped connections by LVS.
 
 Fifteen slices share the VIN pin through its 50 ohm source, and each equalizing pulse drags every slice's output common mode below its balance; as it climbs back through the amplifying window it reaches VIN through the input pairs' and dummies' overlap. Three parts of each preamplifier hold that error down: a clamp of three 4 um PMOS fingers from the high output to the low one, gated by VCLAMP, which the bias block sets one subthreshold PMOS Vsg below a replica of the loads' balance, so a full-scale input's high output stops 0.3 to 0.4 V above the balance; pull-downs P8 of 0.6/0.6 um, the weakest tried that still erases a 1.2 V input at a 1.0 V tap at ss_cold; and neutralizing dummies of 0.15 um, whose channel no longer couples the common mode onto VIN at the top tap when they invert there. Each tail carries 80 uA (40 uA a side) from eight mirror units of 8/1 um, against the same 5 uA of load current, because the weaker pull-downs leave M9 and M10 less current at the decision and the offset needed more preamplifier gm; the longer unit keeps the bottom-tap tails from losing their current to channel-length modulation. On the decision bench (hand run on 2026-12-27) the pin sits 0.8 to 1.9 mV off its source at the CLK edge, every 2 mV case is decided right at the five corners, the worst in 1.147 ns (ss_hot), and the recovery case misses only at ss_hot (1.228 ns). At ff_hot, top tap, the preamplifier hands the latch almost nothing at the CLKS edge and the sign is won after it, so the margin there is thin (design-failure notes on the converter input kick and on the preamplifier's tail current). Every row and target that is not met is listed with its reason in `signoff/pending`, which `make test` prints. Note that signoff 1.6c labels the converter configuration's figures "on the schematic" although it simulates the slice from its layout, which is listed in `signoff/pending` as a tool row.
 
-The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run in full on commit d462216, with the cells of that commit (the clock driver's kit cells from the kit's plain netlists, 3 um reset switches, no output clamp). The decision bench, the whole converter fed through its 50 ohm input, was rerun at all eight crossings on the present cells (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27): every 2 mV case is decided right within 1.13 ns, and ss, 1.98 V, -40 C within 0.64 ns. At sf, 1.62 V, -40 C, top tap, the preamplifier still hands the latch 0.77 mV of the wrong sign at the CLKS edge (VIN 2.5 mV off its source) and the case is won by the latches' kick after the edge, so the margin there is thin (preamp_output_at_decision in `signoff/pending`). The recovery case still keeps the old sign at fs, 1.62 V, -40 C (crossing_fs_cold_recovery). The 30-sample mismatch runs of commit d462216 meet every row.
+The runs outside CI are recorded in `doc/crossings.md`. The crossings were last run in full on commit d462216, with the cells of that commit (the clock driver's kit cells from the kit's plain netlists, 3 um reset switches, no output clamp). The decision bench, the whole converter fed through its 50 ohm input, was rerun at all eight crossings on the present cells (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27): every 2 mV case is decided right within 1.11 ns, and ss, 1.98 V, -40 C within 0.63 ns. At sf, 1.62 V, -40 C, top tap, the preamplifier hands the latch only 0.20 mV at the CLKS edge (VIN 1.7 mV off its source), so the margin there is thin (preamp_output_at_decision in `signoff/pending`). The recovery case still keeps the old sign at fs, 1.62 V, -40 C (crossing_fs_cold_recovery). The 30-sample mismatch runs of commit d462216 meet every row.
 
-The datasheet is `doc/datasheet.md`, with its plots drawn from the CI run of commit de6e979, and the design review table is `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`, with its plots drawn from the CI run of commit 1b53c94, and the design review table is `doc/design_review.rst`.
 
 ## Drawn slice
 
@@ -63,12 +63,12 @@ One comparator slice is drawn in Magic from the kit's device generators by `layo
 - The equalizer's NMOS and PMOS halves, and the output clamp, are rows of three fingers (PREP PREN PREP PREN) of their own beside the pair, so PREP and PREN leave them on short tracks; VCLAMP reaches the clamp's gates on a met3 trunk at each side.
 - The cells carry no wire loads, since the extracted netlist carries the wiring.
 
-| Check (`signoff run signoff/saarl_slice.toml`, hand run on 2026-12-27, SIGNOFF PASS) | Result |
+| Check (`signoff run signoff/saarl_slice.toml`, CI run of commit 1b53c94, SIGNOFF PASS) | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
 | LVS | match, ports in the order of the cell |
-| Area | 2877.3 um2 (at most 4000, a project budget) |
-| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.42 ns (ff_cold) to 0.86 ns (ss_hot), met |
+| Area | 3002.1 um2 (at most 4000, a project budget) |
+| Decision time at 2 mV of each sign, extracted slice alone with its SR latches, clocked from the slice's own CLK pin | 0.38 ns (ff_cold) to 0.92 ns (ss_hot), met |
 | Planted fault (xm11 drawn with the connections of xm12) | caught by LVS |
 
 ![Drawn slice](doc/img/saarl_slice_layout.png)
@@ -93,12 +93,12 @@ The encoder (`rtl/saarl_encoder.sv`) replaces each tap by the majority of itself
 | Worst setup slack, 5% derate | at least 0 ns | 1.573 ns at slow (2.705 ns at fast) | routed flow | met |
 | Worst hold slack, 5% derate | at least 0 ns | 0.919 ns at fast (1.000 ns at slow) | routed flow | met |
 
-The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CI run of commit de6e979 gives the same. The CPU times are user plus system time of each command.
+The figures are from `signoff sim signoff/saarl.toml logic`, `reset` and `flow` at commit bf61bbe, and the CI run of commit 1b53c94 gives the same. The CPU times are user plus system time of each command.
 
 - The flow takes the netlist of `rtl/synth.tcl` through SYNTH_NETLIST_FILES. With the flow's own synthesis and otherwise the same configuration, one run by hand ended at -0.477 ns of setup slack at ss_n40C_1v60, on a path from T[13] through a maj3 and two or4_1 to D[1].
 - Both slack rows take the worse of the two corners, because neither may be negative. Setup is worst at the slow corner and hold at the fast one in this run.
 - The flow's make exits 0 even with routing violations or negative slack, so only the figures from its reports count.
-- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In the CI run of commit de6e979 logic_bench failed under it with 90 failed checks, and the faults check passed.
+- The planted fault `tests/faults/encoder_tap1_uncorrected.patch` lets T[1] bypass the majority vote. In the CI run of commit 1b53c94 logic_bench failed under it with 90 failed checks, and the faults check passed.
 
 ## Model
 
@@ -114,7 +114,7 @@ The model bench (`python3 -m saarl.model_bench`) and the agreement bench (`pytho
 | Metastable window | the overdrive whose fitted decision time equals the CLKS high time, taken from the CLK and CLKS edges of the same steps |
 | Noise | `.noise` of two extracted slices held in reset, at the bottom and top taps: differential preamplifier output noise from fclk/1024 to 100 GHz over the low-frequency gain, interpolated across the slices |
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves out the latch's own noise. It is 51 to 88 uV rms in the CI run of commit de6e979, under 0.004 LSB.
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves out the latch's own noise. It is 47 to 80 uV rms in the CI run of commit 1b53c94, under 0.004 LSB.
 
 The model bench quantizes a full-scale sine from 0.8 to 1.2 V, 41 cycles in 1024 samples, and prints `sndr_db` and `enob` from its spectrum without a window. `dnl_lsb` and `inl_lsb` are the largest magnitudes over the codes, transition-level based, from a ramp of 0.001 LSB steps through the model with noise and metastability off. They are terminal-based (the LSB and the line through the first and the last transition), so the gain error of the taps is not in them. The bench also prints `noise_uv`, `offset_rms_mv` (over the fifteen slices of the sample), `tau_ps` (the slowest slice) and `evaluate_ns`, and a table of every slice's tap, offset, noise, decision-time fit and window.
 
@@ -122,23 +122,23 @@ The agreement bench runs at tt without mismatch. It builds the model from its ow
 
 ### Results
 
-From the CI run of commit de6e979. The rows ask for the figures at 300 MS/s at tt, ss_cold and ss_hot only.
+From the CI run of commit 1b53c94. The rows ask for the figures at 300 MS/s at tt, ss_cold and ss_hot only.
 
 | Corner | SNDR (dB), samples 1 and 2 | Worst DNL (LSB) | Worst INL (LSB) | Noise, larger sample (uV) | Offset rms over the slices (mV) | SNDR at 300 MS/s (dB) |
 |---|---|---|---|---|---|---|
-| tt | 24.57, 25.00 | 0.46 | 0.53 | 71 | 4.2, 4.7 | 24.37, 24.83 |
-| ss_cold | 23.94, 24.40 | 0.59 | 0.70 | 61 | 5.4, 6.2 | 23.62, 24.21 |
-| ss_hot | 24.66, 24.86 | 0.47 | 0.45 | 80 | 3.9, 4.7 | 24.38, 24.40 |
-| ff_cold | 24.38, 24.88 | 0.50 | 0.58 | 66 | 4.5, 5.0 | |
-| ff_hot | 24.89, 25.15 | 0.38 | 0.42 | 88 | 3.3, 3.8 | |
+| tt | 25.03, 25.06 | 0.36 | 0.36 | 66 | 3.0, 3.5 | 24.91, 24.96 |
+| ss_cold | 24.82, 24.87 | 0.39 | 0.41 | 57 | 3.5, 4.3 | 24.62, 24.79 |
+| ss_hot | 25.00, 25.12 | 0.33 | 0.33 | 75 | 2.9, 3.3 | 24.87, 24.91 |
+| ff_cold | 25.01, 24.88 | 0.40 | 0.40 | 60 | 3.1, 4.0 | |
+| ff_hot | 25.12, 25.24 | 0.30 | 0.30 | 80 | 2.6, 2.9 | |
 
-Every sample meets 22 dB, the worst by 1.9 dB (ss_cold, sample 1). With ideal taps and no offsets the model gives 25.59 dB (`saarl.model` on the table that the bench printed at commit 904eaba, noise off), so the slices' offsets take 0.4 to 1.7 dB in this run. Until commit 476407f the benches fed each ladder end through a plain 10 ohm, 9% of the 200 ohm string, so the taps spanned 0.841 to 1.159 V at tt, the full-scale sine clipped at both ends, and the model gave 21.38 to 22.63 dB (CI run of commit 806f81e). The benches' reference now senses the ladder ends at the pins (design-failure note on the model SNDR and the reference feeds). The widest metastable window is 55 uV, on slice 10 at ss_hot and 300 MS/s, where its fit gives t0 = 1.20 ns and tau = 202 ps. At 250 MS/s every window is below 4 uV, so metastable bits are rare at every corner.
+Every sample meets 22 dB, the worst by 2.8 dB (ss_cold, sample 1). With ideal taps and no offsets the model gives 25.59 dB (`saarl.model` on the table that the bench printed at commit 904eaba, noise off), so the slices' offsets take 0.3 to 0.8 dB in this run. Until commit 476407f the benches fed each ladder end through a plain 10 ohm, 9% of the 200 ohm string, so the taps spanned 0.841 to 1.159 V at tt, the full-scale sine clipped at both ends, and the model gave 21.38 to 22.63 dB (CI run of commit 806f81e). The benches' reference now senses the ladder ends at the pins (design-failure note on the model SNDR and the reference feeds). The widest metastable window is 55 uV, on slice 10 at ss_hot and 300 MS/s, where its fit gives t0 = 1.20 ns and tau = 202 ps. At 250 MS/s every window is below 4 uV, so metastable bits are rare at every corner.
 
 The fifteen transition levels of the converter on transistors lie in the same 0.1 LSB interval as the model's at tt, at 250 and at 300 MS/s, so `transition_error_lsb` is 0 at both rates (at most 0.05 LSB, the placement).
 
 CPU time per run at commit 904eaba (`signoff sim` of each bench, user plus system over all the runs of the command, divided by their number): model 42 s at tt, 45 s at ss_cold, 37 s at ss_hot, 91 s at ff_cold and 47 s at ff_hot; agreement 278 s. In `signoff run` the model rows take 16 runs (about 13 CPU-minutes), the two agreement rows 2 runs and the planted fault one more (about 14 CPU-minutes).
 
-A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. In the CI run of commit de6e979 it gave `transition_error_lsb` = 1.55 LSB (at commit 904eaba, transitions 2 to 15 were each 0.89 to 0.92 LSB low and transition 1 was bounded by the level below VREFN), so model_agreement fails and the faults check passed.
+A fault in the ladder or in a slice moves the model and the transistors together, because the model takes its taps and slices from the same cells. The planted fault `tests/faults/slices_one_tap_low.patch` is therefore in the top level: each slice takes the tap one place below its own, slice 1 VREFN. In the CI run of commit 1b53c94 it gave `transition_error_lsb` = 1.55 LSB (at commit 904eaba, transitions 2 to 15 were each 0.89 to 0.92 LSB low and transition 1 was bounded by the level below VREFN), so model_agreement fails and the faults check passed.
 
 ## Commands
 
@@ -181,4 +181,4 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | power | `saarl/power_split.py`: the converter as `cells/saarl_adc.spice` has it, with each block (slices, SR latches, clock driver, bias, encoder) on a supply of its own; 32-cycle ramp of 0.79 to 1.21 V at 250 MS/s | slices_mw, sr_latches_mw, clock_mw, bias_mw, encoder_mw, slice_mw, total_mw | 1 | 126 s (commit b93cfd7) |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit de6e979 (`.ci/run` on a clean clone, 2026-12-27) took 253 CPU-minutes for `make test` (14905 s user and 253 s system), 44 minutes on 8 cores, over the 180 CPU-minute budget of DR4, and it stands in `signoff/pending` (ci_cpu_time). The CI run of commit ca4fa17 (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, power, logic, reset and flow benches and all five planted faults, took 187 CPU-minutes for `make test` (11031 s user and 191 s system), 33 minutes on 8 cores, over the 180 CPU-minute budget of DR4. Another run of about 50 CPU-minutes shared the machine for the first 11 minutes. The run of commit 27abc24, alone on the machine, took 185 CPU-minutes, so the budget is missed, and it stands in `signoff/pending`. `signoff run signoff/saarl.toml` took 10989 s user of that. The run of commit 476407f took 159 CPU-minutes with five slices in the decision bench and without the power bench. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.
+The CI run of commit 1b53c94 (`.ci/run` on a clean clone, 2026-12-27) took 325 CPU-minutes for `make test` (19160 s user and 325 s system), 51 minutes on 8 cores, over the 180 CPU-minute budget of DR4, and it stands in `signoff/pending` (ci_cpu_time); the run of commit de6e979 took 253 CPU-minutes with 60 uA tails, and which bench took the difference was not traced. The CI run of commit ca4fa17 (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, power, logic, reset and flow benches and all five planted faults, took 187 CPU-minutes for `make test` (11031 s user and 191 s system), 33 minutes on 8 cores, over the 180 CPU-minute budget of DR4. Another run of about 50 CPU-minutes shared the machine for the first 11 minutes. The run of commit 27abc24, alone on the machine, took 185 CPU-minutes, so the budget is missed, and it stands in `signoff/pending`. `signoff run signoff/saarl.toml` took 10989 s user of that. The run of commit 476407f took 159 CPU-minutes with five slices in the decision bench and without the power bench. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.

@@ -125,18 +125,18 @@ The run above took the clock driver's kit cells from the kit's plain netlists an
 
 ### Decision bench on the present cells
 
-Run of the converter-level decision bench alone at all eight crossings (`signoff sim design/crossings.toml decision`, 2026-12-27) on the present cells: the clock driver of our own devices, 6 um reset switches, the output clamp on its VCLAMP line, 0.6/0.6 um pull-downs and neutralizing dummies of 0.15 um (design-failure note on the converter input kick). The bench is the whole converter with its fifteen extracted slices on one VIN pin through 50 ohm. Worst of the held and alternating 2 mV cases at each tap; none means a 2 mV input decided with the wrong sign, or a recovery case that kept the old sign.
+Run of the converter-level decision bench alone at all eight crossings (`signoff sim design/crossings.toml decision`, 2026-12-27) on the cells of commit 1b53c94: the clock driver of our own devices, 6 um reset switches, the output clamp on its VCLAMP line, 0.6/0.6 um pull-downs, neutralizing dummies of 0.15 um and 80 uA tails on 8/1 um mirror units (design-failure notes on the converter input kick and on the preamplifier's tail current). The bench is the whole converter with its fifteen extracted slices on one VIN pin through 50 ohm. Worst of the held and alternating 2 mV cases at each tap; none means a 2 mV input decided with the wrong sign, or a recovery case that kept the old sign.
 
 | Row | Limit | ss_1v98_cold | ff_1v62_hot | sf_1v62_cold | sf_1v62_hot | fs_1v62_cold | fs_1v62_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|---|---|---|---|---|
-| Decision, vcm 0.825 V (ns) | at most 1.2 | 0.638 | 0.982 | 0.885 | 1.014 | 0.897 | 1.109 | 0.747 | 0.747 |
-| Decision, vcm 1.175 V (ns) | at most 1.2 | 0.640 | 1.001 | 1.110 | 1.020 | 0.852 | 1.122 | 0.748 | 0.749 |
-| Recovery, vcm 0.825 V (ns) | at most 1.2 | 0.682 | 1.038 | 0.946 | 1.084 | **none** | 1.149 | 0.795 | 0.798 |
-| Recovery, vcm 1.175 V (ns) | at most 1.2 | 0.639 | 1.003 | 1.150 | 1.024 | **none** | 1.123 | 0.751 | 0.753 |
-| VIN against its source at the CLK edge, worse case (mV) | | 1.40 | 0.81 | 2.52 | 0.82 | 1.40 | 0.72 | 1.14 | 1.14 |
-| Preamplifier output at the CLKS edge, held case, vcm 1.175 V (mV) | | 3.52 | 1.37 | -0.77 | 3.27 | 4.29 | 0.89 | 4.17 | 4.12 |
+| Decision, vcm 0.825 V (ns) | at most 1.2 | 0.625 | 0.961 | 0.863 | 0.986 | 0.832 | 1.089 | 0.727 | 0.728 |
+| Decision, vcm 1.175 V (ns) | at most 1.2 | 0.629 | 0.982 | 0.935 | 0.993 | 0.815 | 1.103 | 0.730 | 0.731 |
+| Recovery, vcm 0.825 V (ns) | at most 1.2 | 0.681 | 1.033 | 0.928 | 1.062 | **none** | 1.144 | 0.784 | 0.787 |
+| Recovery, vcm 1.175 V (ns) | at most 1.2 | 0.642 | 0.984 | 0.941 | 0.995 | **none** | 1.103 | 0.733 | 0.735 |
+| VIN against its source at the CLK edge, worse case (mV) | | 1.71 | 0.95 | 1.81 | 0.88 | 1.66 | 0.81 | 1.31 | 1.32 |
+| Preamplifier output at the CLKS edge, held case, vcm 1.175 V (mV) | | 4.26 | 1.43 | 0.20 | 3.95 | 4.91 | 1.09 | 5.31 | 5.23 |
 
-- At sf_1v62_cold the top-tap slice now decides -2 mV right in 1.110 ns, where the dummies of 0.5 um let VIN sit 3.94 mV off its source and the case was decided as above. The pin still sits 2.5 mV off, the preamplifier hands the latch 0.77 mV of the wrong sign at the CLKS edge, and the latches' own kick after the edge turns it (design-failure note on the converter input kick), so the margin there is thin.
+- At sf_1v62_cold the top-tap slice decides -2 mV right in 0.935 ns. With the dummies at 0.5 um and 60 uA tails the pin sat 3.94 mV off its source there and the case was decided as above; with the dummies at 0.15 um and 60 uA tails it was decided right in 1.110 ns with -0.77 mV at the CLKS edge. The preamplifier now hands the latch 0.20 mV of the right sign at the edge, still a thin margin.
 - At fs_1v62_cold the recovery case still keeps the old sign after full scale low at both taps and after full scale high at the bottom tap (crossing_fs_cold_recovery).
 - The other crossings decide and recover within 1.15 ns.
 

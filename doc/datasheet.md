@@ -6,11 +6,11 @@ The comparator follows Zheng and Fan (A novel method of optimizing latch compara
 
 ## Runs
 
-Every figure below is from the CI run of commit de6e979 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. Its cells carry the clock driver of our own devices with their junction areas, 6 um latch reset switches, and the output clamp on a VCLAMP line from the bias block with 0.6/0.6 um pull-downs (design-failure notes on the clock driver's kit cells and on the converter input kick). Hand runs of the same cells before that commit (`signoff sim signoff/saarl.toml BENCH`, 2026-12-27) gave the same decision, recovery, offset, preamplifier, kickback, tap error and power bench figures, and the slice timing bench, which no row reads, was run by hand.
+Every figure below is from the CI run of commit 1b53c94 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, exit 0), which ran `signoff run` on `signoff/saarl.toml` (SIGNOFF OPEN, every failed row on the pending list) and on `signoff/saarl_slice.toml` (SIGNOFF PASS), unless a figure names a hand run. Its cells carry the clock driver of our own devices with their junction areas, 6 um latch reset switches, the output clamp on a VCLAMP line from the bias block with 0.6/0.6 um pull-downs, neutralizing dummies of 0.15 um, and tails of 80 uA from eight 8/1 um mirror units (design-failure notes on the clock driver's kit cells, on the converter input kick and on the preamplifier's tail current). Hand runs of the same cells before that commit (`signoff sim signoff/saarl.toml BENCH`, 2026-12-27) gave the same decision, recovery, offset, preamplifier and converter figures, and the slice timing bench, which no row reads, was run by hand.
 
 The source column says what was simulated.
 - An extracted slice is simulated from its layout (capacitance-only extraction by Magic), with every other block from its schematic.
-- A schematic figure comes from the cells with wire loads (in the preamp bench, the extracted 57.0 fF on each preamplifier output, 14.0 fF of it between the two).
+- A schematic figure comes from the cells with wire loads (in the preamp bench, the extracted 56.4 fF on each preamplifier output, 13.6 fF of it between the two).
 - Model, RTL, cell netlist and routed flow figures come from the parts so named.
 
 Note that signoff 1.6c prints every row of the converter configuration as "on the schematic", although it simulates the slice from its layout there.
@@ -49,32 +49,32 @@ Where a row runs at two input levels, a cell gives both (vcm 0.825 / 1.175 V, or
 |---|---|---|---|---|---|---|---|---|
 | Codes in a 128-cycle ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | extracted slice | met |
 | Code reversals in the ramp | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice | met |
-| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.57 | | | | | extracted slice | **not met** |
-| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.747 / 0.751 | 0.942 / 0.945 | 1.177 / 1.191 | 0.535 / 0.546 | 0.853 / 0.904 | extracted slice | met |
-| Offset sigma, bottom tap (mV) | at most 5 | 4.62 | 7.09 | 5.45 | 4.94 | 3.83 | extracted slice | **not met** at ss_cold and ss_hot |
-| Offset sigma, top tap (mV) | at most 5 | 3.97 | 5.48 | 4.70 | 4.17 | 3.34 | extracted slice | **not met** at ss_cold |
-| Preamplifier DC gain (dB) | at least 20 | 26.6 / 24.9 | 26.0 / 23.3 | 25.9 / 24.6 | 27.0 / 24.7 | 24.7 / 24.1 | schematic | met |
-| Preamplifier hysteresis (mV) | at most 1 | 0.162 / 0.126 | 0.140 / 0.100 | 0.187 / 0.155 | 0.141 / 0.102 | 0.154 / 0.136 | schematic | met |
-| Loop gain of the cross-coupled load | below 1 | 0.37 / 0.40 | 0.41 / 0.39 | 0.37 / 0.40 | 0.36 / 0.39 | 0.29 / 0.35 | schematic | met |
-| Kickback at a ladder tap (mV) | at most 10 | 3.26 / 1.08 / 1.20 | 2.66 / 0.95 / 1.00 | 2.69 / 0.66 / 0.67 | 4.15 / 1.69 / 1.83 | 3.78 / 1.36 / 1.41 | extracted slice | met |
+| Supply power, 250 MS/s, ladder excluded (mW) | at most 6, tt | 8.83 | | | | | extracted slice | **not met** |
+| Decision time at 2 mV, held and alternating, converter's shared input (ns) | at most 1.2 | 0.727 / 0.730 | 0.902 / 0.907 | 1.144 / 1.147 | 0.529 / 0.540 | 0.833 / 0.877 | extracted slice | met |
+| Offset sigma, bottom tap (mV) | at most 5 | 3.11 | 4.13 | 3.33 | 3.46 | 2.52 | extracted slice | met |
+| Offset sigma, top tap (mV) | at most 5 | 3.73 | 4.68 | 4.03 | 3.94 | 3.16 | extracted slice | met |
+| Preamplifier DC gain (dB) | at least 20 | 28.1 / 26.4 | 27.5 / 24.8 | 27.4 / 26.1 | 28.4 / 26.2 | 26.2 / 25.5 | schematic | met |
+| Preamplifier hysteresis (mV) | at most 1 | 0.147 / 0.117 | 0.127 / 0.090 | 0.172 / 0.143 | 0.127 / 0.095 | 0.141 / 0.125 | schematic | met |
+| Loop gain of the cross-coupled load | below 1 | 0.35 / 0.38 | 0.38 / 0.36 | 0.36 / 0.37 | 0.34 / 0.37 | 0.30 / 0.34 | schematic | met |
+| Kickback at a ladder tap (mV) | at most 10 | 3.36 / 1.10 / 1.24 | 2.81 / 0.94 / 1.10 | 2.69 / 0.64 / 0.72 | 4.21 / 1.69 / 1.83 | 3.77 / 1.30 / 1.33 | extracted slice | met |
 | Latch overdrive (V) | above 0, ss_cold | | 0.132 | | | | schematic | met |
-| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 24.57 / 25.00 | 23.94 / 24.40 | 24.66 / 24.86 | 24.38 / 24.88 | 24.89 / 25.15 | model | met |
+| Model SNDR, 10.01 MHz full-scale sine (dB), samples 1 / 2 | at least 22 | 25.03 / 25.06 | 24.82 / 24.87 | 25.00 / 25.12 | 25.01 / 24.88 | 25.12 / 25.24 | model | met |
 | Model against transistors, transition levels (LSB) | at most 0.25, tt | 0 | | | | | model and extracted slice | met |
 
-- The decision time is the worse of two histories: a 2 mV input held from the previous cycle and one that had the other sign there. The alternating one is the slower at every corner but ss_cold at the bottom tap, where the held +2 mV case takes 0.942 ns.
-- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together. A change of the number of transistors in the clock driver or the slice gives other draws. The output clamp and the weaker pull-downs cost the bottom tap at ss_hot: over 100 samples it reads 5.34 mV with them and 5.02 mV with the first cut's pull-downs, both over the limit (design-failure note on the converter input kick). One of the 30 bottom-tap samples at ss_cold trips at 20.4 mV, where its loads starve at the operating point.
-- The model's SNDR is 25.59 dB with ideal taps and no offsets, so the slices' offsets take 0.5 to 1.2 dB (README, Model).
+- The decision time is the worse of two histories: a 2 mV input held from the previous cycle and one that had the other sign there. The alternating one is the slower at every corner but ss_cold at the top tap, where the held +2 mV case takes 0.907 ns. At ff_hot, top tap, the preamplifier hands the latch -0.01 mV at the CLKS edge for -2 mV and the case is decided right in 0.877 ns, so the sign margin there is thin (design-failure note on the converter input kick).
+- The offset sigmas are those of one set of 30 fixed-seed draws. One seed gives the same pattern at every corner, so the five corners move together, and a change of the slice's or the clock driver's transistors gives other draws. The 80 uA tails on 8/1 um mirror units bring every corner under 5 mV with every sample tripping; with 60 uA tails the same design read 5.35 / 4.81 mV at tt and missed at four corners (design-failure note on the preamplifier's tail current).
+- The model's SNDR is 25.59 dB with ideal taps and no offsets, so the slices' offsets take 0.3 to 0.8 dB (README, Model).
 
 The project's own rows and targets:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.797 / 0.755 | 0.973 / 0.944 | 1.247 / 1.195 | 0.565 / 0.546 | 0.960 / 0.905 | extracted slice | **not met** at ss_hot, bottom tap |
-| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.27 | 1.50 | 1.37 | 1.15 | 1.11 | extracted slice | met |
+| Decision on 2 mV one cycle after full scale of the other sign, converter's shared input (ns) | at most 1.2 | 0.786 / 0.734 | 0.958 / 0.978 | 1.228 / 1.149 | 0.573 / 0.540 | 0.997 / 0.879 | extracted slice | **not met** at ss_hot, bottom tap |
+| Tap error after a full-scale step, vin 0.8125 V (mV) | at most 2 | 1.37 | 1.62 | 1.47 | 1.21 | 1.19 | extracted slice | met |
 | Wake-up after power-down (cycles) | at most 4 | 3 | 3 | 3 | 3 | 3 | extracted slice | met |
-| PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 1.19 | -0.47 | 3.05 | 0.00 | 4.24 | extracted slice | met |
-| Metastable level above mid-supply (V) | at least 0.1, a target | 0.133 | 0.131 | 0.210 | 0.067 | 0.207 | extracted slice | **not met** at ff_cold (slice timing bench, hand run) |
-| Supply power target at tt (mW) | at most 5.0, a target | 8.57 | | | | | extracted slice | **not met** |
+| PBIAS four cycles after PD falls, against before (mV) | within 5, a target | 11.99 | 7.65 | 17.70 | 8.13 | 19.32 | extracted slice | **not met** at every corner |
+| Metastable level above mid-supply (V) | at least 0.1, a target | 0.134 | 0.136 | 0.216 | 0.066 | 0.204 | extracted slice | **not met** at ff_cold (slice timing bench, hand run) |
+| Supply power target at tt (mW) | at most 5.0, a target | 8.83 | | | | | extracted slice | **not met** |
 
 The encoder rows have no corners:
 
@@ -90,17 +90,17 @@ The stretch rows gate nothing. They run at 300 MS/s at tt, ss_cold and ss_hot un
 
 | Stretch row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Supply power against the 3 mW budget | at most 3 mW | 8.57 mW | tt, 250 MS/s | not met |
-| Decision time | at most 0.8 ns | 1.191 ns | ss_hot, top tap, 250 MS/s | not met |
+| Supply power against the 3 mW budget | at most 3 mW | 8.83 mW | tt, 250 MS/s | not met |
+| Decision time | at most 0.8 ns | 1.147 ns | ss_hot, top tap, 250 MS/s | not met |
 | Codes and reversals | 16 and 0 | 16 and 0 | all three | met |
-| Supply power | at most 6 mW | 10.25 mW | tt | not met |
-| Decision time, all five corners | at most 1.2 ns | 1.239 ns | ss_hot, top tap | not met |
-| Offset sigma, bottom tap | at most 5 mV | 8.21 mV | ss_cold | not met |
-| Offset sigma, top tap | at most 5 mV | 6.55 mV | ss_cold | not met |
-| Kickback, all five corners | at most 10 mV | 4.11 mV | ff_cold | met |
-| Tap error after a full-scale step, all five corners | at most 2 mV | 1.75 mV | ss_cold | met |
-| Wake-up | at most 4 cycles | 4 | ss_cold | met |
-| Model SNDR | at least 22 dB | 23.62 dB | ss_cold, sample 1 | met |
+| Supply power | at most 6 mW | 10.36 mW | tt | not met |
+| Decision time, all five corners | at most 1.2 ns | 1.188 ns | ss_hot, top tap | met |
+| Offset sigma, bottom tap | at most 5 mV | 4.60 mV | ss_cold | met |
+| Offset sigma, top tap | at most 5 mV | 5.46 mV | ss_cold | not met |
+| Kickback, all five corners | at most 10 mV | 4.22 mV | ff_cold | met |
+| Tap error after a full-scale step, all five corners | at most 2 mV | 1.85 mV | ss_cold | met |
+| Wake-up | at most 4 cycles | 3 | every corner | met |
+| Model SNDR | at least 22 dB | 24.62 dB | ss_cold, sample 1 | met |
 | Model against transistors | at most 0.25 LSB | 0 LSB | tt | met |
 
 ## Timing
@@ -114,28 +114,28 @@ A conversion starts at the rising CLK edge. The latches regenerate while CLK is 
 | Equalizing pulse EQS, start after the falling CLK pin edge (ns) | 0.34 | 0.50 | 0.45 | 0.26 | 0.28 |
 | Equalizing pulse EQS, width (ns) | 0.61 | 0.93 | 0.88 | 0.46 | 0.48 |
 | End of EQS to the rising CLKS edge (ns) | 1.17 | 0.74 | 0.85 | 1.38 | 1.35 |
-| Losing latch node back within 50 mV of VDD, before EQS ends (ns) | 0.30 | 0.52 | 0.48 | 0.20 | 0.21 |
-| Decision at 2 mV, decision bench (ns) | 0.751 | 0.945 | 1.191 | 0.546 | 0.904 |
-| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.591 | 0.688 | 0.861 | 0.425 | 0.640 |
+| Losing latch node back within 50 mV of VDD, before EQS ends (ns) | 0.30 | 0.52 | 0.47 | 0.20 | 0.20 |
+| Decision at 2 mV, decision bench (ns) | 0.730 | 0.907 | 1.147 | 0.540 | 0.877 |
+| Decision at 2 mV, drawn slice alone from its own CLK pin (ns) | 0.555 | 0.676 | 0.917 | 0.384 | 0.649 |
 | Wake-up after PD falls (cycles) | 3 | 3 | 3 | 3 | 3 |
-| Current in power-down (uA) | 22.3 | 20.4 | 23.8 | 21.9 | 58.2 |
+| Current in power-down (uA) | 14.5 | 13.9 | 15.9 | 14.2 | 49.3 |
 
 The clock and EQS figures are from the slice timing bench, and the decision bench row from the converter-level decision bench, both hand runs on the cells as they are now (`signoff sim signoff/saarl.toml slice_timing` and `decision`, 2026-12-27); the wake-up and power-down rows are from the CI run. The power-down current holds the clamp line's replica (10.1 uA), which stays on with the mirror. The decision bench row is the worse of the two end taps and the two histories, on the converter's shared 50 ohm input. The drawn slice alone (`signoff run signoff/saarl_slice.toml`, hand run) is clocked at its own CLK pin, without the clock driver and the other slices, and holds its input, so it decides 0.12 to 0.33 ns sooner; the 6 um reset switches add drain capacitance to the latch nodes and cost it 0.01 to 0.09 ns against the 3 um ones (0.557 to 0.754 ns). The encoder's register path has 1.573 ns of setup slack at the slow corner and 0.919 ns of hold slack at the fast corner with a 4.0 ns clock.
 
 ## Power
 
-The converter draws 8.57 mW at tt and 250 MS/s, and 10.25 mW at 300 MS/s (converter bench). The ladder current comes from the bench and is not counted. The power bench puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
+The converter draws 8.83 mW at tt and 250 MS/s, and 10.36 mW at 300 MS/s (converter bench). The ladder current comes from the bench and is not counted. The power bench puts each block of `cells/saarl_adc.spice` on a supply of its own for a 32-cycle ramp at tt and 250 MS/s:
 
 | Block | Power (mW) |
 |---|---|
-| Fifteen slices | 7.06 (0.471 a slice) |
+| Fifteen slices | 7.34 (0.489 a slice) |
 | Clock driver | 1.46 |
 | Bias, with the clamp line's replica | 0.037 |
 | Encoder and register | 0.029 |
 | SR latches | 0.008 |
-| Whole converter | 8.59 |
+| Whole converter | 8.87 |
 
-Before the output clamp, with the first cut's pull-downs, the slices took 7.39 mW and the clock driver 1.47 mW (8.92 mW): the weaker pull-downs and the clamped swing of the steered slices take 0.33 mW off the slices, and the clamp line's replica adds 0.018 mW to the bias. With the clock driver's kit cells as laid out and 3 um reset switches the slices took 7.81 mW and the clock driver 1.35 mW (9.22 mW), and with the kit's plain netlists of those cells (CI run) 7.08 and 1.32 mW (8.45 mW): the longer EQS keeps each slice's pull-downs on longer, and the present driver's own devices and the wider reset switches draw more in the clock driver.
+The 80 uA tails take 0.28 mW more than the 60 uA tails of commit de6e979 (slices 7.06 mW, 8.59 mW in all). Before the output clamp, with the first cut's pull-downs, the slices took 7.39 mW and the clock driver 1.47 mW (8.92 mW): the weaker pull-downs and the clamped swing of the steered slices take 0.33 mW off the slices, and the clamp line's replica adds 0.018 mW to the bias. With the clock driver's kit cells as laid out and 3 um reset switches the slices took 7.81 mW and the clock driver 1.35 mW (9.22 mW), and with the kit's plain netlists of those cells (CI run) 7.08 and 1.32 mW (8.45 mW): the longer EQS keeps each slice's pull-downs on longer, and the present driver's own devices and the wider reset switches draw more in the clock driver.
 
 One bleeder reference in the bias block now serves all fifteen slices (0.25 mW less than a reference in every slice), and the load and latch sizes of this step added 0.56 mW over the fifteen slices. Within one schematic slice of an earlier cut (0.298 mW at tt, 100 mV overdrive, cells of commit 9c1eea0) the preamplifier took 0.173 mW (0.126 mW of it static), the latch reset switches 0.054 mW, the keepers 0.040 mW and M9, M10 0.022 mW (design-failure note on the supply power). The drawn wiring of the slices and of their CLK and EQ pins is the largest share of the rest, so the 6 mW limit is missed on the extracted slice.
 
@@ -200,11 +200,11 @@ It leaves out the latch's own noise and is under 0.004 LSB, so the offsets set t
 
 ## Plots
 
-The plots are drawn from the run folder of the CI run of commit de6e979 by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
+The plots are drawn from the run folder of the CI run of commit 1b53c94 by `python3 -m saarl.plot_datasheet RUN_FOLDER doc/img --plots transfer offset decision overdrive spectrum --model-run tt_sample_1`. The last two come from the CSV files that the model bench writes into its run folder, here tt, sample 1.
 
 ![Code against sampled input, tt, 250 MS/s](img/datasheet_transfer_tt.png)
 
-The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.8239 and 0.8272 V and the last between 1.1751 and 1.1784 V. The ramp rises 3.3 mV a conversion, so each transition is placed within that step.
+The code is plotted against VIN at the rising edge that converted it, and the dashed line is an ideal quantizer with transitions at 0.825 to 1.175 V. In the CI run the first transition lies between 0.8241 and 0.8273 V and the last between 1.1752 and 1.1785 V. The ramp rises 3.3 mV a conversion, so each transition is placed within that step.
 
 ![Offset histograms at both taps, 30 samples a corner](img/datasheet_offset.png)
 
@@ -220,12 +220,12 @@ The spurs at odd multiples of the input frequency are quantization error. In a c
 
 ![Drawn slice](img/saarl_slice_layout.png)
 
-The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 2877.3 um2 with the output clamp, and `signoff run signoff/saarl_slice.toml` (hand run, 2026-12-27, and the CI run of commit de6e979) reports zero DRC errors and an LVS match.
+The slice layout is drawn from its GDS by `layout/plot_layout.py` (`make layout-png`). It is 3002.1 um2, and `signoff run signoff/saarl_slice.toml` (hand run, 2026-12-27, and the CI run of commit 1b53c94) reports zero DRC errors and an LVS match.
 
 ## Rows not met
 
-- Supply power, 8.57 mW against 6 mW at tt. The slices take 7.06 mW and the clock driver 1.46 mW (power bench, 8.59 mW in all), and the drawn wiring costs most of the excess (design-failure note on the supply power).
-- Offset sigma, 7.09 mV at the bottom tap and 5.48 mV at the top tap at ss_cold, and 5.45 mV at the bottom tap at ss_hot, on 30 samples. The pull-downs that the decision row allows leave the common mode nearer its balance when CLKS rises, so M9 and M10 carry less and the latch's own offset counts more; one ss_cold sample starves its loads (design-failure notes on the converter input kick and on the clock driver's kit cells).
-- Recovery after full scale on the converter's shared input: ss_hot takes 1.247 ns at the bottom tap, against 1.2 ns.
-- Metastable level, 0.067 V above mid-supply at ff_cold (hand run), against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
-- The crossings outside CI (design note Crossings and mismatch runs): on the decision bench with the present cells (hand run on 2026-12-27) the top-tap slice decides a 2 mV input below its tap wrongly at sf, 1.62 V, -40 C, with VIN 3.9 mV off its source at the edge, and the recovery case keeps the old sign at fs, 1.62 V, -40 C. Every other crossing decides within 1.14 ns and recovers within 1.16 ns. The other crossing benches were last run on commit d462216, before the clock driver of our own devices, the 6 um reset switches and the output clamp.
+- Supply power, 8.83 mW against 6 mW at tt. The slices take 7.34 mW and the clock driver 1.46 mW (power bench, 8.87 mW in all), and the drawn wiring costs most of the excess (design-failure note on the supply power).
+- Recovery after full scale on the converter's shared input: ss_hot takes 1.228 ns at the bottom tap, against 1.2 ns.
+- Metastable level, 0.066 V above mid-supply at ff_cold (hand run), against the latch's 0.1 V design rule (design-failure note on Vm at ff_cold).
+- PBIAS four cycles after PD falls sits 7.7 to 19.3 mV off its value before, against the 5 mV target; the wake-up row holds at 3 cycles. The cancelling units B6 were scaled with the bleeders' gate area (77 units for 55) and not tuned again.
+- The crossings outside CI (design note Crossings and mismatch runs): on the decision bench with the present cells (hand run on 2026-12-27) every crossing decides right within 1.11 ns, at sf, 1.62 V, -40 C, top tap, with only 0.20 mV at the preamplifier at the CLKS edge, and the recovery case keeps the old sign at fs, 1.62 V, -40 C. The other crossing benches were last run on commit d462216, before the clock driver of our own devices, the 6 um reset switches and the output clamp.

@@ -1,6 +1,6 @@
 # Converter: 2 mV decided wrong with all fifteen slices on the shared input
 
-The decision limit is now reached on the whole converter at the five corners and at the eight crossings: an output clamp on a replica VCLAMP line, weaker pull-downs and neutralizing dummies of minimum length decide every 2 mV case right, and the larger tail of the design-failure note on the preamplifier's tail current brought the worst to 1.147 ns (ss_hot, tap 15). At ff_hot, tap 15, and at sf, 1.62 V, -40 C, tap 15, the preamplifier's output at the CLKS edge is still near zero or of the wrong sign, and the sign there is won after the edge, so the margin is thin (Figures).
+The decision limit is now reached on the whole converter at the five corners and at the eight crossings: an output clamp on a replica VCLAMP line, weaker pull-downs and neutralizing dummies of minimum length decide every 2 mV case right, and the larger tail of the design-failure note on the preamplifier's tail current brought the worst to 1.147 ns (ss_hot, tap 15). At ff_hot, tap 15, the preamplifier's output at the CLKS edge is still near zero (-0.01 mV) and the sign there is won after the edge, and at sf, 1.62 V, -40 C, tap 15, it is 0.20 mV, so the margin there is thin (Figures).
 
 ## What failed
 
@@ -69,7 +69,7 @@ The decision bench on the drawn slice (`signoff sim signoff/saarl.toml decision`
 
 With the dummies at 0.15 um and the 60 uA tails the same bench gave 1.179 ns at ss_hot and 0.25 mV at the CLKS edge at ff_hot, tap 15; with the dummies at 0.5 um, 1.191 ns and -0.06 mV, and 2.29 mV on the pin at ss_cold, tap 15. The pin still sits 0.8 to 1.9 mV above its source, because the pull-downs still drag every slice's common mode 0.14 to 0.23 V below its balance (slice timing bench, cm_held_error_mv) and it climbs back through the window. At ff_hot, tap 15, the -2 mV case reaches the latch with -0.01 mV at the CLKS edge and is decided right in 0.877 ns, so the sign there is won after the edge. At 300 MS/s ss_hot takes 1.188 ns (tap 15), and at ff_hot, tap 1, the recovery case keeps the old sign (as it did before these changes). The recovery case misses only at ss_hot (1.228 ns, tap 1).
 
-At the crossings (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27 of the same cells) every case decides within 1.13 ns. At sf, 1.62 V, -40 C, tap 15, where -2 mV was decided as above with the long dummies (VIN 3.94 mV), VIN sits 2.52 mV above its source at the edge and the preamplifier hands the latch -0.77 mV at the CLKS edge, yet the case is decided right in 1.110 ns and recovers in 1.150 ns. The waveforms of the edited run folder of the attempts (dummies at 0.15 um by hand, 1.178 ns) show how: when CLKS rises, the common-mode fall of all fifteen latches kicks the pin 3.4 mV below its source for about 0.2 ns, the top-tap preamplifier's output turns from 0.83 mV of the wrong sign to 1.15 mV of the right one, and the latch follows. The sign there is won by that transient, not by the preamplifier's output at the edge, so the margin is thin (second-cut target preamp_output_at_decision in `signoff/pending`). There the slices near the tap and the steered slices' high outputs all climb from the pulled-down common mode, about 0.08 V under the balance at the edge, and the pairs of the slices near the tap sit with their drains 0.6 V under their gates, so the channel couples as well as the overlap. The recovery case still keeps the old sign at fs, 1.62 V, -40 C, as before the clamp (design note Crossings and mismatch runs).
+At the crossings (`signoff sim design/crossings.toml decision`, hand run on 2026-12-27 of the present cells) every case decides within 1.11 ns. At sf, 1.62 V, -40 C, tap 15, where -2 mV was decided as above with the long dummies (VIN 3.94 mV), VIN sits 1.72 mV above its source at the edge and the preamplifier hands the latch 0.20 mV of the right sign at the CLKS edge; the case is decided right in 0.935 ns. With the 0.15 um dummies and the 60 uA tails it was decided right in 1.110 ns with -0.77 mV at the edge: the waveforms of the edited run folder of the attempts (dummies at 0.15 um by hand, 1.178 ns) showed the common-mode fall of all fifteen latches kicking the pin 3.4 mV below its source for about 0.2 ns after CLKS rose, which turned the top-tap preamplifier's output from 0.83 mV of the wrong sign to 1.15 mV of the right one. There the slices near the tap and the steered slices' high outputs all climb from the pulled-down common mode, and the pairs of the slices near the tap sit with their drains 0.6 V under their gates, so the channel couples as well as the overlap. The recovery case still keeps the old sign at fs, 1.62 V, -40 C, as before the clamp (design note Crossings and mismatch runs).
 
 The slice's internal nets were read on the slice timing bench at ss_cold and ff_hot on the present cells (copies of its run folders with the nodes saved). The losing latch node is back within 50 mV of VDD 0.52 ns before EQS ends at ss_cold and 0.20 to 0.25 ns at ff_hot, and the latch tail rises to 1.0 and 1.42 V in reset. EQLATE dips only to 1.52 V at ss_cold and 1.91 V at ff_hot during the pulse, so the pull-downs still run for the whole pulse, as design review DR18 found on the drawn slice; their source nodes stay within 31 and 49 mV of VSS. The preamplifier's tail node sits at 0.34 and 0.47 V and moves less than 5 mV through the cycle in the held slice. The full-scale slice's outputs have merged when EQS ends (0.654 / 0.655 V at ss_cold, 1.432 / 1.432 V at ff_hot). VCLAMP sits at 0.023 to 0.027 V at ss_cold and 1.461 to 1.467 V at ff_hot through the cycle. Old sign left when EQS ends: at most 0.83 mV (ss_cold, slice timing bench).
 
