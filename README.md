@@ -181,4 +181,4 @@ The benches are plain ngspice decks under `benches/`, except `sizing`, which is 
 | power | `saarl/power_split.py`: the converter as `cells/saarl_adc.spice` has it, with each block (slices, SR latches, clock driver, bias, encoder) on a supply of its own; 32-cycle ramp of 0.79 to 1.21 V at 250 MS/s | slices_mw, sr_latches_mw, clock_mw, bias_mw, encoder_mw, slice_mw, total_mw | 1 | 126 s (commit b93cfd7) |
 | latch (outside CI) | latch alone, driven from a 50 ohm differential source at the common mode of a balanced preamplifier, SR latch load; trip point by a nine-step binary search over +-128 mV | latch_offset_mv | 30 samples at ss_hot, not at tt | 7 s for 3 samples at ss_hot |
 
-The CI run of commit 1b53c94 (`.ci/run` on a clean clone, 2026-12-27) took 325 CPU-minutes for `make test` (19160 s user and 325 s system), 51 minutes on 8 cores, over the 180 CPU-minute budget of DR4, and it stands in `signoff/pending` (ci_cpu_time); the run of commit de6e979 took 253 CPU-minutes with 60 uA tails, and which bench took the difference was not traced. The CI run of commit ca4fa17 (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, power, logic, reset and flow benches and all five planted faults, took 187 CPU-minutes for `make test` (11031 s user and 191 s system), 33 minutes on 8 cores, over the 180 CPU-minute budget of DR4. Another run of about 50 CPU-minutes shared the machine for the first 11 minutes. The run of commit 27abc24, alone on the machine, took 185 CPU-minutes, so the budget is missed, and it stands in `signoff/pending`. `signoff run signoff/saarl.toml` took 10989 s user of that. The run of commit 476407f took 159 CPU-minutes with five slices in the decision bench and without the power bench. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.
+The CI run of commit 1b53c94 (`.ci/run` on a clean clone, 2026-12-27) took 325 CPU-minutes for `make test` (19160 s user and 325 s system), 51 minutes on 8 cores, and that of commit 7f4cbae, with the same cells, 241 CPU-minutes (39 minutes), both over the 180 CPU-minute budget of DR4, and it stands in `signoff/pending` (ci_cpu_time); the run of commit de6e979 took 253 CPU-minutes with 60 uA tails, and which bench took the difference was not traced. The CI run of commit ca4fa17 (`.ci/run` on a clean clone, 2026-12-26), at all five corners with 30 mismatch samples where the rows ask, the extracted slice in every bench that holds it, the model, agreement, power, logic, reset and flow benches and all five planted faults, took 187 CPU-minutes for `make test` (11031 s user and 191 s system), 33 minutes on 8 cores, over the 180 CPU-minute budget of DR4. Another run of about 50 CPU-minutes shared the machine for the first 11 minutes. The run of commit 27abc24, alone on the machine, took 185 CPU-minutes, so the budget is missed, and it stands in `signoff/pending`. `signoff run signoff/saarl.toml` took 10989 s user of that. The run of commit 476407f took 159 CPU-minutes with five slices in the decision bench and without the power bench. The run of commit 806f81e took 172 CPU-minutes and the run of commit e4c33a2 190, with a nine-step offset search and 24 wake-up cycles, which were cut to the present eight and 12. The CPU times in the table above are from the earlier schematic runs named there. `.ci/run` prints the CI time as its last timing line.

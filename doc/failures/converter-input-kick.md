@@ -16,7 +16,7 @@ The climb comes from the equalizer. Every pulse shorts each steered slice's outp
 
 The same undershoot is what holds the offset rows. M9 and M10 share the loads' source-gate voltage, so their current at the decision falls steeply as the preamplifier's common mode rises towards its balance. The latch alone (`benches/latch.sp` with its common mode moved, 30 samples at tt, a scratch configuration outside the repository) has an input-referred offset sigma of 17.4 mV at the balance, 6.4 mV 0.1 V below it and 3.65 mV 0.2 V below it. With the common mode at the balance when CLKS rises, a preamplifier gain of 6 to 7 at the decision leaves 2.5 to 3 mV of latch offset at the input.
 
-A second weakness shows at the bottom tap at ss_cold. The loads carry only the tail's 60 uA less the bleeders' 50 uA, and there the tail has about 0.2 V across it. In one of the 30 samples the loads carry almost nothing at the operating point, both outputs sit near 1.1 V against a balance of 0.71 V, M9 and M10 are off, and the first decision after the operating point follows the latch's own mismatch for any input within 32 mV. Held for a second cycle the same slice decides right (common mode 0.68 V at the edge), because each pulse takes charge off its outputs. The first cut's pull-downs take enough in one pulse.
+A second weakness showed at the bottom tap at ss_cold, with the tails of that time (60 uA from 4/0.5 um units; the design-failure note on the preamplifier's tail current mends it). The loads carry only the tail's current less the bleeders', and there the tail has about 0.2 V across it. In one of the 30 samples the loads carry almost nothing at the operating point, both outputs sit near 1.1 V against a balance of 0.71 V, M9 and M10 are off, and the first decision after the operating point follows the latch's own mismatch for any input within 32 mV. Held for a second cycle the same slice decides right (common mode 0.68 V at the edge), because each pulse takes charge off its outputs. The first cut's pull-downs take enough in one pulse.
 
 ## Attempts
 

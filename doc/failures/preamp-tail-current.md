@@ -46,4 +46,4 @@ The larger tail raises the pair's gm against the same loads, so both the latch's
 
 Offset bench on the drawn slice (`signoff sim signoff/saarl.toml offset`, 30 samples, hand run on 2026-12-27; another set of draws again, since the netlist changed), bottom / top tap: tt 3.11 / 3.73 mV, ss_cold 4.13 / 4.68 mV, ss_hot 3.33 / 4.03 mV, ff_cold 3.46 / 3.94 mV, ff_hot 2.52 / 3.16 mV, every sample with a trip point. At 300 MS/s 4.60 / 5.46 mV at ss_cold and 4.21 / 5.02 mV at ss_hot. Preamp bench: DC gain at least 24.8 dB at the five corners (23.3 dB before) and 21.4 dB at sf, 1.62 V, -40 C, top tap (20.0 dB before); loop gain at most 0.38, hysteresis at most 0.17 mV. Latch overdrive at ss_cold 0.132 V (sizing bench). The planted cross-coupled-load fault still fails both of its rows (hysteresis 0.38 to 1.21 mV, 4 of 10 runs above 1 mV; loop gain 0.69 to 1.001, 1 of 10 above 1).
 
-The price is power: each slice draws 20 uA more, 0.54 mW over fifteen slices at 1.8 V, against a supply power row that was already missed.
+The price is power: the converter bench reads 8.83 mW at tt against 8.57 mW with the 60 uA tails, and the power bench 7.34 mW for the fifteen slices against 7.06 mW (CI runs of commits 1b53c94 and de6e979), against a supply power row that was already missed.
